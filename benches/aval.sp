@@ -1,0 +1,28 @@
+* aval: detection delay and quench time of mid-gate avalanches
+.include pixel.sp
+.include trim_search.sp
+
+.control
+save v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
+set wr_singlescale
+set wr_vecnames
+alterparam trig1 = 15n
+
+alterparam amp = 0.1
+reset
+tran 10p 30n
+wrdata aval_100.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
+
+alterparam amp = 0.15
+reset
+tran 10p 30n
+wrdata aval_150.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
+
+alterparam amp = 0.2
+reset
+tran 10p 30n
+wrdata aval_200.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
+
+echo "residue_mv = $&residue_mv"
+.endc
+.end

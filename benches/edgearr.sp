@@ -1,0 +1,23 @@
+* edgearr: a 150 mV avalanche 1 ns after the opening edge's 50 % point against one at mid-gate
+.include pixel.sp
+.include trim_search.sp
+
+.control
+save v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
+set wr_singlescale
+set wr_vecnames
+
+alterparam trig1 = 15n
+reset
+tran 10p 30n
+wrdata edgearr_mid.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
+
+let early = 11n + edge_delay
+alterparam trig1 = $&early
+reset
+tran 10p 30n
+wrdata edgearr_early.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
+
+echo "residue_mv = $&residue_mv"
+.endc
+.end

@@ -1,0 +1,13 @@
+* falseout: no comparator output at either gate edge, 40 mV threshold, trimmed dummy
+.include pixel.sp
+.include trim_search.sp
+
+.control
+save v(cathode) v(det) v(photon) v(vdd_pad)
+tran 20p 76n
+set wr_singlescale
+set wr_vecnames
+wrdata falseout.dat v(cathode) v(det) v(photon) v(vdd_pad)
+echo "residue_mv = $&residue_mv"
+.endc
+.end

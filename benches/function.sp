@@ -1,0 +1,17 @@
+* function: four gates, avalanches in the second (mid-gate) and third (1 ns after the opening edge)
+.include pixel.sp
+.include trim_search.sp
+
+.control
+save v(cathode) v(anode) v(xafe.danode) v(det) v(photon) v(trig) v(vdd_pad) v(xafe.xcore.outr) v(xafe.xcore.outd)
+let early = 111n + edge_delay
+alterparam trig1 = 65n
+alterparam trig2 = $&early
+reset
+tran 20p 212n
+set wr_singlescale
+set wr_vecnames
+wrdata function.dat v(cathode) v(anode) v(xafe.danode) v(det) v(photon) v(trig) v(vdd_pad) v(xafe.xcore.outr) v(xafe.xcore.outd)
+echo "residue_mv = $&residue_mv"
+.endc
+.end

@@ -1,0 +1,84 @@
+* comparator trip point and threshold codes
+vdd VDD 0 {vdd}
+vdd33 VDD33 0 {vdd33}
+xb PB33 NB PB12 VDD VDD33 0 bias
+
+* sense nodes, differential ramp about 0 V behind 1 kOhm
+.param c0=0 c1=0 c2=1 c3=0
+vpr SR 0 pwl(0 -0.33 1.2u 1.2)
+vpd SD 0 pwl(0 0.33 1.2u -1.2)
+rsr SR INR 1k
+rsd SD IND 1k
+xsr INR 0 sense_res
+xsd IND 0 sense_res
+
+vt0 TH0 0 {c0*vdd}
+vt1 TH1 0 {c1*vdd}
+vt2 TH2 0 {c2*vdd}
+vt3 TH3 0 {c3*vdd}
+xi INR IND OUTR OUTD TH0 TH1 TH2 TH3 PB33 NB VDD VDD33 0 comp_in
+xo OUTR OUTD DET PB12 VDD 0 comp_out
+xflag FLAG DET FLAGB VDD 0 sg13g2_nor2_1
+vflagb FLAGB 0 0
+xbuf DETB DET VDD 0 sg13g2_buf_1
+
+.control
+
+* code 2
+alterparam c0=0
+alterparam c1=1
+alterparam c2=0
+alterparam c3=0
+reset
+tran 0.5n 1.2u
+let half = v(vdd)[0]/2
+meas tran ir2 find v(INR) when v(DET)=$&half rise=1
+meas tran id2 find v(IND) when v(DET)=$&half rise=1
+meas tran or2 find v(OUTR) when v(DET)=$&half rise=1
+meas tran od2 find v(OUTD) when v(DET)=$&half rise=1
+let trip_code2_mv = 1000*(ir2-id2)
+let outr_trip_code2 = or2
+let outd_trip_code2 = od2
+echo "trip_code2_mv = $&trip_code2_mv"
+echo "outr_trip_code2 = $&outr_trip_code2"
+echo "outd_trip_code2 = $&outd_trip_code2"
+
+* code 4
+alterparam c0=0
+alterparam c1=0
+alterparam c2=1
+alterparam c3=0
+reset
+tran 0.5n 1.2u
+let half = v(vdd)[0]/2
+meas tran ir4 find v(INR) when v(DET)=$&half rise=1
+meas tran id4 find v(IND) when v(DET)=$&half rise=1
+meas tran or4 find v(OUTR) when v(DET)=$&half rise=1
+meas tran od4 find v(OUTD) when v(DET)=$&half rise=1
+let trip_mv = 1000*(ir4-id4)
+let outr_trip_code4 = or4
+let outd_trip_code4 = od4
+echo "trip_mv = $&trip_mv"
+echo "outr_trip_code4 = $&outr_trip_code4"
+echo "outd_trip_code4 = $&outd_trip_code4"
+
+* code 10
+alterparam c0=0
+alterparam c1=1
+alterparam c2=0
+alterparam c3=1
+reset
+tran 0.5n 1.2u
+let half = v(vdd)[0]/2
+meas tran ir10 find v(INR) when v(DET)=$&half rise=1
+meas tran id10 find v(IND) when v(DET)=$&half rise=1
+meas tran or10 find v(OUTR) when v(DET)=$&half rise=1
+meas tran od10 find v(OUTD) when v(DET)=$&half rise=1
+let trip_code10_mv = 1000*(ir10-id10)
+let outr_trip_code10 = or10
+let outd_trip_code10 = od10
+echo "trip_code10_mv = $&trip_code10_mv"
+echo "outr_trip_code10 = $&outr_trip_code10"
+echo "outd_trip_code10 = $&outd_trip_code10"
+.endc
+.end

@@ -1,0 +1,55 @@
+* pixel testbench: afe with the SPAD, its HV node, drivers and loads
+.include spad.sp
+.include hv_node.sp
+.include ../cells/afe.sp
+
+.param amp=0.15 trimcode=7 thcode=4 tgate=10n period=50n trig1=1 trig2=2
+.param trim0={trimcode-2*floor(trimcode/2)} trim1={floor(trimcode/2)-2*floor(trimcode/4)}
+.param trim2={floor(trimcode/4)-2*floor(trimcode/8)} trim3={floor(trimcode/8)}
+.param th0={thcode-2*floor(thcode/2)} th1={floor(thcode/2)-2*floor(thcode/4)}
+.param th2={floor(thcode/4)-2*floor(thcode/8)} th3={floor(thcode/8)}
+
+* supplies through their pads
+vvdd vdd_pad 0 {vdd}
+rvdd vdd_pad vdd 0.5
+cvdd vdd 0 50p
+vvdd33 vdd33_pad 0 {vdd33}
+rvdd33 vdd33_pad vdd33 0.5
+cvdd33 vdd33 0 50p
+
+* gate and arm, each from a kit cell
+vgate gate_src 0 pulse(0 {vdd} {tgate} 100p 100p {10n-100p} {period})
+xgatedrv gate gate_src vdd 0 sg13g2_buf_2
+varmstart arm_start 0 pwl(0 {vdd} {tgate-5n} {vdd} {tgate-5n+100p} 0)
+varmcycle arm_cycle 0 pulse(0 {vdd} {tgate+20n} 100p 100p {10n-100p} {period})
+xarmdrv arm arm_start arm_cycle vdd 0 sg13g2_or2_1
+
+* static codes through 1 kOhm
+vtrim0 trim0_src 0 {vdd*trim0}
+rtrim0 trim0_src trim0_pin 1k
+vtrim1 trim1_src 0 {vdd*trim1}
+rtrim1 trim1_src trim1_pin 1k
+vtrim2 trim2_src 0 {vdd*trim2}
+rtrim2 trim2_src trim2_pin 1k
+vtrim3 trim3_src 0 {vdd*trim3}
+rtrim3 trim3_src trim3_pin 1k
+vth0 th0_src 0 {vdd*th0}
+rth0 th0_src th0_pin 1k
+vth1 th1_src 0 {vdd*th1}
+rth1 th1_src th1_pin 1k
+vth2 th2_src 0 {vdd*th2}
+rth2 th2_src th2_pin 1k
+vth3 th3_src 0 {vdd*th3}
+rth3 th3_src th3_pin 1k
+
+* SPAD, HV node and its restorer, closed from 5 ns after a gate to 5 ns before the next
+vrestore restore 0 pulse(1 0 {tgate-5n} 100p 100p 20n {period})
+xhv gdrv cathode restore hv_node
+xspad cathode anode trig spad amp={amp}
+vtrig trig 0 pwl(0 0 {trig1} 0 {trig1+20p} 1 {trig1+100p} 1 {trig1+120p} 0 {trig2} 0 {trig2+20p} 1 {trig2+100p} 1 {trig2+120p} 0)
+
+xafe gate arm trim0_pin trim1_pin trim2_pin trim3_pin th0_pin th1_pin th2_pin th3_pin gdrv anode det photon vdd vdd33 0 afe
+
+* next stages
+xdetload det_next det vdd 0 sg13g2_buf_1
+xphotonload photon_next photon vdd 0 sg13g2_buf_1

@@ -1,0 +1,14 @@
+* power: both supplies over ten gates at 20 MHz with one detection
+.include pixel.sp
+.include trim_search.sp
+
+.control
+save v(vdd_pad) v(vdd33_pad) i(vvdd) i(vvdd33)
+alterparam trig1 = 215n
+reset
+tran 20p 512n
+set wr_singlescale
+set wr_vecnames
+wrdata power.dat v(vdd_pad) v(vdd33_pad) i(vvdd) i(vvdd33)
+.endc
+.end

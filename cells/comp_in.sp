@@ -1,0 +1,38 @@
+* comparator input stage, hv pmos pair with resistor loads
+.subckt comp_in INR IND OUTR OUTD TH0 TH1 TH2 TH3 PB33 NB VDD VDD33 VSS
+* VDD is not used inside this cell.
+
+* tail
+xmt CS PB33 VDD33 VDD33 sg13_hv_pmos w=4u l=1.5u m=18 $ 18 bias units, about 340 uA
+
+* pair, wells on VDD33
+xmr OUTR INR CS VDD33 sg13_hv_pmos w=80u l=0.75u ng=16 $ 60 um2 for offset, gm about 0.9 mS
+xmd OUTD IND CS VDD33 sg13_hv_pmos w=80u l=0.75u ng=16 $ 60 um2 for offset, gm about 0.9 mS
+
+* loads
+xrr OUTR VSS VSS rppd w=4u l=37u $ about 2.4 kOhm, full switch below 1 V
+xrd OUTD VSS VSS rppd w=4u l=37u $ wide for matching
+
+* threshold units, 1 + 2 + 4 + 8, each 10 mV at tt
+xu0a S0 NB VSS VSS sg13_lv_nmos w=2u l=4u $ 2x4 um for matching
+xu1a S1 NB VSS VSS sg13_lv_nmos w=2u l=4u
+xu1b S1 NB VSS VSS sg13_lv_nmos w=2u l=4u
+xu2a S2 NB VSS VSS sg13_lv_nmos w=2u l=4u
+xu2b S2 NB VSS VSS sg13_lv_nmos w=2u l=4u
+xu2c S2 NB VSS VSS sg13_lv_nmos w=2u l=4u
+xu2d S2 NB VSS VSS sg13_lv_nmos w=2u l=4u
+xu3a S3 NB VSS VSS sg13_lv_nmos w=2u l=4u
+xu3b S3 NB VSS VSS sg13_lv_nmos w=2u l=4u
+xu3c S3 NB VSS VSS sg13_lv_nmos w=2u l=4u
+xu3d S3 NB VSS VSS sg13_lv_nmos w=2u l=4u
+xu3e S3 NB VSS VSS sg13_lv_nmos w=2u l=4u
+xu3f S3 NB VSS VSS sg13_lv_nmos w=2u l=4u
+xu3g S3 NB VSS VSS sg13_lv_nmos w=2u l=4u
+xu3h S3 NB VSS VSS sg13_lv_nmos w=2u l=4u
+
+* threshold switches, sunk from OUTD
+xs0 OUTD TH0 S0 VSS sg13_lv_nmos w=0.5u l=0.13u $ scaled with the bit weight
+xs1 OUTD TH1 S1 VSS sg13_lv_nmos w=1u l=0.13u
+xs2 OUTD TH2 S2 VSS sg13_lv_nmos w=2u l=0.13u
+xs3 OUTD TH3 S3 VSS sg13_lv_nmos w=4u l=0.13u
+.ends

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and who had only the specification and the plan. They worked concrete cases by hand with the kit's parameters. A second reading of the plan and the specification added the cases S1 to S4. Each finding below names the test or run that now covers it, or the release that brings that test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - tt, code 4, full switch 1.1 V: comp_in's outputs sit at 0.4 to 0.55 V at trip, where neither an lv NMOS pair nor (at 1.08 V, -20 C) an lv PMOS pair works, and the threshold drift lifts the full switch above 1.2 V.
+     - high
+     - Full switch 0.75 V typical and 0.95 V worst, trip levels 0.25 to 0.5 V, comp_out with an lv PMOS pair.
+     - function bench (outr_peak_v, outd_peak_v), offset bench (output levels at trip at codes 2, 4 and 10) at every corner.
+   * - R2
+     - ff_cold, code 4, R_S 150 Ohm: the closing-edge dip of -0.34 V drives the real side of the pair into triode and shifts the threshold toward detection.
+     - high
+     - R_S of 90 Ohm (82 to 98 Ohm over the corners), the pair's n-well on VDD33, the 0.75 V full switch, codes 2 to 10.
+     - no_output_at_edges at ff_cold. The fast-MOS crossing with wcs resistors is a release 2 run.
+   * - R3
+     - HOLDOFF = 2: the first released gate opens with the flag set and the anode high, and the sequencer can lock up.
+     - high
+     - ARM in the last held period, ARM once after RST_N, hold-off started by PHOTON sampled 5 ns or more after the gate closes, ARM high from t = 0 in every bench.
+     - Every pixel bench holds ARM high until 5 ns before the first gate. The sequencer and its cases come in release 3.
+   * - R4
+     - ss_cold, 100 mV avalanche: an hv NMOS level-shifter pull-down with 0.26 V of overdrive makes the quench take 2.6 to 3.0 ns.
+     - high
+     - Quench path budgeted at ss_cold, a fast level shifter with lv input devices, quench started by MN turning off.
+     - quench_time rows at ss_cold and ss_hot (aval bench).
+   * - R5
+     - ff_cold, 150 ps edges: the residue after trim is 22 mV at 200 Ohm against a 30 mV threshold, and the function bench had no trim search.
+     - high
+     - R_S of 90 Ohm, a residue budget of 10 mV with the untrimmable terms counted, a trim search in every pixel bench that gates.
+     - no_output_at_edges and its mismatch row, function at ff_cold; each bench prints residue_mv and trim_code.
+   * - R6
+     - Any corner: a dummy equal to C_j injects 30 % too much, and unequal anode capacitances leave 6 mV.
+     - medium
+     - Driven dummy capacitance k x C_j at mid-code, and a fixed capacitor from DANODE to VSS that matches the real anode's effective capacitance (see the design notes).
+     - falseout's residue_mv at every corner.
+   * - R7
+     - ARM after a detection with MN switched in 150 ps: both sense nodes jump 1.5 to 2.5 V.
+     - medium
+     - MN turns off fast and on over 2 to 5 ns, equal anode capacitance, ARM reset-dominant. DET may pulse during ARM.
+     - function bench (det_during_arm, recharge_ok, output peaks).
+   * - R8
+     - tt, 150 mV avalanche: a diode clamp leaves the cathode 0.36 to 0.48 V low at the next gate.
+     - medium
+     - Bench restorer, a 1 kOhm switch to V_BD closed between gates. Every gating bench prints the cathode's gate-off error.
+     - function bench (gate_off_ok, gate_off_error_mv), and gate_off_error_mv in edge, aval and falseout.
+   * - R9
+     - 16-code trim searches at every corner and sample: 670 transients, 8 to 36 minutes before measuring.
+     - medium
+     - Bisection on the signed residue over a 4 ns window, then the neighbouring code, six short runs.
+     - CI wall time recorded in the README.
+   * - R10
+     - Trim of 15 steps: plus and minus 12 % and an LSB under 1.6 % contradict each other.
+     - low
+     - Superseded by S1: an LSB of 3 % of the driven capacitance, codes giving 0.79 to 1.24 of it.
+     - trim_code printed by every searching bench.
+   * - R11
+     - The quenched SPAD sits about 0.3 V below breakdown, not 0.8 V.
+     - low
+     - The plan states it.
+     - function bench (below_breakdown_ok) from each quench to the next gate.
+   * - S1
+     - ff_cold die (cmim 0.9) with a SPAD at +12 %: the dummy needs 1.24 times its mid-code value and the top code gave about 1.12, so the opening edge leaves about 35 mV.
+     - high
+     - Trim LSB of 4.7 fF (3 % of the driven capacitance), so the codes span 0.79 to 1.24 of it. Half an LSB is about 2.4 mV.
+     - trim_code and residue_mv in the searching benches. Falseout with the SPAD at plus and minus 12 % at the capacitor corners is listed in signoff/pending.
+   * - S2
+     - No configuration of kind analog, so every row passes with a schematic core and an LVS error in the drawn core would go unseen.
+     - high
+     - The core's layout, its configuration of kind analog and the afe benches on the extracted netlist come in release 2.
+     - Listed in signoff/pending until then.
+   * - S3
+     - The 40 mV rows run at whatever threshold code 4 gives at a corner, and no row holds the 20 to 100 mV range.
+     - medium
+     - See signoff/pending.
+     - offset bench prints the trip point at codes 2, 4 and 10 at every corner.
+   * - S4
+     - No bench runs the hold-off sequencer with the transistor front end, so a sequencer that raises ARM one clock early passes every row.
+     - medium
+     - In release 3 the function bench instantiates priquench with the sequencer through d_cosim at every corner, with HOLDOFF 0 and 1 and one late photon.
+     - Listed in signoff/pending until then.

@@ -1,0 +1,11 @@
+# Design notes
+
+Each entry is a design failure met on the way, with its cause and its fix. Figures are from the schematic unless an entry says otherwise.
+
+## Dummy residue of plus and minus 22 mV at every trim code
+
+A trial of the trim array alone (ideal 300 ps ramp on GDRV, both anodes on 90 Ohm, tt) left a residue of about +24 and -22 mV at the best code, against a 10 mV budget. The dummy's fixed capacitor had been sized so that both anodes carried the same capacitance to ground. The real anode, however, sees its junction in series with the cathode node (C_HV plus 100 fF), so its effective capacitance is about 35 fF lower than the junction's, and its time constant on the sense resistor was about 3 ps shorter. A ramp's corners turn that difference into a bipolar residue of about the spike times the ratio of the time constants. The fixed capacitor was cut from 52 fF to 17 fF, which brought the best code to about plus and minus 10 mV on the same ideal ramp.
+
+## Trim units lagging GDRV by 30 ps
+
+In the same trial the trim plates lagged GDRV by about 30 ps, which also shows up as a bipolar residue. The transmission gates were widened four times (2.4 um NMOS and 4.8 um PMOS for each unit), which removed about a third of the residue. The rest is the series-junction effect above.
