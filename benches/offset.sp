@@ -12,12 +12,15 @@ rsd SD IND 1k
 xsr INR 0 sense_res
 xsd IND 0 sense_res
 
+* threshold code and comparator
 vt0 TH0 0 {c0*vdd}
 vt1 TH1 0 {c1*vdd}
 vt2 TH2 0 {c2*vdd}
 vt3 TH3 0 {c3*vdd}
 xi INR IND OUTR OUTD TH0 TH1 TH2 TH3 PB33 NB VDD VDD33 0 comp_in
 xo OUTR OUTD DET PB12 VDD 0 comp_out
+
+* DET load
 xflag FLAG DET FLAGB VDD 0 sg13g2_nor2_1
 vflagb FLAGB 0 0
 xbuf DETB DET VDD 0 sg13g2_buf_1
