@@ -243,6 +243,9 @@ def figures(bench, folder):
         return edgearr_figures(load("edgearr_mid"), load("edgearr_early"))
     if bench == "falseout":
         return falseout_figures(load("falseout"), 2)
+    if bench == "spread":
+        high, low = falseout_figures(load("spread_high"), 2), falseout_figures(load("spread_low"), 2)
+        return {"outputs": high["outputs"] + low["outputs"], "outputs_high": high["outputs"], "outputs_low": low["outputs"]}
     if bench == "power":
         return power_figures(load("power"), 10)
     if bench == "function":

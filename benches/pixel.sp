@@ -3,7 +3,7 @@
 .include hv_node.sp
 .include ../cells/afe.sp
 
-.param amp=0.15 trimcode=7 thcode=4 tgate=10n period=50n trig1=1 trig2=2
+.param amp=0.15 spad_cj=200f trimcode=7 thcode=4 tgate=10n period=50n trig1=1 trig2=2
 .param trim0={trimcode-2*floor(trimcode/2)} trim1={floor(trimcode/2)-2*floor(trimcode/4)}
 .param trim2={floor(trimcode/4)-2*floor(trimcode/8)} trim3={floor(trimcode/8)}
 .param th0={thcode-2*floor(thcode/2)} th1={floor(thcode/2)-2*floor(thcode/4)}
@@ -45,7 +45,7 @@ rth3 th3_src th3_pin 1k
 * SPAD, HV node and its restorer, closed from 5 ns after a gate to 5 ns before the next
 vrestore restore 0 pulse(1 0 {tgate-5n} 100p 100p 20n {period})
 xhv gdrv cathode restore hv_node
-xspad cathode anode trig spad amp={amp}
+xspad cathode anode trig spad amp={amp} cj={spad_cj}
 vtrig trig 0 pwl(0 0 {trig1} 0 {trig1+20p} 1 {trig1+100p} 1 {trig1+120p} 0 {trig2} 0 {trig2+20p} 1 {trig2+100p} 1 {trig2+120p} 0)
 
 xafe gate arm trim0_pin trim1_pin trim2_pin trim3_pin th0_pin th1_pin th2_pin th3_pin gdrv anode det photon vdd vdd33 0 afe

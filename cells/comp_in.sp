@@ -1,6 +1,5 @@
 * comparator input stage, hv pmos pair with resistor loads
 .subckt comp_in INR IND OUTR OUTD TH0 TH1 TH2 TH3 PB33 NB VDD VDD33 VSS
-* VDD is not used inside this cell.
 
 * tail
 xmt CS PB33 VDD33 VDD33 sg13_hv_pmos w=4u l=1.5u m=18 $ 18 bias units, about 340 uA
@@ -30,9 +29,25 @@ xu3f S3 NB VSS VSS sg13_lv_nmos w=2u l=4u
 xu3g S3 NB VSS VSS sg13_lv_nmos w=2u l=4u
 xu3h S3 NB VSS VSS sg13_lv_nmos w=2u l=4u
 
-* threshold switches, sunk from OUTD
+* threshold switches, each unit steered between OUTD and VDD
+* An idle unit still carries its current into VDD, so no source node floats. A bare
+* switch left the operating point without a solution at ss_cold.
 xs0 OUTD TH0 S0 VSS sg13_lv_nmos w=0.5u l=0.13u $ scaled with the bit weight
 xs1 OUTD TH1 S1 VSS sg13_lv_nmos w=1u l=0.13u
 xs2 OUTD TH2 S2 VSS sg13_lv_nmos w=2u l=0.13u
 xs3 OUTD TH3 S3 VSS sg13_lv_nmos w=4u l=0.13u
+xd0 VDD TB0 S0 VSS sg13_lv_nmos w=0.5u l=0.13u $ as xs0
+xd1 VDD TB1 S1 VSS sg13_lv_nmos w=1u l=0.13u
+xd2 VDD TB2 S2 VSS sg13_lv_nmos w=2u l=0.13u
+xd3 VDD TB3 S3 VSS sg13_lv_nmos w=4u l=0.13u
+
+* code inverters, static
+xip0 TB0 TH0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ minimum, static
+xin0 TB0 TH0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, static
+xip1 TB1 TH1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xin1 TB1 TH1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xip2 TB2 TH2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xin2 TB2 TH2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xip3 TB3 TH3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xin3 TB3 TH3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends

@@ -6,10 +6,10 @@ xinvp inb IN VDD VDD sg13_lv_pmos w=2u l=0.13u     ; sized for the my gate
 xinvn inb IN VSS VSS sg13_lv_nmos w=1u l=0.13u     ; half the pmos
 
 * cascode bias
-* The cascode gates sit at VDD33/2 rather than VDD, because an hv NMOS with only
+* The cascode gates sit at 0.45 VDD33 rather than VDD, because an hv NMOS with only
 * VDD on its gate is far too slow at ss. The divider draws about 13 uA from VDD33.
-xrtop VDD33 bias VSS rppd w=0.5u l=250u            ; long bar, low static current
-xrbot bias VSS VSS rppd w=0.5u l=250u              ; matches xrtop
+xrtop VDD33 bias VSS rppd w=0.5u l=275u            ; long bar, low static current
+xrbot bias VSS VSS rppd w=0.5u l=225u              ; bias at 0.45 VDD33, keeps the lv drains under 1.32 V
 xcbias bias VSS cap_cmim w=8u l=8u                 ; holds bias through edges
 
 * lv pull-downs under hv cascodes
@@ -19,8 +19,8 @@ xcx x bias mx VSS sg13_hv_nmos w=12u l=0.45u ng=4  ; sets the x fall rate
 xcy y bias my VSS sg13_hv_nmos w=12u l=0.45u ng=4  ; as xcx
 
 * keepers
-xkx x y VDD33 VDD33 sg13_hv_pmos w=0.3u l=2u       ; weak hold only
-xky y x VDD33 VDD33 sg13_hv_pmos w=0.3u l=2u       ; as xkx
+xkx x y VDD33 VDD33 sg13_hv_pmos w=0.5u l=0.4u       ; holds x against leakage, a tenth of the pull-down
+xky y x VDD33 VDD33 sg13_hv_pmos w=0.5u l=0.4u       ; as xkx
 
 * pull-ups, enabled while their own node is low
 xpux x y sx VDD33 sg13_hv_pmos w=4u l=0.4u         ; x rise after y falls

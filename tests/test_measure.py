@@ -191,3 +191,15 @@ def test_command_line_prints_figures(tmp_path):
                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert "rise_ps = 240" in run.stdout
+
+
+@pytest.mark.parametrize("late", ["spread_high", "spread_low"])
+def test_spread_adds_both_cases(tmp_path, late):
+    quiet = quiet_waves()
+    noisy = quiet_waves()
+    noisy["v(det)"] = pulse(noisy["time"], 10.3e-9, 10.6e-9)
+    for name in ("spread_high", "spread_low"):
+        write(tmp_path / f"{name}.dat", noisy if name == late else quiet)
+    figures = measure.figures("spread", tmp_path)
+    assert figures["outputs"] == 1
+    assert figures["outputs_high" if late == "spread_high" else "outputs_low"] == 1

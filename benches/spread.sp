@@ -1,0 +1,26 @@
+* spread: no output at either gate edge with the SPAD at +12 % and -12 % of its capacitance
+.include pixel.sp
+
+.control
+alterparam spad_cj = 224f
+reset
+.endc
+.include trim_search.sp
+.control
+save v(cathode) v(det) v(photon) v(vdd_pad)
+tran 20p 76n
+set wr_singlescale
+set wr_vecnames
+wrdata spread_high.dat v(cathode) v(det) v(photon) v(vdd_pad)
+echo "residue_high_mv = $&residue_mv"
+alterparam spad_cj = 176f
+reset
+.endc
+.include trim_search.sp
+.control
+save v(cathode) v(det) v(photon) v(vdd_pad)
+tran 20p 76n
+wrdata spread_low.dat v(cathode) v(det) v(photon) v(vdd_pad)
+echo "residue_low_mv = $&residue_mv"
+.endc
+.end
