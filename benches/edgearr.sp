@@ -7,15 +7,15 @@ save v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
 set wr_singlescale
 set wr_vecnames
 
-alterparam trig1 = 15n
+alterparam trig1 = 205n
 reset
-tran 10p 30n
+tran 50p 220n
 wrdata edgearr_mid.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
 
-let early = 11n + edge_delay
+let early = 201n + edge_delay
 alterparam trig1 = $&early
 reset
-tran 10p 30n
+tran 50p 220n
 wrdata edgearr_early.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
 
 echo "residue_mv = $&residue_mv"

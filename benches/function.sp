@@ -4,11 +4,11 @@
 
 .control
 save v(cathode) v(anode) v(xafe.danode) v(det) v(photon) v(trig) v(vdd_pad) v(xafe.xcore.outr) v(xafe.xcore.outd)
-let early = 111n + edge_delay
-alterparam trig1 = 65n
+let early = 301n + edge_delay
+alterparam trig1 = 255n
 alterparam trig2 = $&early
 reset
-tran 20p 212n
+tran 50p 402n
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat v(cathode) v(anode) v(xafe.danode) v(det) v(photon) v(trig) v(vdd_pad) v(xafe.xcore.outr) v(xafe.xcore.outd)

@@ -3,43 +3,46 @@
 .include hv_node.sp
 .include ../cells/afe.sp
 
-.param amp=0.15 spad_cj=200f trimcode=7 thcode=4 tgate=10n period=50n trig1=1 trig2=2
+.param amp=0.15 spad_cj=200f trimcode=7 thcode=4 tgate=200n period=50n trig1=1 trig2=2 ramp=20n
 .param trim0={trimcode-2*floor(trimcode/2)} trim1={floor(trimcode/2)-2*floor(trimcode/4)}
 .param trim2={floor(trimcode/4)-2*floor(trimcode/8)} trim3={floor(trimcode/8)}
 .param th0={thcode-2*floor(thcode/2)} th1={floor(thcode/2)-2*floor(thcode/4)}
 .param th2={floor(thcode/4)-2*floor(thcode/8)} th3={floor(thcode/8)}
 
-* supplies through their pads
-vvdd vdd_pad 0 {vdd}
+* supplies through their pads, ramped from zero
+* The operating point is taken with every supply at zero, where it is unique, and the
+* front end then powers up in the transient. Its self-biased and latching blocks made
+* the operating point at full supply fail at some corners.
+vvdd vdd_pad 0 pwl(0 0 {ramp} {vdd})
 rvdd vdd_pad vdd 0.5
 cvdd vdd 0 50p
-vvdd33 vdd33_pad 0 {vdd33}
+vvdd33 vdd33_pad 0 pwl(0 0 {ramp} {vdd33})
 rvdd33 vdd33_pad vdd33 0.5
 cvdd33 vdd33 0 50p
 
 * gate and arm, each from a kit cell
 vgate gate_src 0 pulse(0 {vdd} {tgate} 100p 100p {10n-100p} {period})
 xgatedrv gate gate_src vdd 0 sg13g2_buf_2
-varmstart arm_start 0 pwl(0 {vdd} {tgate-5n} {vdd} {tgate-5n+100p} 0)
+varmstart arm_start 0 pwl(0 0 {ramp} {vdd} {tgate-5n} {vdd} {tgate-5n+100p} 0)
 varmcycle arm_cycle 0 pulse(0 {vdd} {tgate+20n} 100p 100p {10n-100p} {period})
 xarmdrv arm arm_start arm_cycle vdd 0 sg13g2_or2_1
 
 * static codes through 1 kOhm
-vtrim0 trim0_src 0 {vdd*trim0}
+vtrim0 trim0_src 0 pwl(0 0 {ramp} {vdd*trim0})
 rtrim0 trim0_src trim0_pin 1k
-vtrim1 trim1_src 0 {vdd*trim1}
+vtrim1 trim1_src 0 pwl(0 0 {ramp} {vdd*trim1})
 rtrim1 trim1_src trim1_pin 1k
-vtrim2 trim2_src 0 {vdd*trim2}
+vtrim2 trim2_src 0 pwl(0 0 {ramp} {vdd*trim2})
 rtrim2 trim2_src trim2_pin 1k
-vtrim3 trim3_src 0 {vdd*trim3}
+vtrim3 trim3_src 0 pwl(0 0 {ramp} {vdd*trim3})
 rtrim3 trim3_src trim3_pin 1k
-vth0 th0_src 0 {vdd*th0}
+vth0 th0_src 0 pwl(0 0 {ramp} {vdd*th0})
 rth0 th0_src th0_pin 1k
-vth1 th1_src 0 {vdd*th1}
+vth1 th1_src 0 pwl(0 0 {ramp} {vdd*th1})
 rth1 th1_src th1_pin 1k
-vth2 th2_src 0 {vdd*th2}
+vth2 th2_src 0 pwl(0 0 {ramp} {vdd*th2})
 rth2 th2_src th2_pin 1k
-vth3 th3_src 0 {vdd*th3}
+vth3 th3_src 0 pwl(0 0 {ramp} {vdd*th3})
 rth3 th3_src th3_pin 1k
 
 * SPAD, HV node and its restorer, closed from 5 ns after a gate to 5 ns before the next

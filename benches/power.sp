@@ -4,9 +4,9 @@
 
 .control
 save v(vdd_pad) v(vdd33_pad) i(vvdd) i(vvdd33)
-alterparam trig1 = 215n
+alterparam trig1 = 405n
 reset
-tran 20p 512n
+tran 50p 702n
 set wr_singlescale
 set wr_vecnames
 wrdata power.dat v(vdd_pad) v(vdd33_pad) i(vvdd) i(vvdd33)

@@ -12,6 +12,7 @@ import measure  # noqa: E402
 
 STEP = 1e-12
 VDD = 1.2
+GATE = measure.FIRST_GATE
 
 
 def ramp(time, start, duration, low, high):
@@ -51,8 +52,8 @@ def test_transition_time_refuses_the_wrong_edge():
 
 
 def edge_waves(rise, fall):
-    time = timeline(30e-9)
-    cathode = 15 + ramp(time, 10e-9, rise, 0, 2.5) - ramp(time, 20e-9, fall, 0, 2.5)
+    time = timeline(GATE + 20e-9)
+    cathode = 15 + ramp(time, GATE, rise, 0, 2.5) - ramp(time, GATE + 10e-9, fall, 0, 2.5)
     return {"time": time, "v(cathode)": cathode, "v(vdd_pad)": np.full_like(time, VDD)}
 
 
@@ -66,12 +67,12 @@ def test_edge_figures_keep_rise_and_fall_apart():
     assert swapped["fall_ps"] == pytest.approx(240, rel=1e-2)
 
 
-def aval_waves(delay, quench, trigger=15e-9):
-    time = timeline(30e-9)
+def aval_waves(delay, quench, trigger=GATE + 5e-9):
+    time = timeline(GATE + 20e-9)
     return {
         "time": time,
         "v(trig)": pulse(time, trigger - 10e-12, trigger + 90e-12, 1.0),
-        "v(det)": pulse(time, trigger + delay - 10e-12, 29e-9),
+        "v(det)": pulse(time, trigger + delay - 10e-12, GATE + 19e-9),
         "v(anode)": ramp(time, trigger + quench - 0.5e-9, 0.5e-9 * 3.3 / 2.5, 0, 3.3),
         "v(xafe.sense_r)": pulse(time, trigger, trigger + delay + 0.2e-9, 0.12),
         "v(cathode)": np.full_like(time, 15.0),
@@ -90,13 +91,13 @@ def test_aval_figures_in_both_orders(delays):
 
 
 def test_edgearr_delta_is_absolute_in_both_orders():
-    later = measure.edgearr_figures(aval_waves(0.8e-9, 2e-9), aval_waves(1.1e-9, 2e-9, trigger=11.3e-9))
-    sooner = measure.edgearr_figures(aval_waves(1.1e-9, 2e-9), aval_waves(0.8e-9, 2e-9, trigger=11.3e-9))
+    later = measure.edgearr_figures(aval_waves(0.8e-9, 2e-9), aval_waves(1.1e-9, 2e-9, trigger=GATE + 1.3e-9))
+    sooner = measure.edgearr_figures(aval_waves(1.1e-9, 2e-9), aval_waves(0.8e-9, 2e-9, trigger=GATE + 1.3e-9))
     assert later["delta_ps"] == pytest.approx(300, abs=2)
     assert sooner["delta_ps"] == pytest.approx(300, abs=2)
 
 
-def quiet_waves(stop=76e-9):
+def quiet_waves(stop=GATE + 66e-9):
     time = timeline(stop)
     return {"time": time, "v(det)": np.zeros_like(time), "v(photon)": np.zeros_like(time),
             "v(cathode)": np.full_like(time, 15.0), "v(vdd_pad)": np.full_like(time, VDD)}
@@ -106,19 +107,19 @@ def test_falseout_counts_edge_pulses_and_photon():
     waves = quiet_waves()
     assert measure.falseout_figures(waves, 2)["outputs"] == 0
     time = waves["time"]
-    waves["v(det)"] = pulse(time, 10.3e-9, 10.6e-9) + pulse(time, 70.2e-9, 70.5e-9)
+    waves["v(det)"] = pulse(time, GATE + 0.3e-9, GATE + 0.6e-9) + pulse(time, GATE + 60.2e-9, GATE + 60.5e-9)
     assert measure.falseout_figures(waves, 2)["outputs"] == 2
-    waves["v(photon)"] = pulse(time, 10.5e-9, 30e-9)
+    waves["v(photon)"] = pulse(time, GATE + 0.5e-9, GATE + 20e-9)
     assert measure.falseout_figures(waves, 2)["outputs"] == 3
 
 
 def test_falseout_refuses_a_short_run():
     with pytest.raises(measure.MeasureError):
-        measure.falseout_figures(quiet_waves(40e-9), 2)
+        measure.falseout_figures(quiet_waves(GATE + 30e-9), 2)
 
 
 def test_supply_power_of_known_currents():
-    time = np.linspace(0, 600e-9, 6001)
+    time = np.linspace(0, GATE + 600e-9, 8001)
     waves = {"time": time, "v(vdd_pad)": np.full_like(time, 1.2), "v(vdd33_pad)": np.full_like(time, 3.3),
              "i(vvdd)": np.full_like(time, -1e-3), "i(vvdd33)": np.full_like(time, -0.5e-3)}
     assert measure.power_figures(waves, 10)["total_mw"] == pytest.approx(1.2 + 1.65, rel=1e-6)
@@ -127,12 +128,12 @@ def test_supply_power_of_known_currents():
 
 
 def function_waves(photon_gates=(1, 2)):
-    time = timeline(212e-9)
+    time = timeline(GATE + 202e-9)
     trig = np.zeros_like(time)
     photon = np.zeros_like(time)
     anode = np.zeros_like(time)
     det = np.zeros_like(time)
-    for number, moment in ((1, 65e-9), (2, 111.3e-9)):
+    for number, moment in ((1, GATE + 55e-9), (2, GATE + 101.3e-9)):
         trig += pulse(time, moment - 10e-12, moment + 90e-12, 1.0)
         det += pulse(time, moment + 0.8e-9, moment + 1.5e-9)
         anode += pulse(time, moment + 1.5e-9, measure.gate_opens(number) + 25e-9, 3.3, edge=0.3e-9)
@@ -159,7 +160,7 @@ def test_function_fails_a_photon_in_the_wrong_gate():
 def test_function_fails_an_anode_left_high():
     waves = function_waves()
     time = waves["time"]
-    waves["v(xafe.danode)"] = waves["v(xafe.danode)"] + pulse(time, 150e-9, 212e-9, 0.2)
+    waves["v(xafe.danode)"] = waves["v(xafe.danode)"] + pulse(time, GATE + 140e-9, GATE + 202e-9, 0.2)
     figures = measure.function_figures(waves, (1, 2))
     assert figures["recharge_ok"] == 0
     assert figures["ok"] == 0
@@ -197,7 +198,7 @@ def test_command_line_prints_figures(tmp_path):
 def test_spread_adds_both_cases(tmp_path, late):
     quiet = quiet_waves()
     noisy = quiet_waves()
-    noisy["v(det)"] = pulse(noisy["time"], 10.3e-9, 10.6e-9)
+    noisy["v(det)"] = pulse(noisy["time"], GATE + 0.3e-9, GATE + 0.6e-9)
     for name in ("spread_high", "spread_low"):
         write(tmp_path / f"{name}.dat", noisy if name == late else quiet)
     figures = measure.figures("spread", tmp_path)
