@@ -17,3 +17,14 @@ A lower static current was tried in the level shifter's cascode divider, with rp
 ## Operating point lost at ss_cold and ss_hot
 
 Every pixel bench stopped at the ss corners with the operating point unsolved (gmin and source stepping failed, then the transient fallback failed at its first step), while the blocks converged one at a time. Dropping blocks showed two causes. The level shifters' latch nodes were held high only by 0.3/2 um keepers, whose current at ss and -20 C is close to the pull-downs' leakage, so six nearly floating nodes shared one Newton solve. The keepers are now 0.5/0.4 um, about a tenth of the pull-down. The threshold units in comp_in had bare switches, so an idle unit's source node floated. Each unit is now steered between OUTD and VDD, which also keeps the mirror settled when the code changes.
+
+## Operating point still lost after the keeper change
+
+With the stronger keepers the ss corners solved, but tt and ff_cold then failed in the same way, and dropping single capacitors of the trim array moved the failure about. The operating point at full supply was simply ill-conditioned, with six latches, a self-biased reference and long rppd bars in one Newton solve. The pixel benches now take their operating point with every supply at zero and ramp the supplies over 20 ns, with ARM held high. The first gate opens at 200 ns. The bias lines were within 0.1 % of their final values by 195 ns at ss_cold. Every bench's first transient is thus a power-up, which the flag's unknown power-up state needed anyway.
+
+## Departures from the plan
+
+- The trim LSB is 4.7 fF, 3 % of the driven capacitance, rather than 1.6 to 1.8 %. The codes span 0.79 to 1.24 of the driven capacitance, so a SPAD at +12 % on a die with small cmim (0.9) is still inside the range. Half an LSB is about 2.4 mV of residue at the largest spike.
+- The fixed capacitor on DANODE matches the real anode's effective capacitance (its junction in series with the cathode node), not its junction capacitance. See the first note.
+- gate_drv sets its slew with a series rppd on each output device, so that the spread between ss_hot and ff_cold follows the resistor rather than the transistors.
+- The level shifter uses lv input devices under hv cascodes biased at 0.45 VDD33, so the quench path needs no hv NMOS driven from 1.08 V.

@@ -1,0 +1,62 @@
+# priquench
+
+priquench is a fast-gated active quenching front end for one SPAD pixel of a time-gated single-photon sensor (ranging, fluorescence lifetime) on IHP SG13G2. The gate edge drives the SPAD cathode and, from the same driver node, a dummy anode made of a trimmed cap_cmim. Both anodes return to ground through equal 90 Ohm sense resistors, so the edge feedthrough reaches the comparator as common mode and only the avalanche is differential. The comparator therefore runs at a 40 mV threshold with no masking at either gate edge, and a photon that arrives while the gate opens is detected as fast as one in mid-gate.
+
+This is the first release: the whole analog front end `afe` on transistors, with its benches run at every corner. The core is not drawn yet, so every figure below comes from the schematic.
+
+## Block diagram
+
+```
+                                       bench: V_BD --restorer--+--R_HV-- V_HV
+                                                               |
+GATE -[lvlshift]-[gate_drv]- GDRV -+- C_HV (bench) - CATHODE -|SPAD|- ANODE -[quench]- SENSE_R -[sense_res]- VSS
+                                   |
+                                   +-[trim_cap: base + 4-bit trim]- DANODE -[quench]- SENSE_D -[sense_res]- VSS
+
+SENSE_R, SENSE_D -[comp_in: hv PMOS pair, rppd loads, TH offset]- OUTR, OUTD -[comp_out]- DET -[flag]- PHOTON
+                                                                              ARM (reset) -^   |
+                                        both quench cells <-[lvlshift]- Q --------------------+
+[bias] -> comp_in tail and threshold units, comp_out
+```
+
+`core` (cells/core.sp) holds both sense resistors, the trim array with its four static level shifters, comp_in and comp_out. `afe` (cells/afe.sp) adds the gate path, the bias, the flag and the two quench cells on one level shifter. Every leaf block is one hand-written subcircuit in cells/.
+
+| port of afe | dir | level | use |
+|---|---|---|---|
+| VDD, VDD33, VSS | supply | 1.2 V, 3.3 V, 0 | lv logic and comp_out, hv blocks |
+| GATE | in | 1.2 V | gate window, 10 ns high every 50 ns |
+| ARM | in | 1.2 V | clears the flag and recharges both anodes, 20 to 30 ns after GATE rises |
+| TRIM0..3 | in, static | 1.2 V | dummy code, binary, 4.7 fF a step |
+| TH0..3 | in, static | 1.2 V | threshold, 10 mV a step at typical |
+| GDRV | out | 0 to VDD33 | to the HV coupling capacitor |
+| ANODE | inout | 0 to VDD33 | SPAD anode |
+| DET | out | 1.2 V | comparator output |
+| PHOTON | out | 1.2 V | latched detection, cleared by ARM |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The tools are ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command, which this project requires and does not contain. The main job, the function bench at typical on a fresh machine:
+
+    make demo
+
+The tests:
+
+    make check
+
+Sign-off is `signoff run signoff/priquench.toml`. Only SIGNOFF PASS on its last line is signed off. Until every item of signoff/pending is closed the run ends in SIGNOFF OPEN, and `.ci/run` prints that list. One bench at one corner runs with `make bench BENCH=aval CORNER=ss_hot`.
+
+CI_TIME
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| cells/ | leaf blocks, then core.sp and afe.sp |
+| benches/ | ngspice decks, the SPAD and HV node models (spad.sp, hv_node.sp), the shared harness (pixel.sp) and trim search (trim_search.sp), and measure.py, which turns their waveforms into figures |
+| signoff/ | priquench.toml, the locked limits, and pending |
+| tests/ | pytest cases of the measurements; faults/ holds the planted faults |
+| doc/ | design_review.rst, design_notes.md |
