@@ -10,17 +10,17 @@ alterparam trig1 = 205n
 
 alterparam amp = 0.1
 reset
-tran 50p 220n
+tran 100p 220n
 wrdata aval_100.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
 
 alterparam amp = 0.15
 reset
-tran 50p 220n
+tran 100p 220n
 wrdata aval_150.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
 
 alterparam amp = 0.2
 reset
-tran 50p 220n
+tran 100p 220n
 wrdata aval_200.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
 
 echo "residue_mv = $&residue_mv"

@@ -3,7 +3,7 @@
 
 .control
 save v(cathode) v(gdrv) v(vdd_pad)
-tran 50p 220n
+tran 100p 220n
 set wr_singlescale
 set wr_vecnames
 wrdata edge.dat v(cathode) v(gdrv) v(vdd_pad)

@@ -9,13 +9,13 @@ set wr_vecnames
 
 alterparam trig1 = 205n
 reset
-tran 50p 220n
+tran 100p 220n
 wrdata edgearr_mid.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
 
 let early = 201n + edge_delay
 alterparam trig1 = $&early
 reset
-tran 50p 220n
+tran 100p 220n
 wrdata edgearr_early.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
 
 echo "residue_mv = $&residue_mv"

@@ -4,7 +4,7 @@
 
 .control
 save v(cathode) v(det) v(photon) v(vdd_pad)
-tran 50p 266n
+tran 100p 266n
 set wr_singlescale
 set wr_vecnames
 wrdata falseout.dat v(cathode) v(det) v(photon) v(vdd_pad)

@@ -8,7 +8,7 @@ let early = 301n + edge_delay
 alterparam trig1 = 255n
 alterparam trig2 = $&early
 reset
-tran 50p 402n
+tran 100p 402n
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat v(cathode) v(anode) v(xafe.danode) v(det) v(photon) v(trig) v(vdd_pad) v(xafe.xcore.outr) v(xafe.xcore.outd)

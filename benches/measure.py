@@ -92,10 +92,15 @@ def transition_time(time, values, start, stop, low, high, rising):
     return second - first
 
 
-def gate_off_error(waves, gates):
-    """Worst distance of the cathode from V_BD just before each gate, in volts."""
+def gate_off_levels(waves, gates):
+    """The cathode just before each gate, in volts."""
     time, cathode = wave(waves, "time"), wave(waves, "v(cathode)")
-    return max(abs(value_at(time, cathode, gate_opens(number) - 0.2e-9) - BREAKDOWN) for number in range(gates))
+    return [value_at(time, cathode, gate_opens(number) - 0.2e-9) for number in range(gates)]
+
+
+def gate_off_error(waves, gates):
+    """Worst distance of the cathode from V_BD just before a gate, in volts."""
+    return max(abs(level - BREAKDOWN) for level in gate_off_levels(waves, gates))
 
 
 def logic_half(waves):
@@ -171,7 +176,10 @@ def falseout_figures(waves, gates):
         for edge in (gate_opens(number), gate_opens(number) + GATE_WIDTH):
             outputs += len(rises_between(waves, "v(det)", edge - 1e-9, edge + 4e-9))
     outputs += len(rises_between(waves, "v(photon)", gate_opens(0) - 1e-9, time[-1]))
-    return {"outputs": outputs, "gate_off_error_mv": 1e3 * gate_off_error(waves, gates)}
+    figures = {"outputs": outputs, "gate_off_error_mv": 1e3 * gate_off_error(waves, gates)}
+    for number, level in enumerate(gate_off_levels(waves, gates)):
+        figures[f"cathode_before_gate{number}_v"] = level
+    return figures
 
 
 def supply_power(waves, start, stop):
@@ -230,6 +238,8 @@ def function_figures(waves, lit):
     figures["outr_peak_v"] = float(np.max(wave(waves, "v(xafe.xcore.outr)")))
     figures["outd_peak_v"] = float(np.max(wave(waves, "v(xafe.xcore.outd)")))
     figures["gate_off_error_mv"] = 1e3 * error
+    for number, level in enumerate(gate_off_levels(waves, gates)):
+        figures[f"cathode_before_gate{number}_v"] = level
     return figures
 
 

@@ -6,7 +6,7 @@
 save v(vdd_pad) v(vdd33_pad) i(vvdd) i(vvdd33)
 alterparam trig1 = 405n
 reset
-tran 50p 702n
+tran 100p 702n
 set wr_singlescale
 set wr_vecnames
 wrdata power.dat v(vdd_pad) v(vdd33_pad) i(vvdd) i(vvdd33)

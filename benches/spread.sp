@@ -8,7 +8,7 @@ reset
 .include trim_search.sp
 .control
 save v(cathode) v(det) v(photon) v(vdd_pad)
-tran 50p 266n
+tran 100p 266n
 set wr_singlescale
 set wr_vecnames
 wrdata spread_high.dat v(cathode) v(det) v(photon) v(vdd_pad)
@@ -19,7 +19,7 @@ reset
 .include trim_search.sp
 .control
 save v(cathode) v(det) v(photon) v(vdd_pad)
-tran 50p 266n
+tran 100p 266n
 wrdata spread_low.dat v(cathode) v(det) v(photon) v(vdd_pad)
 echo "residue_low_mv = $&residue_mv"
 .endc

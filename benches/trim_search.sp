@@ -21,7 +21,7 @@ while search_high - search_low > 1
   let search_code = floor((search_low + search_high) / 2)
   alterparam trimcode = $&search_code
   reset
-  tran 50p 204n
+  tran 100p 204n
   let search_diff = v(xafe.sense_r) - v(xafe.sense_d)
   meas tran search_top max search_diff from=199.5n to=204n
   meas tran search_bottom min search_diff from=199.5n to=204n
@@ -35,7 +35,7 @@ end
 * the two codes either side of the sign change
 alterparam trimcode = $&search_low
 reset
-tran 50p 204n
+tran 100p 204n
 let search_diff = v(xafe.sense_r) - v(xafe.sense_d)
 meas tran search_top max search_diff from=199.5n to=204n
 meas tran search_bottom min search_diff from=199.5n to=204n
@@ -45,7 +45,7 @@ if abs(search_bottom) > peak_low
 end
 alterparam trimcode = $&search_high
 reset
-tran 50p 204n
+tran 100p 204n
 let search_diff = v(xafe.sense_r) - v(xafe.sense_d)
 meas tran search_top max search_diff from=199.5n to=204n
 meas tran search_bottom min search_diff from=199.5n to=204n

@@ -204,3 +204,15 @@ def test_spread_adds_both_cases(tmp_path, late):
     figures = measure.figures("spread", tmp_path)
     assert figures["outputs"] == 1
     assert figures["outputs_high" if late == "spread_high" else "outputs_low"] == 1
+
+
+def test_gate_off_levels_pick_the_worst_gate_in_both_orders():
+    for low_gate in (0, 1):
+        waves = quiet_waves()
+        time = waves["time"]
+        start = measure.gate_opens(low_gate) - 1e-9
+        waves["v(cathode)"] = waves["v(cathode)"] - pulse(time, start, start + 0.9e-9, 0.05, edge=1e-12)
+        figures = measure.falseout_figures(waves, 2)
+        assert figures["gate_off_error_mv"] == pytest.approx(50, abs=0.5)
+        assert figures[f"cathode_before_gate{low_gate}_v"] == pytest.approx(14.95, abs=1e-3)
+        assert figures[f"cathode_before_gate{1 - low_gate}_v"] == pytest.approx(15.0, abs=1e-3)
