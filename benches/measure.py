@@ -220,9 +220,15 @@ def function_figures(waves, lit):
             parts["det_quiet_ok"] = 0
         if number in triggers:
             try:
-                quenched = first_crossing(time, anode, QUENCH_LEVEL, True, triggers[number], opens + GATE_WIDTH)
+                first_crossing(time, anode, QUENCH_LEVEL, True, triggers[number], opens + GATE_WIDTH)
             except MeasureError:
                 parts["quench_ok"] = 0
+            # The avalanche ends once the anode has risen by the excess bias, which is 2.75 V
+            # at VDD33 = 3.63 V, so the hold is judged from 90 % of the anode's quenched level.
+            held = 0.9 * np.max(window(time, anode, triggers[number], opens + GATE_WIDTH))
+            try:
+                quenched = first_crossing(time, anode, held, True, triggers[number], opens + GATE_WIDTH)
+            except MeasureError:
                 quenched = opens + GATE_WIDTH
             if np.max(window(time, reverse, quenched, following - 1e-9)) > BREAKDOWN + RESTORE_TOLERANCE:
                 parts["below_breakdown_ok"] = 0

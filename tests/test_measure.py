@@ -216,3 +216,12 @@ def test_gate_off_levels_pick_the_worst_gate_in_both_orders():
         assert figures["gate_off_error_mv"] == pytest.approx(50, abs=0.5)
         assert figures[f"cathode_before_gate{low_gate}_v"] == pytest.approx(14.95, abs=1e-3)
         assert figures[f"cathode_before_gate{1 - low_gate}_v"] == pytest.approx(15.0, abs=1e-3)
+
+
+def test_function_fails_a_spad_back_above_breakdown():
+    waves = function_waves()
+    time = waves["time"]
+    waves["v(cathode)"] = waves["v(cathode)"] + pulse(time, GATE + 65e-9, GATE + 66e-9, 2.0)
+    figures = measure.function_figures(waves, (1, 2))
+    assert figures["below_breakdown_ok"] == 0
+    assert figures["ok"] == 0

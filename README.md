@@ -35,7 +35,29 @@ SENSE_R, SENSE_D -[comp_in: hv PMOS pair, rppd loads, TH offset]- OUTR, OUTD -[c
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is extracted yet), as judged by `signoff run signoff/priquench.toml` in the `.ci/run` of 2026-12-20 on a clean clone, at the corners tt, ss_cold, ss_hot and ff_cold (slow corners with wcs passives, fast with bcs). The worst corner is named. The function figure at ff_cold is from the run after the fix to the function bench's breakdown window (see doc/design_notes.md).
+
+| row | limit | worst value | at |
+|---|---|---|---|
+| cathode gate edge, rise 20-80 % | 500 ps | 431 ps (255 ps at ff_cold) | ss_hot |
+| cathode gate edge, fall 80-20 % | 500 ps | 417 ps (262 ps at ff_cold) | ss_hot |
+| detection delay, 100 mV | 1.5 ns | 1048 ps | ss_hot |
+| detection delay, 150 mV | 1.5 ns | 802 ps | ss_hot |
+| detection delay, 200 mV | 1.5 ns | 703 ps | ss_hot |
+| detection spread, 100 to 200 mV | 500 ps | 345 ps | ss_hot |
+| quench time, 100 mV | 3 ns (stretch 2 ns) | 2378 ps, stretch missed | ss_hot |
+| quench time, 150 mV | 3 ns (stretch 2 ns) | 2112 ps, stretch missed | ss_hot |
+| quench time, 200 mV | 3 ns (stretch 2 ns) | 2009 ps, stretch missed | ss_hot |
+| outputs at either gate edge, trimmed | 0 | 0 at every corner | |
+| the same over 30 mismatch samples (SPAD +-10 %) | 0 | 0 in every sample | tt |
+| the same with the SPAD at +12 % and -12 % | 0 | 0 at every corner | |
+| 150 mV avalanche 1 ns after the opening edge against mid-gate | 400 ps | 6.3 ps | ss_hot |
+| threshold offset sigma, untrimmed, 30 samples | 8 mV | 4.54 mV | tt |
+| supply power, 20 MHz gate, one detection in ten | 3 mW | 2.44 mW | tt |
+| function, four gates with two avalanches | ok = 1 | 1 at every corner | |
+| bias start-up | 1000 ns | 89 ns | ss_hot |
+
+The residue left on the sense nodes at the opening edge after the trim search is 2.8 to 4.3 mV, against a threshold that the 40 mV code puts at 32.7 mV (ss_cold) to 44.3 mV (ss_hot). The trip level at code 10 is 0.22 V at ss_cold, a little under the 0.25 V that comp_out was sized for; comp_out still resolves there. The model, the jitter estimate and the hold-off sequencer with its flow are not built yet, so their rows stand in signoff/pending.
 
 ## Running it
 
@@ -49,7 +71,7 @@ The tests:
 
 Sign-off is `signoff run signoff/priquench.toml`. Only SIGNOFF PASS on its last line is signed off. Until every item of signoff/pending is closed the run ends in SIGNOFF OPEN, and `.ci/run` prints that list. One bench at one corner runs with `make bench BENCH=aval CORNER=ss_hot`.
 
-CI_TIME
+A whole `.ci/run` (tests, then the sign-off run with 30 mismatch samples for two rows and the planted fault) took 1324 s on 8 cores.
 
 ## Layout of the project
 
