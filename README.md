@@ -35,7 +35,7 @@ SENSE_R, SENSE_D -[comp_in: hv PMOS pair, rppd loads, TH offset]- OUTR, OUTD -[c
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), as judged by `signoff run signoff/priquench.toml` in the `.ci/run` of 2026-12-20 on a clean clone, at the corners tt, ss_cold, ss_hot and ff_cold (slow corners with wcs passives, fast with bcs). The worst corner is named. The function figure at ff_cold is from the run after the fix to the function bench's breakdown window (see doc/design_notes.md).
+Every figure below is from the schematic (no layout is extracted yet), as judged by `signoff run signoff/priquench.toml` in the `.ci/run` of 2026-12-20 on a clean clone (SIGNOFF OPEN), at the corners tt, ss_cold, ss_hot and ff_cold (slow corners with wcs passives, fast with bcs). The worst corner is named.
 
 | row | limit | worst value | at |
 |---|---|---|---|
@@ -71,7 +71,7 @@ The tests:
 
 Sign-off is `signoff run signoff/priquench.toml`. Only SIGNOFF PASS on its last line is signed off. Until every item of signoff/pending is closed the run ends in SIGNOFF OPEN, and `.ci/run` prints that list. One bench at one corner runs with `make bench BENCH=aval CORNER=ss_hot`.
 
-A whole `.ci/run` (tests, then the sign-off run with 30 mismatch samples for two rows and the planted fault) took 1324 s on 8 cores.
+A whole `.ci/run` (tests, then the sign-off run with 30 mismatch samples for two rows and the planted fault) took 1226 s on 8 cores.
 
 ## Layout of the project
 

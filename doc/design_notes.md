@@ -32,3 +32,7 @@ With the stronger keepers the ss corners solved, but tt and ff_cold then failed 
 ## Detection spread of 523 ps at ss_hot
 
 At ss_hot the 100 mV avalanche was detected after 1426 ps and the 200 mV one after 903 ps, a spread of 523 ps against 500. The real sense peak for that case is only 64 mV, because the cathode droops about 1 V/ns, so the overdrive at the 44 mV threshold is about 20 mV. The time was lost in comp_out, not in comp_in: OUTR crossed OUTD about 410 ps after onset, but the comparison node Z had to climb from near ground to about 0.5 V before the replica stage switched. The replica PMOS was cut from a half to a quarter of its mirror, so it trips early on the Z ramp, and the comp_out tail went from 8 to 10 units. The 5 mV of offset that this adds is taken out by the threshold reference width in bias (4.2 to 4.9 um), which keeps code 4 at 40 mV at tt. The spread at ss_hot is now 345 ps, and comp_out draws about 0.12 mW more.
+
+## Function bench failing at ff_cold on the breakdown check
+
+After the comp_out speed-up the function bench reported below_breakdown_ok = 0 at ff_cold. The check had started its window at the quench time, when the anode crosses 2.5 V. At ff_cold the excess bias is 2.75 V, so at that instant the SPAD is still 80 mV above breakdown and the avalanche is still ending; 250 ps later it sat at 13.9 V. The window now starts when the anode reaches 90 % of its quenched level, and a test case keeps a SPAD that goes back above breakdown during the hold failing.
