@@ -83,5 +83,31 @@ let outd_trip_code10 = od10
 echo "trip_code10_mv = $&trip_code10_mv"
 echo "outr_trip_code10 = $&outr_trip_code10"
 echo "outd_trip_code10 = $&outd_trip_code10"
+
+* code 1
+alterparam c0=1
+alterparam c1=0
+alterparam c2=0
+alterparam c3=0
+reset
+tran 0.5n 1.2u
+let half = v(vdd)[0]/2
+meas tran ir1 find v(INR) when v(DET)=$&half rise=1
+meas tran id1 find v(IND) when v(DET)=$&half rise=1
+let trip_code1_mv = 1000*(ir1-id1)
+echo "trip_code1_mv = $&trip_code1_mv"
+
+* code 15
+alterparam c0=1
+alterparam c1=1
+alterparam c2=1
+alterparam c3=1
+reset
+tran 0.5n 1.2u
+let half = v(vdd)[0]/2
+meas tran ir15 find v(INR) when v(DET)=$&half rise=1
+meas tran id15 find v(IND) when v(DET)=$&half rise=1
+let trip_code15_mv = 1000*(ir15-id15)
+echo "trip_code15_mv = $&trip_code15_mv"
 .endc
 .end

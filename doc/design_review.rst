@@ -80,8 +80,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - S3
      - The 40 mV rows run at whatever threshold code 4 gives at a corner, and no row holds the 20 to 100 mV range.
      - medium
-     - See signoff/pending.
-     - offset bench prints the trip point at codes 2, 4 and 10 at every corner.
+     - Two rows of the project's own hold the span at every corner: the trip point at code 1 must be 20 mV or less and at code 15 100 mV or more. Running the 40 mV rows at the code whose trip point is nearest 40 mV at each corner is not built and stands in signoff/pending.
+     - offset bench (trip_code1_mv, trip_code15_mv, and codes 2, 4 and 10) at every corner.
    * - S4
      - No bench runs the hold-off sequencer with the transistor front end, so a sequencer that raises ARM one clock early passes every row.
      - medium

@@ -56,6 +56,8 @@ Every figure below is from the schematic (no layout is extracted yet), as judged
 | supply power, 20 MHz gate, one detection in ten | 3 mW | 2.44 mW | tt |
 | function, four gates with two avalanches | ok = 1 | 1 at every corner | |
 | bias start-up | 1000 ns | 89 ns | ss_hot |
+| threshold at code 1 (project row) | 20 mV or less | 9.1 mV | ss_hot |
+| threshold at code 15 (project row) | 100 mV or more | 118.6 mV | ss_cold |
 
 The residue left on the sense nodes at the opening edge after the trim search is 2.8 to 4.3 mV, against a threshold that the 40 mV code puts at 32.7 mV (ss_cold) to 44.3 mV (ss_hot). The trip level at code 10 is 0.22 V at ss_cold, a little under the 0.25 V that comp_out was sized for; comp_out still resolves there. The model, the jitter estimate and the hold-off sequencer with its flow are not built yet, so their rows stand in signoff/pending.
 
