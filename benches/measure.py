@@ -103,6 +103,14 @@ def gate_off_error(waves, gates):
     return max(abs(level - BREAKDOWN) for level in gate_off_levels(waves, gates))
 
 
+def gate_off_figures(waves, gates):
+    """The worst gate-off error and the cathode level before each gate, as printed figures."""
+    figures = {"gate_off_error_mv": 1e3 * gate_off_error(waves, gates)}
+    for number, level in enumerate(gate_off_levels(waves, gates)):
+        figures[f"cathode_before_gate{number}_v"] = level
+    return figures
+
+
 def logic_half(waves):
     return float(np.median(wave(waves, "v(vdd_pad)"))) / 2
 
@@ -176,10 +184,7 @@ def falseout_figures(waves, gates):
         for edge in (gate_opens(number), gate_opens(number) + GATE_WIDTH):
             outputs += len(rises_between(waves, "v(det)", edge - 1e-9, edge + 4e-9))
     outputs += len(rises_between(waves, "v(photon)", gate_opens(0) - 1e-9, time[-1]))
-    figures = {"outputs": outputs, "gate_off_error_mv": 1e3 * gate_off_error(waves, gates)}
-    for number, level in enumerate(gate_off_levels(waves, gates)):
-        figures[f"cathode_before_gate{number}_v"] = level
-    return figures
+    return {"outputs": outputs, **gate_off_figures(waves, gates)}
 
 
 def supply_power(waves, start, stop):
@@ -235,17 +240,15 @@ def function_figures(waves, lit):
         for node in (anode, dummy):
             if value_at(time, node, following - 1e-9) > RECHARGED:
                 parts["recharge_ok"] = 0
-    error = gate_off_error(waves, gates)
-    parts["gate_off_ok"] = int(error <= RESTORE_TOLERANCE)
+    gate_off = gate_off_figures(waves, gates)
+    parts["gate_off_ok"] = int(gate_off["gate_off_error_mv"] <= 1e3 * RESTORE_TOLERANCE)
     det_during_arm = int(len(rises_between(waves, "v(det)", 0, time[-1])) > len(outside(rises_between(waves, "v(det)", 0, time[-1]), arms)))
     figures = dict(parts)
     figures["ok"] = int(all(parts.values()))
     figures["det_during_arm"] = det_during_arm
     figures["outr_peak_v"] = float(np.max(wave(waves, "v(xafe.xcore.outr)")))
     figures["outd_peak_v"] = float(np.max(wave(waves, "v(xafe.xcore.outd)")))
-    figures["gate_off_error_mv"] = 1e3 * error
-    for number, level in enumerate(gate_off_levels(waves, gates)):
-        figures[f"cathode_before_gate{number}_v"] = level
+    figures.update(gate_off)
     return figures
 
 
