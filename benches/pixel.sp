@@ -1,6 +1,7 @@
 * pixel testbench: afe with the SPAD, its HV node, drivers and loads
 .include spad.sp
 .include hv_node.sp
+.include ../cells/core.sp
 .include ../cells/afe.sp
 
 .param amp=0.15 spad_cj=200f trimcode=7 thcode=4 tgate=200n period=50n trig1=1 trig2=2 ramp=20n
