@@ -262,70 +262,86 @@ def draw_threshold(cell, pads, tap_top):
 
 
 def draw_switches(cell, pads, tap_bottom, tracks):
-    """Per bit: switch pair on a shared source, code inverter, gate tracks, TH pad."""
+    """Switch pairs beside the OUTD drop, code inverters to their left, code tracks below."""
     upper_tracks, lower_tracks, spans = tracks
     vdd_bus = tap_bottom - 0.6
     outd_bus = tap_bottom - 1.3
     stack_y = tap_bottom - 2.0
     base = stack_y - 4.4
-    tb_track = base - 1.2
-    th_track = base - 1.8
-    edge = th_track - 1.0
+    order = [3, 2, 1, 0]
+    code_tracks = {}
+    for index, bit in enumerate(order):
+        code_tracks[("TB", bit)] = base - 1.2 - 1.2 * index
+        code_tracks[("TH", bit)] = base - 1.8 - 1.2 * index
+    edge = min(code_tracks.values()) - 0.7
 
+    def gate(x, track):
+        box(cell, "GatPoly", x - 0.065, base - 0.3, x + 0.065, base - 0.18)
+        gate_contact(cell, x, base - 0.42, 0.3)
+        vbar(cell, "Metal1", x, track - 0.105, base - 0.29, 0.26)
+        via(cell, x, track, "Metal1", "Metal2")
+
+    # switch pairs on a shared source, OUTD left, VDD right
+    pair_x = {bit: 33.4 + 2.0 * bit for bit in range(4)}
     for bit, width in enumerate(SWITCH_WIDTHS):
-        x = 2.0 + 10.0 * bit
-        w = f"{width}u"
-        device(cell, "nmos", x, base, w=w, l="0.13u")
-        device(cell, "nmos", x + 0.51, base, w=w, l="0.13u")
+        x = pair_x[bit]
+        device(cell, "nmos", x, base, w=f"{width}u", l="0.13u")
+        device(cell, "nmos", x + 0.51, base, w=f"{width}u", l="0.13u")
         vbar(cell, "Metal1", x + 0.15, base, outd_bus + 0.105, 0.16)
         via(cell, x + 0.15, outd_bus, "Metal1", "Metal2")
         vbar(cell, "Metal1", x + 0.66, base, stack_y, 0.16)
         stack(cell, x + 0.66, stack_y)
         vbar(cell, "Metal1", x + 1.17, base, vdd_bus + 0.105, 0.16)
         via(cell, x + 1.17, vdd_bus, "Metal1", "Metal2")
+        gate(x + 0.405, code_tracks[("TH", bit)])
+        gate(x + 0.915, code_tracks[("TB", bit)])
 
         # source node up to both rows of units
+        column = x + 0.66
         top = upper_tracks[bit]
-        vbar(cell, "Metal3", x + 0.66, stack_y, top + 0.15)
-        via(cell, x + 0.66, top, "Metal2", "Metal3")
-        if bit in lower_tracks:
-            via(cell, x + 0.66, lower_tracks[bit], "Metal2", "Metal3")
-            lower = spans[(1, bit)] + [x + 0.66]
-            hbar(cell, "Metal2", min(lower), max(lower), lower_tracks[bit])
-        upper = spans[(0, bit)] + [x + 0.66]
+        vbar(cell, "Metal3", column, stack_y, top + 0.15)
+        via(cell, column, top, "Metal2", "Metal3")
+        upper = spans[(0, bit)] + [column]
         hbar(cell, "Metal2", min(upper), max(upper), top)
+        if bit in lower_tracks:
+            via(cell, column, lower_tracks[bit], "Metal2", "Metal3")
+            lower = spans[(1, bit)] + [column]
+            hbar(cell, "Metal2", min(lower), max(lower), lower_tracks[bit])
 
-        # inverter
-        device(cell, "nmos", x + 3.0, base, w="0.3u", l="0.13u")
-        device(cell, "pmos", x + 5.0, base, w="0.5u", l="0.13u")
-        device(cell, "ntap1", x + 6.6, base, w="1u", l="1u")
-        box(cell, "NWell", x + 4.69, base - 0.31, x + 7.84, base + 1.24)
-        vbar(cell, "Metal1", x + 3.15, base, tap_bottom, 0.16)
-        vbar(cell, "Metal1", x + 5.66, base, vdd_bus + 0.105, 0.16)
-        via(cell, x + 5.66, vdd_bus, "Metal1", "Metal2")
-        vbar(cell, "Metal1", x + 7.1, base + 0.5, vdd_bus + 0.105)
-        via(cell, x + 7.1, vdd_bus, "Metal1", "Metal2")
-        vbar(cell, "Metal1", x + 3.66, base, base + 0.96, 0.16)
-        vbar(cell, "Metal1", x + 5.15, base, base + 0.96, 0.16)
-        box(cell, "Metal1", x + 3.58, base + 0.7, x + 5.23, base + 0.96)
-        via(cell, x + 4.4, base + 0.83, "Metal1", "Metal2")
-        vbar(cell, "Metal2", x + 4.4, tb_track - 0.15, base + 0.83)
+    # code inverters
+    for bit in range(4):
+        x = 8.0 + 6.0 * bit
+        device(cell, "nmos", x, base, w="0.3u", l="0.13u")
+        device(cell, "pmos", x + 2.0, base, w="0.5u", l="0.13u")
+        device(cell, "ntap1", x + 3.6, base, w="1u", l="1u")
+        box(cell, "NWell", x + 1.69, base - 0.31, x + 4.84, base + 1.24)
+        vbar(cell, "Metal1", x + 0.15, base, tap_bottom, 0.16)
+        vbar(cell, "Metal1", x + 2.66, base, vdd_bus + 0.105, 0.16)
+        via(cell, x + 2.66, vdd_bus, "Metal1", "Metal2")
+        vbar(cell, "Metal1", x + 4.1, base + 0.5, vdd_bus + 0.105)
+        via(cell, x + 4.1, vdd_bus, "Metal1", "Metal2")
+        vbar(cell, "Metal1", x + 0.66, base, base + 0.96, 0.16)
+        vbar(cell, "Metal1", x + 2.15, base, base + 0.96, 0.16)
+        box(cell, "Metal1", x + 0.58, base + 0.7, x + 2.23, base + 0.96)
+        stack(cell, x + 1.4, base + 0.83)
+        tb_track = code_tracks[("TB", bit)]
+        th_track = code_tracks[("TH", bit)]
+        vbar(cell, "Metal3", x + 1.4, tb_track - 0.15, base + 0.83)
+        via(cell, x + 1.4, tb_track, "Metal2", "Metal3")
+        gate(x + 0.405, th_track)
+        gate(x + 2.405, th_track)
+        hbar(cell, "Metal2", x + 1.4, pair_x[bit] + 0.915, tb_track)
+        hbar(cell, "Metal2", x + 0.405, pair_x[bit] + 0.405, th_track)
+        via(cell, x + 3.2, th_track, "Metal2", "Metal3")
+        vbar(cell, "Metal3", x + 3.2, edge, th_track + 0.15)
+        pads[f"TH{bit}"] = ("Metal3", (x + 2.95, edge, x + 3.45, edge + 0.5))
 
-        # gates
-        for offset, y in ((0.405, th_track), (0.915, tb_track), (3.405, th_track), (5.405, th_track)):
-            gx = x + offset
-            box(cell, "GatPoly", gx - 0.065, base - 0.3, gx + 0.065, base - 0.18)
-            gate_contact(cell, gx, base - 0.42, 0.3)
-            vbar(cell, "Metal1", gx, y - 0.105, base - 0.29, 0.26)
-            via(cell, gx, y, "Metal1", "Metal2")
-        hbar(cell, "Metal2", x + 0.915, x + 4.55, tb_track)
-        hbar(cell, "Metal2", x + 0.405, x + 5.405, th_track)
-        box(cell, "Metal2", x + 2.25, edge, x + 2.75, th_track)
-        pads[f"TH{bit}"] = ("Metal2", (x + 2.25, edge, x + 2.75, edge + 0.5))
-
-    hbar(cell, "Metal2", 2.15, 2 * CENTRE - 1.0, outd_bus)
+    # OUTD branch, mirrored on OUTR by a stub of the same length
+    hbar(cell, "Metal2", pair_x[0] + 0.15, 2 * CENTRE - 1.0, outd_bus)
     via(cell, 2 * CENTRE - 1.0, outd_bus, "Metal2", "Metal3")
-    hbar(cell, "Metal2", 3.17, 2 * CENTRE, vdd_bus)
+    hbar(cell, "Metal2", 1.0, 2 * CENTRE - pair_x[0] - 0.15, outd_bus)
+    via(cell, 1.0, outd_bus, "Metal2", "Metal3")
+    hbar(cell, "Metal2", 1.3, 2 * CENTRE, vdd_bus)
     pads["VDD"] = ("Metal2", (2 * CENTRE - 1.0, vdd_bus - 0.25, 2 * CENTRE, vdd_bus + 0.25))
     return edge
 
