@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, "layout")
 import klayout.db as db  # noqa: E402
-from core import box, device, layer, layout, pin, via  # noqa: E402
+from core import box, device, layout, pin, via  # noqa: E402
 
 CENTRE = 21.5
 PAIR_PITCH = 1.13
