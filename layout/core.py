@@ -63,28 +63,31 @@ def pin(parent, metal, x1, y1, x2, y2, net):
 def draw_sense(labels=False):
     """Both sense networks, bars interleaved R D D R, VSS terminals below, sense straps above.
 
-    SENSE_R runs on Metal2 and SENSE_D on Metal3, each strap reached by equal stubs.
+    Both straps are Metal3 and span the pair, SENSE_R leaving on the left and SENSE_D on the
+    right. Stubs climb on Metal2, so the SENSE_R stubs pass under the SENSE_D strap.
     """
     cell = layout.create_cell("sense_pair")
     pitch = 5.0
     owners = ["SENSE_R", "SENSE_D", "SENSE_D", "SENSE_R"]
-    straps = {"SENSE_R": ("Metal2", 4.2), "SENSE_D": ("Metal3", 5.0)}
+    straps = {"SENSE_D": 4.2, "SENSE_R": 5.0}
     for index, net in enumerate(owners):
         x = index * pitch
-        metal, y = straps[net]
         device(cell, "rppd", x, 0, w="4u", l="2.5u")
-        via(cell, x + 2.0, 2.78, "Metal1", metal, columns=4)
-        box(cell, metal, x + 1.7, 2.78, x + 2.3, y + 0.25)
+        via(cell, x + 2.0, 2.78, "Metal1", "Metal2", columns=4)
+        box(cell, "Metal2", x + 1.85, 2.78, x + 2.15, straps[net] + 0.25)
+        via(cell, x + 2.0, straps[net], "Metal2", "Metal3")
 
     # straps and the VSS return
     span = (0, 3 * pitch + 4.0)
-    for net, (metal, y) in straps.items():
-        box(cell, metal, span[0], y - 0.25, span[1], y + 0.25)
+    for y in straps.values():
+        box(cell, "Metal3", span[0], y - 0.25, span[1], y + 0.25)
     for index in range(4):
         device(cell, "ptap1", index * pitch + 1.61, -1.9)
     box(cell, "Metal1", span[0] + 0.02, -1.8, span[1] - 0.02, -0.13)
+    pads = {"SENSE_R": ("Metal3", (span[0], straps["SENSE_R"] - 0.25, span[0] + 1, straps["SENSE_R"] + 0.25)),
+            "SENSE_D": ("Metal3", (span[1] - 1, straps["SENSE_D"] - 0.25, span[1], straps["SENSE_D"] + 0.25)),
+            "VSS": ("Metal1", (span[0] + 0.02, -1.8, span[1] - 0.02, -0.13))}
     if labels:
-        for net, (metal, y) in straps.items():
-            pin(cell, metal, span[0], y - 0.25, span[0] + 1, y + 0.25, net)
-        pin(cell, "Metal1", span[0] + 0.02, -1.8, span[0] + 1, -0.13, "VSS")
-    return cell
+        for net, (metal, area) in pads.items():
+            pin(cell, metal, *area, net)
+    return cell, pads
