@@ -1,6 +1,7 @@
 # priquench: tests, the demonstration run, layout and sign-off
 PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+# a Python with the klayout and psutil modules (.ci/run puts them in build/venv)
+KLAYOUT_PYTHON ?= $(PYTHON)
 CONFIG := signoff/priquench.toml
 CORNER ?= tt
 
@@ -15,9 +16,7 @@ demo:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# The kit's PCells need KLayout's Python module, which $(PYTHON_EXE) carries on these machines.
 layout:
-	@test -n "$(KLAYOUT_PYTHON)" || { echo "KLAYOUT_PYTHON is not set"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/core.py
 
 plots: layout
