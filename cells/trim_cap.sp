@@ -3,11 +3,42 @@
 * GDRV (driven) and VSS, so DANODE sees the same total capacitance at every code.
 .subckt trim_cap GDRV DANODE T0 T0B T1 T1B T2 T2B T3 T3B VDD33 VSS
 
-* base, 0.79 of the driven capacitance the dummy needs at mid spread
-xbase DANODE GDRV cap_cmim w=8.9u l=8.9u
+* base, 0.79 of the driven capacitance the dummy needs at mid spread. It is 26 units of
+* 4.71 fF (122.5 fF, for 120.2 fF from the single 8.9 um plate it replaces), each its own
+* instance so that every unit draws its own mismatch, as the drawn units do.
+xb0 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb1 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb2 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb3 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb4 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb5 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb6 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb7 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb8 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb9 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb10 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb11 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb12 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb13 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb14 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb15 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb16 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb17 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb18 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb19 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb20 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb21 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb22 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb23 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb24 DANODE GDRV cap_cmim w=1.72u l=1.72u
+xb25 DANODE GDRV cap_cmim w=1.72u l=1.72u
 
-* fixed load, evens the two anodes' totals
-xfixed DANODE VSS cap_cmim w=3.3u l=3.3u
+* fixed load, evens the two anodes' totals; 4 units (18.9 fF, for 16.9 fF from the 3.3 um
+* plate; 3 units would fall 2.7 fF short)
+xf0 DANODE VSS cap_cmim w=1.72u l=1.72u
+xf1 DANODE VSS cap_cmim w=1.72u l=1.72u
+xf2 DANODE VSS cap_cmim w=1.72u l=1.72u
+xf3 DANODE VSS cap_cmim w=1.72u l=1.72u
 
 * bit 0, one 4.7 fF unit (3 % of the driven capacitance)
 xu0a DANODE p0 cap_cmim w=1.72u l=1.72u
