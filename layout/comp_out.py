@@ -24,11 +24,12 @@ def draw_comp_out(labels=False):
     y_rail_vss = (0.4, 1.18)
     y_n = 2.0
     low = {"C": 4.3, "Z": 4.8, "Y": 5.3, "DET": 5.8, "B": 6.3, "A": 6.8}
-    pair_low = {"B": 7.3, "A": 7.8, "OUTD": 8.3}
+    pair_low = {"CS": 7.3, "A": 7.8, "OUTD": 8.3}
     y_pair = 9.6
-    high = {"OUTR": 13.9, "CS": 14.4, "TAIL": 14.9, "PB12": 15.4, "C": 15.9, "Z": 16.4, "Y": 16.9, "DET": 17.4}
-    y_v = 18.2
-    y_rail_vdd = (22.8, 23.8)
+    high = {"OUTR": 13.9, "B": 14.4, "CS": 14.9, "TAIL": 15.4, "PB12": 15.9, "C": 16.4, "Z": 16.9, "Y": 17.4,
+            "DET": 17.9}
+    y_v = 18.7
+    y_rail_vdd = (23.3, 24.3)
 
     # device rows: name, pcell, finger width, length, fingers, strip nets, gate net, gate pad side
     # The load and mirror pairs share their gate, so each pair is one interleaved device:
@@ -84,17 +85,23 @@ def draw_comp_out(labels=False):
 
     # input pair, x R R D D D D R R x: each side's drains are two shared strips, sources all
     # shared. The end fingers are dummies on CS, so every active finger has a gate beside it.
+    # The OUTR side's gate and drains leave upwards and the OUTD side's downwards, each drain
+    # track beside its own gate track, so the two sides see the same Miller coupling.
     pair_x = margin + (inner - widths["pair"]) / 2
     strips, fingers = transistor(cell, "pmos", pair_x, y_pair, 3.0, 0.3, 10)
     pair_top = y_pair + 3.0
-    drains = {2: "B", 4: "A", 6: "A", 8: "B"}
     for index, strip in enumerate(strips):
-        if index in drains:
-            strip_via(cell, strip, y_pair, pair_low[drains[index]])
-            reach("pair_low", drains[index], sum(strip) / 2)
+        if index in (2, 8):
+            strip_via(cell, strip, pair_top, high["B"])
+            reach("high", "B", sum(strip) / 2)
+        elif index in (4, 6):
+            strip_via(cell, strip, y_pair, pair_low["A"])
+            reach("pair_low", "A", sum(strip) / 2)
         else:
             strip_via(cell, strip, pair_top, high["CS"])
+            strip_via(cell, strip, y_pair, pair_low["CS"])
             reach("high", "CS", sum(strip) / 2)
+            reach("pair_low", "CS", sum(strip) / 2)
     for finger, (outer, inner_strip) in ((0, (0, 1)), (9, (9, 10))):
         x1, x2 = fingers[finger]
         box(cell, "GatPoly", x1, pair_top + 0.1, x2, pair_top + 0.6)
@@ -102,6 +109,7 @@ def draw_comp_out(labels=False):
         box(cell, "Metal1", strips[outer][0], pair_top + 0.3, strips[inner_strip][1], pair_top + 0.6)
     gate(cell, [fingers[k] for k in (1, 2, 7, 8)], pair_top, high["OUTR"], pair_x - 0.6)
     gate(cell, fingers[3:7], y_pair, pair_low["OUTD"], pair_x + widths["pair"] + 0.6)
+    box(cell, "GatPoly", fingers[1][0], pair_low["OUTD"] - 0.15, fingers[3][0], pair_low["OUTD"] + 0.15)
     reach("high", "OUTR", pair_x - 0.6)
     reach("pair_low", "OUTD", pair_x + widths["pair"] + 0.6)
 
@@ -109,7 +117,9 @@ def draw_comp_out(labels=False):
     for x in (pair_x - 2.0, pair_x + widths["pair"] + 1.0):
         device(cell, "ntap1", x, y_pair + 1.0, w="1u", l="1u")
         strip_via(cell, (x + 0.3, x + 0.7), y_pair + 1.5, high["CS"])
+        strip_via(cell, (x + 0.3, x + 0.7), y_pair + 1.5, pair_low["CS"])
         reach("high", "CS", x + 0.5)
+        reach("pair_low", "CS", x + 0.5)
 
     # the tail's drains land on their own track, clear of the pair's source vias; a jumper joins them
     jumper = pair_x + widths["pair"] + 1.5
@@ -139,11 +149,15 @@ def draw_comp_out(labels=False):
     tracks = {"low": low, "pair_low": pair_low, "high": high}
     for net, x in risers.items():
         heights = [tracks[channel][net] for channel, name in spans if name == net]
+        if net == "A":
+            # as long as the B riser, which comes down from above the pair
+            heights.append(high["B"])
         for channel, name in list(spans):
             if name == net:
                 reach(channel, net, x)
-        for y in heights:
-            via(cell, x, y, "Metal2", "Metal3")
+        for channel, name in spans:
+            if name == net:
+                via(cell, x, tracks[channel][net], "Metal2", "Metal3")
         bottom = 0 if net == "DET" else min(heights) - 0.15
         box(cell, "Metal3", x - 0.15, bottom, x + 0.15, max(heights) + 0.15)
     pads["DET"] = ("Metal3", (risers["DET"] - 0.25, 0, risers["DET"] + 0.25, 0.6))
