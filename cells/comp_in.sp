@@ -41,6 +41,12 @@ xd1 VDD TB1 S1 VSS sg13_lv_nmos w=1u l=0.13u
 xd2 VDD TB2 S2 VSS sg13_lv_nmos w=2u l=0.13u
 xd3 VDD TB3 S3 VSS sg13_lv_nmos w=4u l=0.13u
 
+* off twins of xs0..xs3 on OUTR, gates at VSS
+xr0 OUTR VSS S0 VSS sg13_lv_nmos w=0.5u l=0.13u $ source on S0 like xs0, so a code step kicks both outputs alike
+xr1 OUTR VSS S1 VSS sg13_lv_nmos w=1u l=0.13u $ S follows OUTD or sits near VDD, so the grounded gate keeps it off
+xr2 OUTR VSS S2 VSS sg13_lv_nmos w=2u l=0.13u
+xr3 OUTR VSS S3 VSS sg13_lv_nmos w=4u l=0.13u
+
 * code inverters, static
 xip0 TB0 TH0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ minimum, static
 xin0 TB0 TH0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, static

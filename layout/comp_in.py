@@ -262,7 +262,8 @@ def draw_threshold(cell, pads, tap_top):
 
 
 def draw_switches(cell, pads, tap_bottom, tracks):
-    """Switch pairs beside the OUTD drop, code inverters to their left, code tracks below."""
+    """Switch pairs beside the OUTD drop, their off twins beside the OUTR drop, code inverters
+    between, code tracks below."""
     upper_tracks, lower_tracks, spans = tracks
     vdd_bus = tap_bottom - 0.6
     outd_bus = tap_bottom - 1.3
@@ -281,8 +282,9 @@ def draw_switches(cell, pads, tap_bottom, tracks):
         vbar(cell, "Metal1", x, track - 0.105, base - 0.29, 0.26)
         via(cell, x, track, "Metal1", "Metal2")
 
-    # switch pairs on a shared source, OUTD left, VDD right
+    # switch pairs on a shared source, OUTD left, VDD right, twins mirrored about the centre
     pair_x = {bit: 33.4 + 2.0 * bit for bit in range(4)}
+    twin_x = {bit: 2 * CENTRE - pair_x[bit] - 0.81 for bit in range(4)}
     for bit, width in enumerate(SWITCH_WIDTHS):
         x = pair_x[bit]
         device(cell, "nmos", x, base, w=f"{width}u", l="0.13u")
@@ -296,21 +298,38 @@ def draw_switches(cell, pads, tap_bottom, tracks):
         gate(x + 0.405, code_tracks[("TH", bit)])
         gate(x + 0.915, code_tracks[("TB", bit)])
 
-        # source node up to both rows of units
+        # twin, OUTR right, source left
+        twin = twin_x[bit]
+        device(cell, "nmos", twin, base, w=f"{width}u", l="0.13u")
+        vbar(cell, "Metal1", twin + 0.66, base, outd_bus + 0.105, 0.16)
+        via(cell, twin + 0.66, outd_bus, "Metal1", "Metal2")
+        vbar(cell, "Metal1", twin + 0.15, base, stack_y, 0.16)
+        stack(cell, twin + 0.15, stack_y)
+        box(cell, "GatPoly", twin + 0.34, base - 0.3, twin + 0.47, base - 0.18)
+        gate_contact(cell, twin + 0.405, base - 0.42, 0.3)
+
+        # source node up to both rows of units, and over to the twin
         column = x + 0.66
         top = upper_tracks[bit]
-        vbar(cell, "Metal3", column, stack_y, top + 0.15)
-        via(cell, column, top, "Metal2", "Metal3")
-        upper = spans[(0, bit)] + [column]
+        for x_column in (column, twin + 0.15):
+            vbar(cell, "Metal3", x_column, stack_y, top + 0.15)
+            via(cell, x_column, top, "Metal2", "Metal3")
+        upper = spans[(0, bit)] + [column, twin + 0.15]
         hbar(cell, "Metal2", min(upper), max(upper), top)
         if bit in lower_tracks:
             via(cell, column, lower_tracks[bit], "Metal2", "Metal3")
             lower = spans[(1, bit)] + [column]
             hbar(cell, "Metal2", min(lower), max(lower), lower_tracks[bit])
 
+    # twin gates to the substrate tie
+    tie_x = 2.2
+    box(cell, "Metal1", tie_x - 0.13, base - 0.55, twin_x[0] + 0.535, base - 0.29)
+    vbar(cell, "Metal1", tie_x, base - 0.55, tap_bottom + 0.39, 0.26)
+
     # code inverters
     for bit in range(4):
-        x = 8.0 + 6.0 * bit
+        x = 10.3 + 5.9 * bit
+        pad_x = 11.2 + 6.0 * bit
         device(cell, "nmos", x, base, w="0.3u", l="0.13u")
         device(cell, "pmos", x + 2.0, base, w="0.5u", l="0.13u")
         device(cell, "ntap1", x + 3.6, base, w="1u", l="1u")
@@ -332,9 +351,9 @@ def draw_switches(cell, pads, tap_bottom, tracks):
         gate(x + 2.405, th_track)
         hbar(cell, "Metal2", x + 1.4, pair_x[bit] + 0.915, tb_track)
         hbar(cell, "Metal2", x + 0.405, pair_x[bit] + 0.405, th_track)
-        via(cell, x + 3.2, th_track, "Metal2", "Metal3")
-        vbar(cell, "Metal3", x + 3.2, edge, th_track + 0.15)
-        pads[f"TH{bit}"] = ("Metal3", (x + 2.95, edge, x + 3.45, edge + 0.5))
+        via(cell, pad_x, th_track, "Metal2", "Metal3")
+        vbar(cell, "Metal3", pad_x, edge, th_track + 0.15)
+        pads[f"TH{bit}"] = ("Metal3", (pad_x - 0.25, edge, pad_x + 0.25, edge + 0.5))
 
     # OUTD branch, mirrored on OUTR by a stub of the same length
     hbar(cell, "Metal2", pair_x[0] + 0.15, 2 * CENTRE - 1.0, outd_bus)
