@@ -69,7 +69,10 @@ def drop_texts(cell):
 PITCH = 3.4          # unit pitch; TopMetal1 over two neighbouring MIMs keeps its 1.64 um space
 UNIT = 1.72
 COLUMNS, ROWS = 9, 5  # active units, inside one ring of dummies
-TRACKS = {"GDRV": -0.4, "p3": 0.1, "p2": 0.6, "p1": 1.1, "p0": 1.6, "VSS": 2.1}
+# Plate tracks under each row, Metal3. GDRV runs between VSS shields (this row's VSS track and
+# the row below's top shield), so an edge on GDRV does not couple into a plate whose bit is off.
+TRACKS = {"GDRV": -0.45, "VSS": -0.02, "p3": 0.41, "p2": 0.84, "p1": 1.27, "p0": 1.70}
+SHIELD = 2.13
 
 
 def unit_nets():
@@ -101,6 +104,7 @@ def draw_trim_cap(labels=False):
         return array_x + i * PITCH, array_y + j * PITCH
 
     # unit grid, dummies on the ring
+    reached = {}
     exit_place = (COLUMNS // 2 + 1, ROWS + 1)
     for i in range(COLUMNS + 2):
         for j in range(ROWS + 2):
@@ -115,6 +119,7 @@ def draw_trim_cap(labels=False):
                 continue
             via(cell, x - 0.3, y + TRACKS[net], "Metal3", "Metal5")
             box(cell, "Metal4", x - 0.49, y + TRACKS[net] - 0.19, x - 0.11, y + TRACKS[net] + 0.19)
+            reached.setdefault((j, net), []).append(x - 0.3)
             if active:
                 continue
 
@@ -142,14 +147,6 @@ def draw_trim_cap(labels=False):
     top = y + UNIT + 2.23
     box(cell, "TopMetal1", x, y2, x + UNIT, top)
     pads["DANODE"] = ("TopMetal1", (x, top - 1.0, x + UNIT, top))
-
-    # plate tracks under every row, Metal3
-    track_span = (array_x - 0.8, corner(COLUMNS + 1, 0)[0] + 0.2)
-    for j in range(ROWS + 2):
-        y = corner(0, j)[1]
-        for net, offset in TRACKS.items():
-            if 0 < j <= ROWS or net == "VSS":
-                box(cell, "Metal3", track_span[0], y + offset - 0.13, track_span[1], y + offset + 0.13)
 
     # switches: one slot a bit, each with TbB, Tb and pb risers on Metal3
     y_ptap, y_ground, y_n, y_p = 1.0, 3.0, 5.6, 10.5
@@ -220,12 +217,39 @@ def draw_trim_cap(labels=False):
         box(cell, "Metal3", x - 0.15, low, x + 0.15, high)
         if not net.startswith("p"):
             pads[net] = ("Metal3", (x - 0.25, 0, x + 0.25, 0.6))
-        if net in TRACKS:
-            rows = range(ROWS + 2) if net == "VSS" else range(1, ROWS + 1)
-            via(cell, x, riser_top - 0.2, "Metal2", "Metal3")
-            box(cell, "Metal2", x - 0.15, riser_top - 0.35, x + 0.15, corner(0, rows[-1])[1] + TRACKS[net] + 0.15)
-            for j in rows:
-                via(cell, x, corner(0, j)[1] + TRACKS[net], "Metal2", "Metal3")
+
+    # The plate risers gather under the centre column, beside the bit units, so each row's bit
+    # tracks stay short, with a VSS line between neighbours. The jogs nest: p2 and p1 turn
+    # below p3 and p0.
+    centre = corner(COLUMNS // 2 + 1, 0)[0] + UNIT / 2
+    targets = {"VSS": (risers["VSS"], None), "GDRV": (risers["GDRV"], None),
+               "p3": (centre - 1.8, array_y - 1.2), "p2": (centre - 0.6, array_y - 1.8),
+               "p1": (centre + 0.6, array_y - 1.8), "p0": (centre + 1.8, array_y - 1.2)}
+    track_span = (array_x - 1.2, corner(COLUMNS + 1, 0)[0] + 0.2)
+    for net, (x, jog) in targets.items():
+        via(cell, risers[net], riser_top - 0.2, "Metal2", "Metal3")
+        if jog is not None:
+            box(cell, "Metal2", risers[net] - 0.15, riser_top - 0.35, risers[net] + 0.15, jog + 0.15)
+            box(cell, "Metal2", risers[net], jog - 0.15, x, jog + 0.15)
+        rows = [j for j in range(ROWS + 2) if (j, net) in reached or net == "VSS"]
+        offsets = [TRACKS[net], SHIELD] if net == "VSS" else [TRACKS[net]]
+        bottom = riser_top - 0.35 if jog is None else jog - 0.15
+        box(cell, "Metal2", x - 0.15, bottom, x + 0.15, corner(0, rows[-1])[1] + max(offsets) + 0.15)
+        for j in rows:
+            for offset in offsets:
+                y = corner(0, j)[1] + offset
+                if net == "VSS":
+                    x1, x2 = track_span
+                else:
+                    x1, x2 = min(reached[(j, net)] + [x]) - 0.4, max(reached[(j, net)] + [x]) + 0.4
+                box(cell, "Metal3", x1, y - 0.1, x2, y + 0.1)
+                via(cell, x, y, "Metal2", "Metal3")
+
+    for x in (centre - 1.2, centre, centre + 1.2):
+        box(cell, "Metal2", x - 0.1, array_y + TRACKS["VSS"] - 0.15, x + 0.1, corner(0, ROWS + 1)[1] + SHIELD + 0.15)
+        for j in range(ROWS + 2):
+            for offset in (TRACKS["VSS"], SHIELD):
+                via(cell, x, corner(0, j)[1] + offset, "Metal2", "Metal3")
 
     drop_texts(cell)
     for net, (metal, shape) in pads.items():
