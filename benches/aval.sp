@@ -1,5 +1,9 @@
 * aval: detection delay and quench time of mid-gate avalanches
 .include pixel.sp
+.control
+* lowest code tripping at 40 mV or more
+let threshold_rule = 1
+.endc
 .include trim_search.sp
 
 .control

@@ -1,5 +1,9 @@
 * edgearr: a 150 mV avalanche 1 ns after the opening edge's 50 % point against one at mid-gate
 .include pixel.sp
+.control
+* lowest code tripping at 40 mV or more
+let threshold_rule = 1
+.endc
 .include trim_search.sp
 
 .control

@@ -1,5 +1,9 @@
 * falseout: no comparator output at either gate edge, 40 mV threshold, trimmed dummy
 .include pixel.sp
+.control
+* highest code tripping at 40 mV or less
+let threshold_rule = -1
+.endc
 .include trim_search.sp
 
 .control

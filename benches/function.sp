@@ -1,5 +1,9 @@
 * function: four gates, avalanches in the second (mid-gate) and third (1 ns after the opening edge)
 .include pixel.sp
+.control
+* code tripping nearest to 40 mV
+let threshold_rule = 0
+.endc
 .include trim_search.sp
 
 .control

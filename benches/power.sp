@@ -1,5 +1,9 @@
 * power: both supplies over ten gates at 20 MHz with one detection
 .include pixel.sp
+.control
+* code tripping nearest to 40 mV
+let threshold_rule = 0
+.endc
 .include trim_search.sp
 
 .control

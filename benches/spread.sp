@@ -2,6 +2,8 @@
 .include pixel.sp
 
 .control
+* highest code tripping at 40 mV or less
+let threshold_rule = -1
 alterparam spad_cj = 224f
 reset
 .endc
