@@ -3,7 +3,8 @@
 
 .control
 save v(cathode) v(gdrv) v(vdd_pad)
-tran 100p 220n
+let run_stop = first_gate + 20n
+tran 100p $&run_stop
 set wr_singlescale
 set wr_vecnames
 wrdata edge.dat v(cathode) v(gdrv) v(vdd_pad)

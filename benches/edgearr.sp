@@ -11,15 +11,17 @@ save v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
 set wr_singlescale
 set wr_vecnames
 
-alterparam trig1 = 205n
+let mid_gate = first_gate + 5n
+let run_stop = first_gate + 20n
+alterparam trig1 = $&mid_gate
 reset
-tran 100p 220n
+tran 100p $&run_stop
 wrdata edgearr_mid.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
 
-let early = 201n + edge_delay
+let early = first_gate + 1n + edge_delay
 alterparam trig1 = $&early
 reset
-tran 100p 220n
+tran 100p $&run_stop
 wrdata edgearr_early.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
 
 echo "residue_mv = $&residue_mv"

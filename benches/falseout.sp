@@ -8,7 +8,8 @@ let threshold_rule = -1
 
 .control
 save v(cathode) v(det) v(photon) v(vdd_pad)
-tran 100p 266n
+let run_stop = first_gate + 66n
+tran 100p $&run_stop
 set wr_singlescale
 set wr_vecnames
 wrdata falseout.dat v(cathode) v(det) v(photon) v(vdd_pad)

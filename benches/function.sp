@@ -8,11 +8,13 @@ let threshold_rule = 0
 
 .control
 save v(cathode) v(anode) v(xafe.danode) v(det) v(photon) v(trig) v(vdd_pad) v(xafe.xcore.outr) v(xafe.xcore.outd)
-let early = 301n + edge_delay
-alterparam trig1 = 255n
+let early = first_gate + 101n + edge_delay
+let second_gate = first_gate + 55n
+let run_stop = first_gate + 202n
+alterparam trig1 = $&second_gate
 alterparam trig2 = $&early
 reset
-tran 100p 402n
+tran 100p $&run_stop
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat v(cathode) v(anode) v(xafe.danode) v(det) v(photon) v(trig) v(vdd_pad) v(xafe.xcore.outr) v(xafe.xcore.outd)

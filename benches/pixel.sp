@@ -4,11 +4,15 @@
 .include ../cells/core.sp
 .include ../cells/afe.sp
 
-.param amp=0.15 spad_cj=200f trimcode=7 thcode=4 tgate=200n period=50n trig1=1 trig2=2 ramp=20n
+.param amp=0.15 spad_cj=200f trimcode=7 thcode=4 tgate=250n period=50n trig1=1 trig2=2 ramp=20n
 .param trim0={trimcode-2*floor(trimcode/2)} trim1={floor(trimcode/2)-2*floor(trimcode/4)}
 .param trim2={floor(trimcode/4)-2*floor(trimcode/8)} trim3={floor(trimcode/8)}
 .param th0={thcode-2*floor(thcode/2)} th1={floor(thcode/2)-2*floor(thcode/4)}
 .param th2={floor(thcode/4)-2*floor(thcode/8)} th3={floor(thcode/8)}
+.control
+* tgate for the control blocks
+let first_gate = 250n
+.endc
 .func bit(code, weight) {floor(code/weight)-2*floor(code/(2*weight))}
 
 * threshold ramp, enabled by thrun in the first trim-search transient only

@@ -8,9 +8,11 @@ let threshold_rule = 0
 
 .control
 save v(vdd_pad) v(vdd33_pad) i(vvdd) i(vvdd33)
-alterparam trig1 = 405n
+let fifth_gate = first_gate + 205n
+let run_stop = first_gate + 502n
+alterparam trig1 = $&fifth_gate
 reset
-tran 100p 702n
+tran 100p $&run_stop
 set wr_singlescale
 set wr_vecnames
 wrdata power.dat v(vdd_pad) v(vdd33_pad) i(vvdd) i(vvdd33)

@@ -10,7 +10,8 @@ reset
 .include trim_search.sp
 .control
 save v(cathode) v(det) v(photon) v(vdd_pad)
-tran 100p 266n
+let run_stop = first_gate + 66n
+tran 100p $&run_stop
 set wr_singlescale
 set wr_vecnames
 wrdata spread_high.dat v(cathode) v(det) v(photon) v(vdd_pad)
@@ -21,7 +22,8 @@ reset
 .include trim_search.sp
 .control
 save v(cathode) v(det) v(photon) v(vdd_pad)
-tran 100p 266n
+let run_stop = first_gate + 66n
+tran 100p $&run_stop
 wrdata spread_low.dat v(cathode) v(det) v(photon) v(vdd_pad)
 echo "residue_low_mv = $&residue_mv"
 .endc

@@ -21,7 +21,6 @@ let search_low = 0
 let search_high = 15
 
 * threshold ramp timing, as thstart, thsettle and thsegment in pixel.sp
-let first_gate = 200n
 let threshold_first = 3
 let threshold_start = first_gate + 14n
 let threshold_settle = 6n

@@ -36,3 +36,7 @@ At ss_hot the 100 mV avalanche was detected after 1426 ps and the 200 mV one aft
 ## Function bench failing at ff_cold on the breakdown check
 
 After the comp_out speed-up the function bench reported below_breakdown_ok = 0 at ff_cold. The check had started its window at the quench time, when the anode crosses 2.5 V. At ff_cold the excess bias is 2.75 V, so at that instant the SPAD is still 80 mV above breakdown and the avalanche is still ending; 250 ps later it sat at 13.9 V. The window now starts when the anode reaches 90 % of its quenched level, and a test case keeps a SPAD that goes back above breakdown during the hold failing.
+
+## Threshold current still settling at the first gate
+
+The first gate had been placed at 200 ns after a check of the bias lines' voltages. The threshold units follow NB with a gain, so their current settles more slowly than the lines look. We measured it with one extra threshold unit (2/4 um on NB, drain at VDD) added to a copy of the pixel harness, with the benches' own 20 ns supply ramp and no gate, at ss_cold (`signoff sim` on that copy, 580 ns run). The unit's current reached its final 8.76 uA within 0.5 % only at 223 ns, within 0.2 % at 259 ns and within 0.1 % at 286 ns. It was still 0.9 % low at 200 ns. PB33 and NG settle on the same 40 ns time constant, so the slow mode is the beta multiplier's own loop, not the NB node. The first gate now opens at 250 ns in every pixel bench (tgate in pixel.sp, first_gate for the control blocks, FIRST_GATE in measure.py), where the current is within 0.25 %.
