@@ -252,6 +252,51 @@ def function_figures(waves, lit):
     return figures
 
 
+# lv devices by the nets on their terminals, ground as None
+# Nets inside the core are labelled there and saved sparingly. comp_in's unit sources and
+# inverter outputs and comp_out's inner nodes are not saved, since they lie between ground
+# and VDD, so those devices are judged by the nets that bound them.
+SHIFTERS = {"xgateshift": "v(gate)", "xtrimshift0": "v(trim0_pin)", "xtrimshift1": "v(trim1_pin)",
+            "xtrimshift2": "v(trim2_pin)", "xtrimshift3": "v(trim3_pin)", "xquenchshift": "v(xafe.q)"}
+
+
+def shifter_devices(name, pin):
+    inverted, drain_x, drain_y = f"v(xafe.{name}.inb)", f"v(xafe.{name}.mx)", f"v(xafe.{name}.my)"
+    return {f"{name} input inverter": [inverted, pin, "v(vdd)", None],
+            f"{name} pull-down x": [drain_x, pin, None], f"{name} pull-down y": [drain_y, inverted, None]}
+
+
+THRESHOLD_PINS = ["v(th0_pin)", "v(th1_pin)", "v(th2_pin)", "v(th3_pin)"]
+LV_DEVICES = {
+    **{group: nets for name, pin in SHIFTERS.items() for group, nets in shifter_devices(name, pin).items()},
+    **{f"comp_in threshold switch {bit}": ["v(xafe.xcore.outd)", pin, None] for bit, pin in enumerate(THRESHOLD_PINS)},
+    **{f"comp_in threshold inverter {bit}": [pin, "v(vdd)", None] for bit, pin in enumerate(THRESHOLD_PINS)},
+    "comp_in threshold units": ["v(xafe.nb)", "v(vdd)", None],
+    "comp_out": ["v(xafe.xcore.outr)", "v(xafe.xcore.outd)", "v(xafe.pb12)", "v(det)", "v(vdd)", None],
+    "flag set gate": ["v(xafe.xflag.qb)", "v(det)", "v(xafe.q)", "v(vdd)", None],
+    "flag reset gate": ["v(xafe.q)", "v(arm)", "v(xafe.xflag.qb)", "v(vdd)", None],
+    "flag output buffer": ["v(photon)", "v(xafe.q)", "v(vdd)", None],
+    "bias lv mirrors": ["v(xafe.nb)", "v(xafe.pb12)", "v(vdd)", None],
+}
+
+
+def lv_device_voltages(waves, devices=LV_DEVICES):
+    """Highest voltage between any two nets of each device over the whole run, in volts."""
+    time = wave(waves, "time")
+    worst = {}
+    for device, nets in devices.items():
+        levels = np.array([np.zeros_like(time) if net is None else wave(waves, net) for net in nets])
+        worst[device] = float(np.max(levels.max(axis=0) - levels.min(axis=0)))
+    return worst
+
+
+def lv_figures(waves):
+    worst = lv_device_voltages(waves)
+    part = lambda prefix: max(value for device, value in worst.items() if device.startswith(prefix))
+    return {"lv_max_v": max(worst.values()), "lv_shifter_max_v": part("x"),
+            "lv_core_max_v": max(part("comp_in"), part("comp_out")), "lv_flag_max_v": part("flag")}
+
+
 def figures(bench, folder):
     load = lambda tag: read_waves(Path(folder, f"{tag}.dat"))
     if bench == "edge":
@@ -268,7 +313,8 @@ def figures(bench, folder):
     if bench == "power":
         return power_figures(load("power"), 10)
     if bench == "function":
-        return function_figures(load("function"), (1, 2))
+        waves = load("function")
+        return {**function_figures(waves, (1, 2)), **lv_figures(waves)}
     raise MeasureError(f"no bench {bench}")
 
 

@@ -225,3 +225,52 @@ def test_function_fails_a_spad_back_above_breakdown():
     figures = measure.function_figures(waves, (1, 2))
     assert figures["below_breakdown_ok"] == 0
     assert figures["ok"] == 0
+
+
+def lv_waves(peaks):
+    """Every saved lv net at a rest level, with a 2 ns bump to the given peak on some of them."""
+    time = timeline(GATE + 20e-9)
+    nets = {net for nets in measure.LV_DEVICES.values() for net in nets if net is not None}
+    waves = {"time": time, **{net: np.full_like(time, 0.4) for net in nets}}
+    waves["v(vdd)"] = np.full_like(time, VDD)
+    for net, peak in peaks.items():
+        waves[net] = waves[net] + pulse(time, GATE, GATE + 2e-9, peak - 0.4)
+    return waves
+
+
+def test_lv_voltage_of_a_known_drain():
+    figures = measure.lv_figures(lv_waves({"v(xafe.xquenchshift.mx)": 1.45, "v(xafe.q)": 0.0}))
+    assert figures["lv_max_v"] == pytest.approx(1.45, abs=1e-3)
+    assert figures["lv_shifter_max_v"] == pytest.approx(1.45, abs=1e-3)
+    assert figures["lv_core_max_v"] == pytest.approx(VDD, abs=1e-3)
+
+
+def test_lv_voltage_counts_a_node_below_ground():
+    figures = measure.lv_figures(lv_waves({"v(xafe.xcore.outd)": -0.25}))
+    assert figures["lv_core_max_v"] == pytest.approx(VDD + 0.25, abs=1e-3)
+    assert figures["lv_max_v"] == pytest.approx(VDD + 0.25, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [("v(xafe.xgateshift.my)", "v(photon)"), ("v(photon)", "v(xafe.xgateshift.my)")])
+def test_lv_voltage_picks_the_worst_in_both_orders(order):
+    figures = measure.lv_figures(lv_waves({order[0]: 1.5, order[1]: 1.35}))
+    assert figures["lv_max_v"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_lv_voltage_keeps_to_each_device():
+    # mx below ground while its gate is low, and the gate high while mx is at ground, are two moments
+    waves = lv_waves({})
+    time = waves["time"]
+    waves["v(xafe.xgateshift.mx)"] = -pulse(time, GATE, GATE + 1e-9, 0.3)
+    waves["v(gate)"] = pulse(time, GATE + 2e-9, GATE + 4e-9, 1.2)
+    waves["v(xafe.xgateshift.inb)"] = 1.2 - waves["v(gate)"]
+    assert measure.lv_figures(waves)["lv_shifter_max_v"] == pytest.approx(1.2, abs=1e-3)
+    waves["v(gate)"] = pulse(time, GATE - 1e-9, GATE + 4e-9, 1.2)
+    assert measure.lv_figures(waves)["lv_shifter_max_v"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_lv_voltage_fails_without_a_net():
+    waves = lv_waves({})
+    del waves["v(xafe.xtrimshift2.my)"]
+    with pytest.raises(measure.MeasureError):
+        measure.lv_figures(waves)
