@@ -1,4 +1,6 @@
-* comparator trip point and threshold codes
+* comparator trip point and threshold codes, on the core with its bias
+.include ../cells/core.sp
+
 vdd VDD 0 {vdd}
 vdd33 VDD33 0 {vdd33}
 xb PB33 NB PB12 VDD VDD33 0 bias
@@ -7,18 +9,26 @@ xb PB33 NB PB12 VDD VDD33 0 bias
 .param c0=0 c1=0 c2=1 c3=0
 vpr SR 0 pwl(0 -0.33 1.2u 1.2)
 vpd SD 0 pwl(0 0.33 1.2u -1.2)
-rsr SR INR 1k
-rsd SD IND 1k
-xsr INR 0 sense_res
-xsd IND 0 sense_res
+rsr SR SENSE_R 1k
+rsd SD SENSE_D 1k
+
+* trim code 7 on static lines, gate driver low
+* DANODE is tied to SENSE_D, as through the dummy's quench MN while it conducts.
+vtrim0 T0 0 {vdd33}
+vtrim0b T0B 0 0
+vtrim1 T1 0 {vdd33}
+vtrim1b T1B 0 0
+vtrim2 T2 0 {vdd33}
+vtrim2b T2B 0 0
+vtrim3 T3 0 0
+vtrim3b T3B 0 {vdd33}
 
 * threshold code and comparator
 vt0 TH0 0 {c0*vdd}
 vt1 TH1 0 {c1*vdd}
 vt2 TH2 0 {c2*vdd}
 vt3 TH3 0 {c3*vdd}
-xi INR IND OUTR OUTD TH0 TH1 TH2 TH3 PB33 NB VDD VDD33 0 comp_in
-xo OUTR OUTD DET PB12 VDD 0 comp_out
+xcore 0 SENSE_D SENSE_R SENSE_D T0 T0B T1 T1B T2 T2B T3 T3B TH0 TH1 TH2 TH3 DET PB33 NB PB12 VDD VDD33 0 core
 
 * DET load
 xflag FLAG DET FLAGB VDD 0 sg13g2_nor2_1
@@ -35,10 +45,10 @@ alterparam c3=0
 reset
 tran 0.5n 1.2u
 let half = v(vdd)[0]/2
-meas tran ir2 find v(INR) when v(DET)=$&half rise=1
-meas tran id2 find v(IND) when v(DET)=$&half rise=1
-meas tran or2 find v(OUTR) when v(DET)=$&half rise=1
-meas tran od2 find v(OUTD) when v(DET)=$&half rise=1
+meas tran ir2 find v(SENSE_R) when v(DET)=$&half rise=1
+meas tran id2 find v(SENSE_D) when v(DET)=$&half rise=1
+meas tran or2 find v(xcore.outr) when v(DET)=$&half rise=1
+meas tran od2 find v(xcore.outd) when v(DET)=$&half rise=1
 let trip_code2_mv = 1000*(ir2-id2)
 let outr_trip_code2 = or2
 let outd_trip_code2 = od2
@@ -54,10 +64,10 @@ alterparam c3=0
 reset
 tran 0.5n 1.2u
 let half = v(vdd)[0]/2
-meas tran ir4 find v(INR) when v(DET)=$&half rise=1
-meas tran id4 find v(IND) when v(DET)=$&half rise=1
-meas tran or4 find v(OUTR) when v(DET)=$&half rise=1
-meas tran od4 find v(OUTD) when v(DET)=$&half rise=1
+meas tran ir4 find v(SENSE_R) when v(DET)=$&half rise=1
+meas tran id4 find v(SENSE_D) when v(DET)=$&half rise=1
+meas tran or4 find v(xcore.outr) when v(DET)=$&half rise=1
+meas tran od4 find v(xcore.outd) when v(DET)=$&half rise=1
 let trip_mv = 1000*(ir4-id4)
 let outr_trip_code4 = or4
 let outd_trip_code4 = od4
@@ -73,10 +83,10 @@ alterparam c3=1
 reset
 tran 0.5n 1.2u
 let half = v(vdd)[0]/2
-meas tran ir10 find v(INR) when v(DET)=$&half rise=1
-meas tran id10 find v(IND) when v(DET)=$&half rise=1
-meas tran or10 find v(OUTR) when v(DET)=$&half rise=1
-meas tran od10 find v(OUTD) when v(DET)=$&half rise=1
+meas tran ir10 find v(SENSE_R) when v(DET)=$&half rise=1
+meas tran id10 find v(SENSE_D) when v(DET)=$&half rise=1
+meas tran or10 find v(xcore.outr) when v(DET)=$&half rise=1
+meas tran od10 find v(xcore.outd) when v(DET)=$&half rise=1
 let trip_code10_mv = 1000*(ir10-id10)
 let outr_trip_code10 = or10
 let outd_trip_code10 = od10
@@ -92,8 +102,8 @@ alterparam c3=0
 reset
 tran 0.5n 1.2u
 let half = v(vdd)[0]/2
-meas tran ir1 find v(INR) when v(DET)=$&half rise=1
-meas tran id1 find v(IND) when v(DET)=$&half rise=1
+meas tran ir1 find v(SENSE_R) when v(DET)=$&half rise=1
+meas tran id1 find v(SENSE_D) when v(DET)=$&half rise=1
 let trip_code1_mv = 1000*(ir1-id1)
 echo "trip_code1_mv = $&trip_code1_mv"
 
@@ -105,8 +115,8 @@ alterparam c3=1
 reset
 tran 0.5n 1.2u
 let half = v(vdd)[0]/2
-meas tran ir15 find v(INR) when v(DET)=$&half rise=1
-meas tran id15 find v(IND) when v(DET)=$&half rise=1
+meas tran ir15 find v(SENSE_R) when v(DET)=$&half rise=1
+meas tran id15 find v(SENSE_D) when v(DET)=$&half rise=1
 let trip_code15_mv = 1000*(ir15-id15)
 echo "trip_code15_mv = $&trip_code15_mv"
 .endc
