@@ -18,12 +18,12 @@ let first_gate = 250n
 * threshold ramp, enabled by thrun in the first trim-search transient only
 * After the residue window ARM is held high, so the flag stays reset and MN stays on, and a
 * bench current into ANODE ramps SENSE_R once for each candidate code (thfirst and the two
-* above). On the typical 90 Ohm the ramp runs from 27 mV to 65 mV, and slowly (0.4 mV/ns)
+* above). On the typical 90 Ohm the ramp runs from 22.5 mV to 65 mV, and slowly (0.4 mV/ns)
 * from 29.5 to 58.5 mV, where every chosen code trips at either resistor corner, so that DET
 * lags by little. It holds its top for 4 ns, so that a late DET edge is still seen. No gate
 * opens during the ramp (cycle), because each gate edge leaves a residue on the sense nodes.
 .param thrun=0 thfirst=3 thstart={tgate+14n} thsettle=6n thfast=2n thslow=72n thsegment=87n
-.param thlow=0.3m thknee=0.328m thbend=0.65m thhigh=0.72m cycle={period+thrun*1u}
+.param thlow=0.25m thknee=0.328m thbend=0.65m thhigh=0.72m cycle={period+thrun*1u}
 .param thend={thstart+3*thsegment}
 .func thpin(static, code, weight) {vdd*(static+thrun*(bit(code,weight)-static))}
 

@@ -4,6 +4,8 @@
 * codes left has the smaller peak. The first transient also measures the trip points of
 * three threshold codes and picks one by the bench's threshold_rule: -1 for the highest
 * code tripping at 40 mV or less, 1 for the lowest at 40 mV or more, 0 for the nearest.
+* If the three codes do not straddle 40 mV (a mismatch sample far out), the next search
+* transient measures the two codes beyond them as well.
 .control
 save v(xafe.sense_r) v(xafe.sense_d) v(cathode) v(det) v(vdd)
 
@@ -36,6 +38,7 @@ let threshold_half = 0
 let threshold_choice = -1
 let threshold_distance = 1
 let threshold_bound = 0
+let threshold_step = 0
 let th_code = -1
 let th_trip_mv = 0
 let window_from = first_gate - 0.5n
@@ -102,79 +105,106 @@ while search_high - search_low > 1
       let threshold_index = threshold_index + 1
     end
 
-    * a code outside the ramp counts only if the ramp's end lies on the right side of 40 mV
-    let threshold_index = 0
-    while threshold_index < 3
-      let threshold_bound = threshold_trip[threshold_index]
-      if threshold_state[threshold_index] = -1
-        if threshold_bound > threshold_target
-          echo "threshold: the ramp starts above 40 mV"
-          quit 1
-        end
-      end
-      if threshold_state[threshold_index] = 1
-        if threshold_bound < threshold_target
-          echo "threshold: the ramp ends below 40 mV"
-          quit 1
-        end
-      end
-      let threshold_index = threshold_index + 1
+    * codes that all trip on one side of 40 mV move the window by two codes for the next transient
+    let threshold_step = 0
+    if threshold_trip[0] > threshold_target
+      let threshold_step = -2
     end
+    if threshold_trip[2] < threshold_target
+      let threshold_step = 2
+    end
+    if threshold_step <> 0
+      let threshold_first = threshold_first + threshold_step
+      if threshold_first < 0
+        echo "threshold: code 0 trips above 40 mV"
+        quit 1
+      end
+      if threshold_first > 13
+        echo "threshold: code 15 trips below 40 mV"
+        quit 1
+      end
+      alterparam thfirst = $&threshold_first
+    else
 
-    * code choice by the bench's rule
-    let threshold_choice = -1
-    if threshold_rule < 0
-      let threshold_index = 2
-      while threshold_index >= 0
-        if threshold_choice < 0
-          if threshold_trip[threshold_index] <= threshold_target
-            let threshold_choice = threshold_index
-          end
-        end
-        let threshold_index = threshold_index - 1
-      end
-    end
-    if threshold_rule > 0
+      * a code outside the ramp counts only if the ramp's end lies on the right side of 40 mV
       let threshold_index = 0
       while threshold_index < 3
-        if threshold_choice < 0
-          if threshold_trip[threshold_index] >= threshold_target
-            let threshold_choice = threshold_index
+        let threshold_bound = threshold_trip[threshold_index]
+        if threshold_state[threshold_index] = -1
+          if threshold_bound > threshold_target
+            echo "threshold: the ramp starts above 40 mV"
+            quit 1
+          end
+        end
+        if threshold_state[threshold_index] = 1
+          if threshold_bound < threshold_target
+            echo "threshold: the ramp ends below 40 mV"
+            quit 1
           end
         end
         let threshold_index = threshold_index + 1
       end
-    end
-    if threshold_rule = 0
-      let threshold_distance = 1
-      let threshold_index = 0
-      while threshold_index < 3
-        let threshold_bound = abs(threshold_trip[threshold_index] - threshold_target)
-        if threshold_bound < threshold_distance
-          let threshold_distance = threshold_bound
-          let threshold_choice = threshold_index
-        end
-        let threshold_index = threshold_index + 1
-      end
-    end
-    if threshold_choice < 0
-      echo "threshold: no candidate code meets the bench's rule"
-      quit 1
-    end
-    if threshold_state[threshold_choice] <> 0
-      echo "threshold: the chosen code trips outside the ramp"
-      quit 1
-    end
 
-    let th_code = threshold_first + threshold_choice
-    let th_trip_mv = 1000 * threshold_trip[threshold_choice]
-    alterparam thrun = 0
-    alterparam thcode = $&th_code
-    let search_stop = window_to
-    set threshold_done
-    echo "th_code = $&th_code"
-    echo "th_trip_mv = $&th_trip_mv"
+      * code choice by the bench's rule
+      let threshold_choice = -1
+      if threshold_rule < 0
+        let threshold_index = 2
+        while threshold_index >= 0
+          if threshold_choice < 0
+            if threshold_trip[threshold_index] <= threshold_target
+              let threshold_choice = threshold_index
+            end
+          end
+          let threshold_index = threshold_index - 1
+        end
+      end
+      if threshold_rule > 0
+        let threshold_index = 0
+        while threshold_index < 3
+          if threshold_choice < 0
+            if threshold_trip[threshold_index] >= threshold_target
+              let threshold_choice = threshold_index
+            end
+          end
+          let threshold_index = threshold_index + 1
+        end
+      end
+      if threshold_rule = 0
+        let threshold_distance = 1
+        let threshold_index = 0
+        while threshold_index < 3
+          let threshold_bound = abs(threshold_trip[threshold_index] - threshold_target)
+          if threshold_bound < threshold_distance
+            let threshold_distance = threshold_bound
+            let threshold_choice = threshold_index
+          end
+          let threshold_index = threshold_index + 1
+        end
+      end
+      if threshold_choice < 0
+        echo "threshold: no candidate code meets the bench's rule"
+        quit 1
+      end
+      if threshold_state[threshold_choice] <> 0
+        echo "threshold: the chosen code trips outside the ramp"
+        quit 1
+      end
+
+      let th_code = threshold_first + threshold_choice
+      let th_trip_mv = 1000 * threshold_trip[threshold_choice]
+      alterparam thrun = 0
+      alterparam thcode = $&th_code
+      let search_stop = window_to
+      set threshold_done
+      echo "th_code = $&th_code"
+      echo "th_trip_mv = $&th_trip_mv"
+    end
   end
+end
+if $?threshold_done
+else
+  echo "threshold: no window of three codes straddles 40 mV"
+  quit 1
 end
 
 * the two codes either side of the sign change
