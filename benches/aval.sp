@@ -11,21 +11,24 @@ save v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
 set wr_singlescale
 set wr_vecnames
 let mid_gate = first_gate + 5n
-let run_stop = first_gate + 20n
 alterparam trig1 = $&mid_gate
 
+* A vector made after a transient vanishes at the next one, so run_stop is made before each.
 alterparam amp = 0.1
 reset
+let run_stop = first_gate + 20n
 tran 100p $&run_stop
 wrdata aval_100.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
 
 alterparam amp = 0.15
 reset
+let run_stop = first_gate + 20n
 tran 100p $&run_stop
 wrdata aval_150.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
 
 alterparam amp = 0.2
 reset
+let run_stop = first_gate + 20n
 tran 100p $&run_stop
 wrdata aval_200.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
 

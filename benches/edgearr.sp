@@ -12,15 +12,16 @@ set wr_singlescale
 set wr_vecnames
 
 let mid_gate = first_gate + 5n
-let run_stop = first_gate + 20n
 alterparam trig1 = $&mid_gate
 reset
+let run_stop = first_gate + 20n
 tran 100p $&run_stop
 wrdata edgearr_mid.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
 
 let early = first_gate + 1n + edge_delay
 alterparam trig1 = $&early
 reset
+let run_stop = first_gate + 20n
 tran 100p $&run_stop
 wrdata edgearr_early.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad)
 
