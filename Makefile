@@ -26,5 +26,9 @@ signoff: layout
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings:
+	$(PYTHON) benches/crossings.py
+
 clean:
 	rm -rf build spec

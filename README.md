@@ -73,6 +73,8 @@ The tests:
 
 Sign-off is `signoff run signoff/priquench.toml`. Only SIGNOFF PASS on its last line is signed off. Until every item of signoff/pending is closed the run ends in SIGNOFF OPEN, and `.ci/run` prints that list. One bench at one corner runs with `make bench BENCH=aval CORNER=ss_hot`.
 
+The crossing runs are outside CI. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (the corners are in benches/crossings.toml), plus falseout's 30 mismatch samples at ss_hot and ff_cold, and writes doc/crossings.md.
+
 A whole `.ci/run` (tests, then the sign-off run with 30 mismatch samples for two rows and the planted fault) took 1091 s on 8 cores.
 
 ## Layout of the project
