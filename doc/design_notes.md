@@ -40,3 +40,30 @@ After the comp_out speed-up the function bench reported below_breakdown_ok = 0 a
 ## Threshold current still settling at the first gate
 
 The first gate had been placed at 200 ns after a check of the bias lines' voltages. The threshold units follow NB with a gain, so their current settles more slowly than the lines look. We measured it with one extra threshold unit (2/4 um on NB, drain at VDD) added to a copy of the pixel harness, with the benches' own 20 ns supply ramp and no gate, at ss_cold (`signoff sim` on that copy, 580 ns run). The unit's current reached its final 8.76 uA within 0.5 % only at 223 ns, within 0.2 % at 259 ns and within 0.1 % at 286 ns. It was still 0.9 % low at 200 ns. PB33 and NG settle on the same 40 ns time constant, so the slow mode is the beta multiplier's own loop, not the NB node. The first gate now opens at 250 ns in every pixel bench (tgate in pixel.sp, first_gate for the control blocks, FIRST_GATE in measure.py), where the current is within 0.25 %.
+
+## Gate edge at 476 ps on the extracted core
+
+With the drawn core in the pixel benches, edge at ss_hot gave a rise of 476 ps (fall 464 ps) against 431 ps on the schematic. Extraction puts 95 fF of wiring on GDRV inside the core, mostly the trim array's plate tracks and their VSS shields (62 fF to VSS), where the schematic had none. The slew resistors of gate_drv were shortened from 8 to 6 um (w 10 um), which gave 432 ps rise and 425 ps fall at ss_hot and about 250 ps at ff_cold (edge bench, afe with the extracted core).
+
+## Layout rules met while drawing the core
+
+- Metal1 to Metal3 via stacks of the kit carry only 0.058 um2 of Metal2 and Metal3, under the 0.144 um2 minimum (M2.d, M3.d). Every stack that skips a metal now gets a 0.3 by 0.5 um landing on each inner metal (jump in layout/core.py).
+- A row of 1 um ntap1 cells broke NBL.a and NBL.b, because each draws its own nBuLay. comp_out uses one long ntap1 instead.
+- The trim array's first cut had the well tie within 0.62 um of the well edge inside thick oxide (NW.e1) and a pmos over 20 um from any tie (LU.a). The ties moved, and a second one went to the far end.
+- In comp_in a tail drain column fell 0.02 um from a pair source column, which merged their vias (V1.a). They share one via now.
+
+## Output imbalance of comp_in
+
+The first extraction of comp_in gave OUTD 24.1 fF of wiring and OUTR 20.7 fF. The threshold switches hang on OUTD only, and their source columns couple to S0 to S3 and VDD, besides the 2.6 um2 of drain junction they add. Four switches of the same sizes were added on OUTR with their gates at VSS and their sources on the same unit nodes, drawn as mirror images beside the OUTR drop. OUTR and OUTD now carry 24.07 and 24.17 fF in comp_in alone, and 30.41 and 30.45 fF in the whole core. The trip point at code 4 moved by 2 uV (offset bench, tt, schematic).
+
+## comp_out's pair coupling one-sided
+
+comp_out's first layout coupled OUTD to its load node A with 1.5 fF and OUTR to B with only 0.2 fF, because both drain tracks ran on the same side of the pair. Each side's drains now leave beside its own gate track, OUTR up and OUTD down, which gives 1.53 and 1.52 fF.
+
+## GDRV coupled into the trim plates
+
+The trim array's first pex showed 44 fF from GDRV to the bit-3 plate, from full-width neighbouring Metal3 tracks under each row. A plate whose bit is off would follow the gate edge through it. GDRV now runs between VSS shields and the bit tracks are short, which brought it to 10 fF, mostly the bit-3 switch's own interleaved strips.
+
+## Trim codes two lower on the drawn core
+
+The base and fixed capacitors are now 26 and 4 units of the 1.72 um trim unit (122.5 and 18.9 fF against 120.2 and 16.9 fF before, from the kit's area and perimeter terms). Drawn, DANODE also carries 8.3 fF to GDRV and 10 fF to VSS from the TopMetal1 sheet over the plates' Metal5 margins. The best code therefore fell by two to three (falseout at tt, 8 on the schematic and 6 extracted). spread still found codes inside the range at every corner it was run at: 12 and 5 at ff_cold, 9 and 3 at tt, 6 and 1 at ss_cold, for the SPAD at +12 and -12 % (afe with the extracted core). Taking two base units out would centre the range again, but ss_cold at -12 % still has one code in hand, so we left the array as drawn.
