@@ -399,6 +399,23 @@ THRESHOLD_ROWS = [[3, 2, 3, 0, 1, 3, 2, 3], [3, 2, 3, 1, None, 3, 2, 3]]
 SWITCH_WIDTHS = [0.5, 1.0, 2.0, 4.0]
 
 
+def crossover(cell, outer, inner, start, r_end, d_span, jumper, jumper_end):
+    """The pair's R and D tracks, swapped at the centre so each side of the row sees both.
+
+    R comes in from the left on the outer track and turns onto the inner one at the centre. D's
+    left-hand taps on the inner track cross over on a Metal3 jumper and leave on the outer track.
+    """
+    hbar(cell, "Metal2", start, CENTRE + 0.15, outer)
+    vbar(cell, "Metal2", CENTRE, min(outer, inner) - 0.15, max(outer, inner) + 0.15)
+    hbar(cell, "Metal2", CENTRE - 0.15, r_end, inner)
+    hbar(cell, "Metal2", *d_span, inner)
+    via(cell, d_span[1], inner, "Metal2", "Metal3")
+    hbar(cell, "Metal3", d_span[1] - 0.15, jumper_end, inner)
+    vbar(cell, "Metal3", jumper, min(outer, inner) - 0.15, max(outer, inner) + 0.15)
+    via(cell, jumper, outer, "Metal2", "Metal3")
+    hbar(cell, "Metal2", jumper, 2 * CENTRE - start, outer)
+
+
 def draw_pmos(cell, pads):
     """Input pair with end dummies, tail row above, VDD33 tie on top."""
     pair_x = CENTRE - (32 * PAIR_PITCH + 0.3) / 2
@@ -428,15 +445,8 @@ def draw_pmos(cell, pads):
                     if owner == net] for net in "RD"}
     hbar(cell, "Metal2", pair_x + 0.15, pair_end - 0.15, track_cs)
     left_d = max(x for x in drains["D"] if x < CENTRE)
-    hbar(cell, "Metal2", 1.0, CENTRE + 0.15, track_low)
-    vbar(cell, "Metal2", CENTRE, track_low - 0.15, track_high + 0.15)
-    hbar(cell, "Metal2", CENTRE - 0.15, max(drains["R"]), track_high)
-    hbar(cell, "Metal2", min(drains["D"]), left_d, track_high)
-    via(cell, left_d, track_high, "Metal2", "Metal3")
-    hbar(cell, "Metal3", left_d - 0.15, CENTRE + 0.75, track_high)
-    vbar(cell, "Metal3", CENTRE + 0.6, track_low - 0.15, track_high + 0.15)
-    via(cell, CENTRE + 0.6, track_low, "Metal2", "Metal3")
-    hbar(cell, "Metal2", CENTRE + 0.6, 2 * CENTRE - 1.0, track_low)
+    crossover(cell, track_low, track_high, 1.0, max(drains["R"]), (min(drains["D"]), left_d), CENTRE + 0.6,
+              CENTRE + 0.75)
 
     # gates, INR and IND swapped at the centre like the drains
     gates = {"R": [], "D": []}
@@ -453,15 +463,7 @@ def draw_pmos(cell, pads):
         via(cell, x, y, "Metal1", "Metal2")
     left_ind = max(x for x in gates["D"] if x < CENTRE)
     right_ind = min(x for x in gates["R"] if x > CENTRE)
-    hbar(cell, "Metal2", 0, CENTRE + 0.15, gate_near)
-    vbar(cell, "Metal2", CENTRE, gate_far - 0.15, gate_near + 0.15)
-    hbar(cell, "Metal2", CENTRE - 0.15, max(gates["R"]), gate_far)
-    hbar(cell, "Metal2", min(gates["D"]), left_ind, gate_far)
-    via(cell, left_ind, gate_far, "Metal2", "Metal3")
-    hbar(cell, "Metal3", left_ind - 0.15, right_ind + 0.15, gate_far)
-    vbar(cell, "Metal3", right_ind, gate_far - 0.15, gate_near + 0.15)
-    via(cell, right_ind, gate_near, "Metal2", "Metal3")
-    hbar(cell, "Metal2", right_ind, 2 * CENTRE, gate_near)
+    crossover(cell, gate_near, gate_far, 0, max(gates["R"]), (min(gates["D"]), left_ind), right_ind, right_ind + 0.15)
     pads["INR"] = ("Metal2", (0, gate_near - 0.25, 1.0, gate_near + 0.25))
     pads["IND"] = ("Metal2", (2 * CENTRE - 1.0, gate_near - 0.25, 2 * CENTRE, gate_near + 0.25))
 
