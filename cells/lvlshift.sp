@@ -15,8 +15,8 @@ xcbias bias VSS cap_cmim w=8u l=8u                 $ holds bias through edges
 * lv pull-downs under hv cascodes
 xinx mx IN VSS VSS sg13_lv_nmos w=6u l=0.13u       $ keeps mx near ground
 xiny my inb VSS VSS sg13_lv_nmos w=6u l=0.13u      $ as xinx
-xcx x bias mx VSS sg13_hv_nmos w=12u l=0.45u ng=4  $ sets the x fall rate
-xcy y bias my VSS sg13_hv_nmos w=12u l=0.45u ng=4  $ as xcx
+xcx x bias mx VSS sg13_hv_nmos w=16u l=0.45u ng=4  $ sets the x fall rate, the quench path's first edge
+xcy y bias my VSS sg13_hv_nmos w=16u l=0.45u ng=4  $ as xcx
 
 * keepers
 xkx x y VDD33 VDD33 sg13_hv_pmos w=0.5u l=0.4u       $ holds x against leakage, a tenth of the pull-down
@@ -29,7 +29,7 @@ xpuy y x sy VDD33 sg13_hv_pmos w=4u l=0.4u         $ as xpux
 xeny sy yd VDD33 VDD33 sg13_hv_pmos w=6u l=0.4u    $ as xenx
 
 * output inverters
-xoutp OUT x VDD33 VDD33 sg13_hv_pmos w=6u l=0.4u   $ drives two quench inputs
+xoutp OUT x VDD33 VDD33 sg13_hv_pmos w=9u l=0.4u   $ drives two quench inputs, about 27 um of gate
 xoutn OUT x VSS VSS sg13_hv_nmos w=3u l=0.45u      $ output fall
 xoutbp OUTB y VDD33 VDD33 sg13_hv_pmos w=6u l=0.4u $ as xoutp
 xoutbn OUTB y VSS VSS sg13_hv_nmos w=3u l=0.45u    $ as xoutn

@@ -18,13 +18,20 @@ xdlyn alow adet VSS VSS sg13_hv_nmos w=0.3u l=0.45u     $ minimum
 xfastq gnf QH VDD33 VDD33 sg13_hv_pmos w=2u l=0.4u      $ full gate drive
 xfasta gn alow gnf VDD33 sg13_hv_pmos w=2u l=0.4u       $ as xfastq
 
+* local QH inverse
+* QHB from the level shifter falls 160 to 190 ps after QH, later than gn, so MP is
+* enabled from this copy of QH instead. QHB stays on the pull-down, which clears mpon
+* on re-arm once qhn has turned the pull-up off.
+xqinvp qhn QH VDD33 VDD33 sg13_hv_pmos w=0.6u l=0.4u   $ re-arm edge only
+xqinvn qhn QH VSS VSS sg13_hv_nmos w=1.5u l=0.45u       $ low before gn falls, light on QH
+
 * MP enable once MN is off
-xnorp1 en1 QHB VDD33 VDD33 sg13_hv_pmos w=3u l=0.4u     $ series pair
-xnorp2 mpon gn en1 VDD33 sg13_hv_pmos w=3u l=0.4u       $ series pair
+xnorp1 en1 qhn VDD33 VDD33 sg13_hv_pmos w=6u l=0.4u     $ series pair, mpon rise
+xnorp2 mpon gn en1 VDD33 sg13_hv_pmos w=6u l=0.4u       $ series pair, last input next to mpon
 xnorn1 mpon QHB VSS VSS sg13_hv_nmos w=1u l=0.45u       $ minimum
 xnorn2 mpon gn VSS VSS sg13_hv_nmos w=1u l=0.45u        $ minimum
 
 * MP gate driver
-xgpp gp mpon VDD33 VDD33 sg13_hv_pmos w=6u l=0.4u       $ MP off fast on re-arm
-xgpn gp mpon VSS VSS sg13_hv_nmos w=4u l=0.45u          $ MP on fast
+xgpp gp mpon VDD33 VDD33 sg13_hv_pmos w=4u l=0.4u       $ MP off on re-arm, MN comes on over ns
+xgpn gp mpon VSS VSS sg13_hv_nmos w=8u l=0.45u          $ MP on fast
 .ends

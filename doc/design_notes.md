@@ -67,3 +67,32 @@ The trim array's first pex showed 44 fF from GDRV to the bit-3 plate, from full-
 ## Trim codes two lower on the drawn core
 
 The base and fixed capacitors are now 26 and 4 units of the 1.72 um trim unit (122.5 and 18.9 fF against 120.2 and 16.9 fF before, from the kit's area and perimeter terms). Drawn, DANODE also carries 8.3 fF to GDRV and 10 fF to VSS from the TopMetal1 sheet over the plates' Metal5 margins. The best code therefore fell by two to three (falseout at tt, 8 on the schematic and 6 extracted). spread still found codes inside the range at every corner it was run at: 12 and 5 at ff_cold, 9 and 3 at tt, 6 and 1 at ss_cold, for the SPAD at +12 and -12 % (afe with the extracted core). Taking two base units out would centre the range again, but ss_cold at -12 % still has one code in hand, so we left the array as drawn.
+
+## Quench time short of the 2 ns stretch at ss_hot
+
+With the extracted core, the aval bench at ss_hot gave quench times of 2958, 2498 and 2334 ps for the 100, 150 and 200 mV avalanches. They meet the 3 ns limit, the 100 mV case by only 42 ps, and miss the 2 ns stretch. Every figure in this entry is from the afe with the extracted core, run with `signoff sim signoff/priquench.toml aval --corner ss_hot --samples 0` unless another bench or corner is named. We probed the quench path in a copy of the aval deck that saves its nodes (100 mV run, 10 ps steps). Of the 1.37 ns from DET to the anode at 2.5 V, about 330 ps went between the MN gate falling below 0.5 V and the MP gate reaching half swing. MP's enable is a NOR of QHB and the MN gate, and QHB comes from the y side of the level shifter, which rises only after x has fallen, through the series pull-up. QHB therefore fell about 160 ps after QH and after the MN gate, and the NOR's 3 um series pair then took 210 ps to lift mpon into the 10 um of the MP gate driver.
+
+| step of the 100 mV quench at ss_hot | before | kept |
+|---|---|---|
+| DET to Q (flag) | 272 ps | 273 ps |
+| Q to QH (level shifter) | 419 ps | 404 ps |
+| QH to the MN gate at 0.5 V | 149 ps | 148 ps |
+| MN gate at 0.5 V to the MP gate at half swing | 329 ps | 168 ps |
+| MP gate at half swing to the anode at 2.5 V | 203 ps | 199 ps |
+
+We made three attempts. The detection delays stayed at 1587, 1155 and 996 ps in each.
+
+| attempt | quench, 100 mV | 150 mV | 200 mV | verdict |
+|---|---|---|---|---|
+| none | 2958 ps | 2498 ps | 2334 ps | |
+| 1, MP enable from a local inverse of QH | 2807 ps | 2347 ps | 2180 ps | kept |
+| 2, faster level shifter, on top of 1 | 2776 ps | 2316 ps | 2150 ps | kept |
+| 3, doubled flag reset gate, on top of 2 | 2693 ps | 2229 ps | 2063 ps | rejected |
+
+1. The quench cell now enables MP from its own inverter on QH (1.5 um NMOS, 0.6 um PMOS) instead of QHB. The NOR's series PMOS went from 3 to 6 um, and the MP gate driver from 6/4 um to 4/8 um (pull-up/pull-down), because MP's turn-off on re-arm is not urgent while MN comes on over nanoseconds. MP still starts only after MN is off. At ss_hot its gate crosses VDD33 - 0.7 V 120 ps after the MN gate falls below 0.5 V (135 ps with attempt 2).
+2. In the level shifter the cascodes went from 12 to 16 um and the OUT inverter's PMOS from 6 to 9 um, for the 27 um of gate on QH. QH came 30 ps earlier. The x node itself fell no sooner, because the slow rise of Q limits the pull-down's gate drive.
+3. The flag got a second reset NOR in parallel, since Q rose in about 200 ps on the 1.1 um effective series PMOS of one nor2_2 driving about 9 um of shifter input. mpon's pull-down also moved from QHB to the local inverse, because with attempt 2 QHB was again late enough to fight the pull-up. The function bench at ff_cold then gave lv_device_voltage = 1.515 V at the flag's set gate, against 1.412 V with attempt 2. The doubled gate pulls Q down faster when ARM rises, and Q's fall couples QB to -0.2 V. The attempt was taken back.
+
+Attempt 2 is kept. With it, aval gave 2410, 2058 and 1928 ps at ss_cold and 1722, 1346 and 1222 ps at ff_cold, with every detection row met at both. The function bench gave ok = 1, det_during_arm = 0 and recharge_ok = 1 at tt and ff_cold, and lv_device_voltage = 1.412 V at ff_cold (the flag's overshoot that signoff/pending already names). The supply power at tt is 2.455 mW (power bench), falseout at ff_cold has no outputs, and the gate edge at ss_hot is 435 ps rising and 430 ps falling (edge bench). On re-arm at ss_hot, MP's gate is within 0.3 V of VDD33 1.62 ns after ARM rises, and the MN gate reaches 0.5 V only at 2.41 ns and 90 % at 6.56 ns, so both sense nodes stay under 51 mV and within 5 mV of each other (the probe deck, 100 mV run). At ff_cold the same margin is 0.88 ns against 1.56 ns, the sense nodes stay under 73 mV and within 18 mV of each other, and on the quench edge MP starts when the MN gate is already at 0.04 V.
+
+The stretch cannot be met with the present core. The quench time is the detection delay plus the time from DET to the anode at 2.5 V, which is now 1.19 ns at ss_hot. At 100 mV the core alone takes 1587 ps, which leaves 413 ps, less than the flag and the level shifter take together. At 150 mV 845 ps would be left, about 320 ps under the present figure. None of the steps left has much to give. The flag's NOR pair works from a DET edge that takes about 360 ps from 10 to 90 % in the core, the shifter has two hv stages, the non-overlap margin is about 135 ps, and MP needs about 200 ps from half gate swing to bring the anode to 2.5 V. At 200 mV the kept design is 150 ps short. A faster Q edge that does not upset QB (a buffer after the latch) and the mpon pull-down from attempt 3 are what is left to try there.
