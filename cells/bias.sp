@@ -9,12 +9,12 @@ xmn1 PB33 NG VSS VSS sg13_hv_nmos w=4u l=2u $ long for a 1:1 mirror
 xmn2 NG NG VSS VSS sg13_hv_nmos w=4u l=2u $ long for a 1:1 mirror
 
 * lv nmos reference for the threshold units
-xmp3 NB PB33 VDD33 VDD33 sg13_hv_pmos w=4.9u l=1.5u $ width trims code 4 to 40 mV at tt, with the comp_out offset
+xmp3 NB PB33 VDD33 VDD33 sg13_hv_pmos w=4.9u l=1.5u $ threshold unit reference, about 10 mV a code at tt
 xmnb1 NB NB VSS VSS sg13_lv_nmos w=2u l=4u $ two threshold units
 xmnb2 NB NB VSS VSS sg13_lv_nmos w=2u l=4u
 
 * lv pmos reference for comp_out
-xmnc PB12 NB VSS VSS sg13_lv_nmos w=2u l=4u m=2 $ copies the NB current
+xmnc PB12 NB VSS VSS sg13_lv_nmos w=2u l=4u m=3 $ 1.5 times the NB current, for comp_out speed on the extracted core
 xmpb PB12 PB12 VDD VDD sg13_lv_pmos w=4u l=0.5u $ unit of the comp_out tail
 
 * start-up

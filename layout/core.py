@@ -760,10 +760,10 @@ def draw_comp_out():
     # rows and channel tracks, bottom to top
     y_rail_vss = (0.4, 1.18)
     y_n = 2.0
-    low = {"C": 4.3, "Z": 4.8, "Y": 5.3, "DET": 5.8, "B": 6.3, "A": 6.8}
+    low = {"Y": 4.3, "C": 4.8, "Z": 5.3, "DET": 5.8, "B": 6.3, "A": 6.8}
     pair_low = {"CS": 7.3, "A": 7.8, "OUTD": 8.3}
     y_pair = 9.6
-    high = {"OUTR": 13.9, "B": 14.4, "CS": 14.9, "TAIL": 15.4, "PB12": 15.9, "C": 16.4, "Z": 16.9, "Y": 17.4,
+    high = {"OUTR": 13.9, "B": 14.4, "CS": 14.9, "TAIL": 15.4, "PB12": 15.9, "Y": 16.4, "C": 16.9, "Z": 17.4,
             "DET": 17.9}
     y_v = 18.7
     y_rail_vdd = (23.3, 24.3)

@@ -96,3 +96,12 @@ We made three attempts. The detection delays stayed at 1587, 1155 and 996 ps in 
 Attempt 2 is kept. With it, aval gave 2410, 2058 and 1928 ps at ss_cold and 1722, 1346 and 1222 ps at ff_cold, with every detection row met at both. The function bench gave ok = 1, det_during_arm = 0 and recharge_ok = 1 at tt and ff_cold, and lv_device_voltage = 1.412 V at ff_cold (the flag's overshoot that signoff/pending already names). The supply power at tt is 2.455 mW (power bench), falseout at ff_cold has no outputs, and the gate edge at ss_hot is 435 ps rising and 430 ps falling (edge bench). On re-arm at ss_hot, MP's gate is within 0.3 V of VDD33 1.62 ns after ARM rises, and the MN gate reaches 0.5 V only at 2.41 ns and 90 % at 6.56 ns, so both sense nodes stay under 51 mV and within 5 mV of each other (the probe deck, 100 mV run). At ff_cold the same margin is 0.88 ns against 1.56 ns, the sense nodes stay under 73 mV and within 18 mV of each other, and on the quench edge MP starts when the MN gate is already at 0.04 V.
 
 The stretch cannot be met with the present core. The quench time is the detection delay plus the time from DET to the anode at 2.5 V, which is now 1.19 ns at ss_hot. At 100 mV the core alone takes 1587 ps, which leaves 413 ps, less than the flag and the level shifter take together. At 150 mV 845 ps would be left, about 320 ps under the present figure. None of the steps left has much to give. The flag's NOR pair works from a DET edge that takes about 360 ps from 10 to 90 % in the core, the shifter has two hv stages, the non-overlap margin is about 135 ps, and MP needs about 200 ps from half gate swing to bring the anode to 2.5 V. At 200 mV the kept design is 150 ps short. A faster Q edge that does not upset QB (a buffer after the latch) and the mpon pull-down from attempt 3 are what is left to try there.
+
+## Detection too slow on the extracted core
+
+The first sign-off run with the drawn core missed two locked rows: the 100 mV detection took 1587 ps at ss_hot (limit 1.5 ns) and the spread was 616 ps at tt and 591 ps at ss_hot (limit 500 ps), against 1048 and 345 ps on the schematic in release 1. A probe of the 100 mV avalanche at ss_hot (code 4, trim code 3) gave DET after 1604 ps extracted and 1088 ps on the schematic. comp_in's outputs crossed about 100 ps later and peaked at 18 mV of overdrive instead of 25 mV, but most of the loss was comp_out's comparison node Z, which climbed at 0.31 V/ns instead of 0.49 V/ns. Extraction showed 3.6 fF from Z to Y, the inverting stage that Z drives, so the coupling acted as a Miller capacitor several times its size. Two changes were made:
+
+- comp_out's channel tracks were reordered so that Z and Y no longer lie side by side (Z now sits between C and DET, and Y between the nmos row and C). Z to Y fell to 1.0 fF, and the probe gave 1471 ps.
+- comp_out's tail now runs at 1.5 times its current, from a PB12 reference of 1.5 times the NB current (xmnc m = 3 in bias). The probe gave 1328 ps, and twice the current gave 1258 ps.
+
+More current in comp_out shifts its systematic offset and moves every code's trip point down (offset bench, afe's bias with the extracted core, nominal). At twice the current, code 1 tripped at -2.3 mV at ff_cold and code 15 at 90.8 mV at ss_cold, which misses the 20 to 100 mV span. A larger threshold reference (xmp3) was tried to lift the codes back, but it scales comp_out's current too and widens the step, and at ss_hot code 4 then tripped at 51 mV, which made the 100 mV detection 1667 ps and the spread 767 ps. At 1.5 times the current code 1 trips at 2.8 to 3.6 mV and code 15 at 106 mV at ss_cold, code 4 at 33.8 mV at tt, and the step stays about 10 mV, which bounds how far above 40 mV the 40 mV rows can land. The aval figures with both changes (afe with the extracted core, nominal runs) were 969, 1256, 1311 and 851 ps for the 100 mV avalanche at tt, ss_cold, ss_hot and ff_cold, with spreads of 329, 474, 445 and 290 ps, and supply power was 2.59 mW at tt. The spread at ss_cold is the figure with the least margin, because code 5 trips just under 40 mV there and the bench takes code 6 at 45.6 mV.
