@@ -32,16 +32,10 @@ def text_layer(metal):
     return layout.layer(LAYERS[metal][0], 25)
 
 
-def um(value):
-    return int(round(value * 1000))
-
-
-def device(parent, pcell, x, y, rotation=0, mirror=False, **params):
-    """Place a kit PCell with its origin at (x, y) um; returns the placed cell's bbox in um."""
+def device(parent, pcell, x, y, **params):
+    """Place a kit PCell with its origin at (x, y) um."""
     cell = layout.create_cell(pcell, "SG13_dev", params)
-    trans = db.DCplxTrans(1, rotation, mirror, x, y)
-    parent.insert(db.DCellInstArray(cell.cell_index(), trans))
-    return cell.dbbox().transformed(trans)
+    parent.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
 
 
 def box(parent, name, x1, y1, x2, y2):

@@ -2,24 +2,42 @@
 
 priquench is a fast-gated active quenching front end for one SPAD pixel of a time-gated single-photon sensor (ranging, fluorescence lifetime) on IHP SG13G2. The gate edge drives the SPAD cathode and, from the same driver node, a dummy anode made of a trimmed cap_cmim. Both anodes return to ground through equal 90 Ohm sense resistors, so the edge feedthrough reaches the comparator as common mode and only the avalanche is differential. The comparator therefore runs at a 40 mV threshold with no masking at either gate edge, and a photon that arrives while the gate opens is detected as fast as one in mid-gate.
 
-This is the first release: the whole analog front end `afe` on transistors, with its benches run at every corner. The core is not drawn yet, so every figure below comes from the schematic.
+This is the second release. The comparator core is drawn by one klayout.db script (layout/core.py), passes DRC and LVS in its own configuration (signoff/core.toml), and is simulated from its extracted netlist in every bench of the front end. The blocks around it are still schematics.
 
 ## Block diagram
 
 ```
-                                       bench: V_BD --restorer--+--R_HV-- V_HV
-                                                               |
-GATE -[lvlshift]-[gate_drv]- GDRV -+- C_HV (bench) - CATHODE -|SPAD|- ANODE -[quench]- SENSE_R -[sense_res]- VSS
-                                   |
-                                   +-[trim_cap: base + 4-bit trim]- DANODE -[quench]- SENSE_D -[sense_res]- VSS
-
-SENSE_R, SENSE_D -[comp_in: hv PMOS pair, rppd loads, TH offset]- OUTR, OUTD -[comp_out]- DET -[flag]- PHOTON
-                                                                              ARM (reset) -^   |
-                                        both quench cells <-[lvlshift]- Q --------------------+
-[bias] -> comp_in tail and threshold units, comp_out
+                                      bench: V_BD --restorer--+--R_HV-- V_HV
+                                                              |
+GATE -[lvlshift]-[gate_drv]- GDRV --+-- C_HV (bench) - CATHODE -|SPAD|- ANODE -[quench]- SENSE_R
+                                    |                                  DANODE -[quench]- SENSE_D
+TRIM0..3 -[lvlshift x 4]- T0..T3B   |                                    |
+                             |      |                                    |
++=== core, drawn by layout/core.py ===========================================================+
+|                            +------+-[trim_cap: base + 4-bit trim]-------+                   |
+|  SENSE_R, SENSE_D -[sense_res x 2]- VSS                                                     |
+|  SENSE_R, SENSE_D -[comp_in: hv PMOS pair, rppd loads, TH offset]- OUTR, OUTD -[comp_out]- DET
++=============================================================================================+
+DET -[flag]- PHOTON, reset by ARM          Q -[lvlshift]- both quench cells
+[bias] -> comp_in tail and threshold units, comp_out tail
 ```
 
-`core` (cells/core.sp) holds both sense resistors, the trim array with its four static level shifters, comp_in and comp_out. `afe` (cells/afe.sp) adds the gate path, the bias, the flag and the two quench cells on one level shifter. Every leaf block is one hand-written subcircuit in cells/.
+`core` (cells/core.sp) holds both sense resistors, the trim array with its switches, comp_in and comp_out, from SENSE_R and SENSE_D to DET, and takes its trim lines at the VDD33 level. `afe` (cells/afe.sp) adds the gate path, the four static trim level shifters, the bias, the flag and the two quench cells on one level shifter. Every leaf block is one hand-written subcircuit in cells/, and no cell file includes another, so each deck includes core.sp and afe.sp itself and signoff puts the extracted core in place of core.sp.
+
+## Layout of the core
+
+layout/core.py places the kit's PCells and writes build/gds/core.gds (`make layout`). The real and dummy paths are drawn in common centroid:
+
+- the two sense networks as four interleaved bars (R D D R), with SENSE_R and SENSE_D strapped on Metal3 and leaving to opposite sides,
+- comp_in's input pair as one row of 32 fingers in units of two (R D D R D R R D ...) with a dummy at each end, the tail row beside it, the two loads as interleaved segments, the threshold units in one array around the NB line, and off twins of the threshold switches on OUTR so that both outputs carry the same capacitance,
+- comp_out's pair as one interleaved device with dummy ends, its loads and mirrors in interleaved pairs,
+- the trim array as one grid of 45 equal 1.72 um units (base 26, fixed 4, bits 1, 2, 4, 8, all on one centroid) inside a ring of 32 dummy units, with the bit switches in a row below.
+
+SENSE_R and SENSE_D, and OUTR and OUTD, run as mirrored pairs of equal length. Every port and every net that a bench probes (OUTR, OUTD) is labelled in the top cell.
+
+![core layout](doc/plots/core_layout.png)
+
+doc/plots/core_layout.png is drawn from the GDS by layout/plot.py (`make plots`).
 
 | port of afe | dir | level | use |
 |---|---|---|---|
@@ -27,7 +45,7 @@ SENSE_R, SENSE_D -[comp_in: hv PMOS pair, rppd loads, TH offset]- OUTR, OUTD -[c
 | GATE | in | 1.2 V | gate window, 10 ns high every 50 ns |
 | ARM | in | 1.2 V | clears the flag and recharges both anodes, 20 to 30 ns after GATE rises |
 | TRIM0..3 | in, static | 1.2 V | dummy code, binary, 4.7 fF a step |
-| TH0..3 | in, static | 1.2 V | threshold, 10 mV a step at typical |
+| TH0..3 | in, static | 1.2 V | threshold, about 10 mV a step at typical |
 | GDRV | out | 0 to VDD33 | to the HV coupling capacitor |
 | ANODE | inout | 0 to VDD33 | SPAD anode |
 | DET | out | 1.2 V | comparator output |
@@ -63,26 +81,28 @@ The residue left on the sense nodes at the opening edge after the trim search is
 
 ## Running it
 
-The tools are ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command, which this project requires and does not contain. The main job, the function bench at typical on a fresh machine:
+The tools are ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest, and klayout with psutil for the kit's PCells, and `signoff`, the project's sign-off command, which this project requires and does not contain. The main job, the function bench at typical on a fresh machine, after drawing the core:
 
+    make layout
     make demo
 
 The tests:
 
     make check
 
-Sign-off is `signoff run signoff/priquench.toml`. Only SIGNOFF PASS on its last line is signed off. Until every item of signoff/pending is closed the run ends in SIGNOFF OPEN, and `.ci/run` prints that list. One bench at one corner runs with `make bench BENCH=aval CORNER=ss_hot`.
+Sign-off is `make signoff`, which draws the core and runs `signoff run` on signoff/priquench.toml and signoff/core.toml. Only SIGNOFF PASS on a run's last line is signed off. Until every item of signoff/pending is closed, priquench ends in SIGNOFF OPEN, and `.ci/run` prints that list. One bench at one corner runs with `make bench BENCH=aval CORNER=ss_hot`.
 
 The crossing runs are outside CI. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (the corners are in benches/crossings.toml), plus falseout's 30 mismatch samples at ss_hot and ff_cold, and writes doc/crossings.md.
 
-A whole `.ci/run` (tests, then the sign-off run with 30 mismatch samples for two rows and the planted fault) took 1091 s on 8 cores.
+CI_TIME_SENTENCE
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | cells/ | leaf blocks, then core.sp and afe.sp |
-| benches/ | ngspice decks, the SPAD and HV node models (spad.sp, hv_node.sp), the shared harness (pixel.sp) and trim search (trim_search.sp), and measure.py, which turns their waveforms into figures |
-| signoff/ | priquench.toml, the locked limits, and pending |
+| layout/ | core.py, which draws the core, and plot.py, which renders its GDS |
+| benches/ | ngspice decks, the SPAD and HV node models (spad.sp, hv_node.sp), the shared harness (pixel.sp) and trim search with the threshold code choice (trim_search.sp), measure.py, which turns their waveforms into figures, and the crossing runs (crossings.toml, crossings.py) |
+| signoff/ | priquench.toml with its locked limits, core.toml for the drawn core, and pending |
 | tests/ | pytest cases of the measurements; faults/ holds the planted faults |
-| doc/ | design_review.rst, design_notes.md |
+| doc/ | design_review.rst, design_notes.md, crossings.md, plots/ |
