@@ -125,7 +125,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - A3
      - The lv drains under the level shifters' hv cascodes were last measured at 1.35 V, before the divider ratio changed.
      - medium
-     - The function bench prints the highest voltage across any lv device's terminals. The drains under the cascodes peak at 1.26 V. Where VDD is 1.32 V the flag's nets and the shifters' inputs overshoot a rail by 0.07 to 0.1 V for tens of ps at their own edges, so the row is missed there (1.42 V at ff_cold) and listed in signoff/pending.
+     - The function bench prints the highest voltage across any lv device's terminals. The drains under the cascodes peak at 1.26 V. Where VDD is 1.32 V the flag's nets and the shifters' inputs overshoot a rail by 0.07 to 0.1 V for tens of ps at their own edges, so the row is missed there (1.41 V at ff_cold in the last CI run) and listed in signoff/pending.
      - The project row lv_device_voltage at every corner, and the crossing runs.
    * - A4
      - The offset and start-up benches drove comp_in and comp_out directly, not the block that is drawn.

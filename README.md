@@ -53,31 +53,38 @@ doc/plots/core_layout.png is drawn from the GDS by layout/plot.py (`make plots`)
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), as judged by `signoff run signoff/priquench.toml` in the `.ci/run` of 2026-12-20 on a clean clone (SIGNOFF OPEN), at the corners tt, ss_cold, ss_hot and ff_cold (slow corners with wcs passives, fast with bcs). The worst corner is named.
+The figures below come from `signoff run` in the `.ci/run` of 2026-12-21 on a clean clone (signoff/priquench.toml ended SIGNOFF OPEN, signoff/core.toml SIGNOFF PASS), at the corners tt, ss_cold, ss_hot and ff_cold (slow corners with wcs passives, fast with bcs). In every bench the core is the netlist extracted from layout/core.py's GDS, and the blocks around it are schematics, so each figure is marked extracted. The worst corner is named.
 
-| row | limit | worst value | at |
-|---|---|---|---|
-| cathode gate edge, rise 20-80 % | 500 ps | 431 ps (255 ps at ff_cold) | ss_hot |
-| cathode gate edge, fall 80-20 % | 500 ps | 417 ps (262 ps at ff_cold) | ss_hot |
-| detection delay, 100 mV | 1.5 ns | 1048 ps | ss_hot |
-| detection delay, 150 mV | 1.5 ns | 802 ps | ss_hot |
-| detection delay, 200 mV | 1.5 ns | 703 ps | ss_hot |
-| detection spread, 100 to 200 mV | 500 ps | 345 ps | ss_hot |
-| quench time, 100 mV | 3 ns (stretch 2 ns) | 2378 ps, stretch missed | ss_hot |
-| quench time, 150 mV | 3 ns (stretch 2 ns) | 2112 ps, stretch missed | ss_hot |
-| quench time, 200 mV | 3 ns (stretch 2 ns) | 2009 ps, stretch missed | ss_hot |
-| outputs at either gate edge, trimmed | 0 | 0 at every corner | |
-| the same over 30 mismatch samples (SPAD +-10 %) | 0 | 0 in every sample | tt |
-| the same with the SPAD at +12 % and -12 % | 0 | 0 at every corner | |
-| 150 mV avalanche 1 ns after the opening edge against mid-gate | 400 ps | 6.3 ps | ss_hot |
-| threshold offset sigma, untrimmed, 30 samples | 8 mV | 4.54 mV | tt |
-| supply power, 20 MHz gate, one detection in ten | 3 mW | 2.44 mW | tt |
-| function, four gates with two avalanches | ok = 1 | 1 at every corner | |
-| bias start-up | 1000 ns | 89 ns | ss_hot |
-| threshold at code 1 (project row) | 20 mV or less | 9.1 mV | ss_hot |
-| threshold at code 15 (project row) | 100 mV or more | 118.6 mV | ss_cold |
+| row | limit | worst value | at | source |
+|---|---|---|---|---|
+| cathode gate edge, rise 20-80 % | 500 ps | 436 ps (247 ps at ff_cold) | ss_hot | extracted |
+| cathode gate edge, fall 80-20 % | 500 ps | 430 ps (262 ps at ff_cold) | ss_hot | extracted |
+| detection delay, 100 mV | 1.5 ns | 1311 ps | ss_hot | extracted |
+| detection delay, 150 mV | 1.5 ns | 996 ps | ss_hot | extracted |
+| detection delay, 200 mV | 1.5 ns | 867 ps | ss_hot | extracted |
+| detection spread, 100 to 200 mV | 500 ps | 474 ps | ss_cold | extracted |
+| quench time, 100 mV | 3 ns (stretch 2 ns) | 2482 ps, stretch missed | ss_hot | extracted |
+| quench time, 150 mV | 3 ns (stretch 2 ns) | 2147 ps, stretch missed | ss_hot | extracted |
+| quench time, 200 mV | 3 ns (stretch 2 ns) | 2012 ps, stretch missed | ss_hot | extracted |
+| outputs at either gate edge, trimmed | 0 | 0 at every corner | | extracted |
+| the same over 30 mismatch samples (SPAD +-10 %) | 0 | 0 in every sample | tt | extracted |
+| the same with the SPAD at +12 % and -12 % (project row) | 0 | 0 at every corner | | extracted |
+| 150 mV avalanche 1 ns after the opening edge against mid-gate | 400 ps | 6.0 ps | ss_cold | extracted |
+| threshold offset sigma, untrimmed, 30 samples | 8 mV | 3.99 mV | tt | extracted |
+| supply power, 20 MHz gate, one detection in ten | 3 mW | 2.59 mW | tt | extracted |
+| function, four gates with two avalanches | ok = 1 | 1 at every corner | | extracted |
+| bias start-up | 1000 ns | 87 ns | ss_hot | extracted |
+| threshold at code 1 (project row) | 20 mV or less | 7.8 mV | ss_hot | extracted |
+| threshold at code 15 (project row) | 100 mV or more | 106.4 mV | ss_cold | extracted |
+| highest voltage across an lv device (project row) | 1.32 V | 1.411 V, missed and listed | ff_cold | extracted |
 
-The residue left on the sense nodes at the opening edge after the trim search is 2.8 to 4.3 mV, against a threshold that the 40 mV code puts at 32.7 mV (ss_cold) to 44.3 mV (ss_hot). The trip level at code 10 is 0.22 V at ss_cold, a little under the 0.25 V that comp_out was sized for; comp_out still resolves there. The model, the jitter estimate and the hold-off sequencer with its flow are not built yet, so their rows stand in signoff/pending.
+The drawn core alone (signoff/core.toml, the same run) passes DRC and LVS, covers 10325 um2 (its bounding box) and carries 603 fF of extracted wiring capacitance. On bench bias references its offset sigma is 3.74 mV over 30 samples at tt, and its trip point is 9.4 mV or less at code 1 and 130 mV or more at code 15 over the four corners. Both planted faults were caught: the dummy quench cell on the real sense node by function_typical, and the dummy sense bar strapped to SENSE_R by LVS.
+
+The detection rows name their avalanches by the amplitude A of the SPAD model, defined with no droop of the cathode. Because the cathode node droops during the build-up, the peaks on SENSE_R were 65 to 70 mV for the "100 mV" avalanche, 92 to 101 mV for 150 mV and 116 to 129 mV for 200 mV (aval's peak figures in the same run), so the rows are met with less signal than they name.
+
+Every bench behind a 40 mV row measures the trip points of three codes at its own corner in its first trim-search transient and runs on the conservative side: falseout and spread at the highest code tripping at 40 mV or less, aval and edgearr at the lowest code tripping at 40 mV or more, function and power at the nearest. aval ran at 44.1, 45.6, 42.4 and 45.4 mV at tt, ss_cold, ss_hot and ff_cold. The residue left on the sense nodes at the opening edge after the trim search was 4.2 to 5.0 mV in aval's runs.
+
+The lv device voltage row is missed where VDD is 1.32 V. The drains under the level shifters' hv cascodes stay at 1.26 V or less, but the flag's nets and the shifters' inputs overshoot a rail by 0.07 to 0.1 V for tens of ps at their own edges, which the row counts. It stands in signoff/pending with its figure. The 2 ns quench stretch is missed at ss_hot after three recorded attempts on the quench path (doc/design_notes.md). The crossing runs in doc/crossings.md were made on the schematic core before the comp_out current was raised, and have not been run again since. The model, the jitter estimate and the hold-off sequencer with its flow are not built yet, so their rows stand in signoff/pending.
 
 ## Running it
 
@@ -94,7 +101,7 @@ Sign-off is `make signoff`, which draws the core and runs `signoff run` on signo
 
 The crossing runs are outside CI. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (the corners are in benches/crossings.toml), plus falseout's 30 mismatch samples at ss_hot and ff_cold, and writes doc/crossings.md.
 
-CI_TIME_SENTENCE
+A whole `.ci/run` (tests, the layout, the core configuration with its 30 mismatch samples and the layout fault, then the front end with 30 mismatch samples for two rows and the circuit fault) took 2603 s on 8 cores, over the 30 minutes aimed at. Most of it is the pixel benches: every transient powers up for 250 ns, the first search transient adds the 261 ns threshold ramp, and falseout runs its trim search in each of 30 samples.
 
 ## Layout of the project
 
