@@ -1,5 +1,5 @@
 * core_trip: trip points of the core alone, its bias lines from bench references
-.include ../cells/core.sp
+.include core_harness.sp
 
 vdd VDD 0 {vdd}
 vdd33 VDD33 0 {vdd33}
@@ -15,35 +15,6 @@ xpb12 PB12 PB12 VDD VDD sg13_lv_pmos w=4u l=0.5u
 cpb33 PB33 VDD33 1p
 cnb NB 0 1p
 cpb12 PB12 VDD 1p
-
-* sense nodes, differential ramp about 0 V behind 1 kOhm
-.param c0=0 c1=0 c2=1 c3=0
-vpr SR 0 pwl(0 -0.33 1.2u 1.2)
-vpd SD 0 pwl(0 0.33 1.2u -1.2)
-rsr SR SENSE_R 1k
-rsd SD SENSE_D 1k
-
-* trim code 7 on static lines, gate driver low, DANODE on SENSE_D as through the dummy's MN
-vtrim0 T0 0 {vdd33}
-vtrim0b T0B 0 0
-vtrim1 T1 0 {vdd33}
-vtrim1b T1B 0 0
-vtrim2 T2 0 {vdd33}
-vtrim2b T2B 0 0
-vtrim3 T3 0 0
-vtrim3b T3B 0 {vdd33}
-
-* threshold code and the core
-vt0 TH0 0 {c0*vdd}
-vt1 TH1 0 {c1*vdd}
-vt2 TH2 0 {c2*vdd}
-vt3 TH3 0 {c3*vdd}
-xcore 0 SENSE_D SENSE_R SENSE_D T0 T0B T1 T1B T2 T2B T3 T3B TH0 TH1 TH2 TH3 DET PB33 NB PB12 VDD VDD33 0 core
-
-* DET load
-xflag FLAG DET FLAGB VDD 0 sg13g2_nor2_1
-vflagb FLAGB 0 0
-xbuf DETB DET VDD 0 sg13g2_buf_1
 
 * Each code's trip is the sense difference where DET crosses half the supply. Every measure
 * has a name of its own, so a code whose DET never rises leaves its figure undefined and the
