@@ -1,22 +1,34 @@
 # priquench: tests, the demonstration run, layout and sign-off
-PYTHON ?= python3
-# a Python with the klayout and psutil modules (.ci/run puts them in build/venv)
-KLAYOUT_PYTHON ?= $(PYTHON)
 CONFIG := signoff/priquench.toml
 CORNER ?= tt
 
-.PHONY: check demo signoff bench layout plots datasheet rtl logic flow crossings clean
+# The project's Python packages live in build/venv, made on first use, so that a fresh clone
+# with an empty HOME needs nothing but python3. The benches' post scripts and command benches
+# call python3 from PATH, so the venv goes first there.
+VENV := build/venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+PYTHON := $(VENV)/bin/python
+KLAYOUT_PYTHON := $(PYTHON)
 
-check:
+.PHONY: venv check demo signoff bench layout plots datasheet rtl logic flow crossings clean
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+check: venv
 	$(PYTHON) -m pytest -q tests
 
 demo: layout rtl
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
-bench:
+bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-layout:
+layout: venv
 	$(KLAYOUT_PYTHON) layout/core.py
 
 # datasheet curves from a sign-off run of priquench.toml, and the layout picture
@@ -34,10 +46,10 @@ rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/holdoff_cosim.vvp rtl/holdoff_cosim.sv rtl/holdoff_sequencer.sv
 
-logic:
+logic: venv
 	$(PYTHON) benches/logic.py
 
-flow:
+flow: venv
 	$(PYTHON) flow/flow.py
 
 signoff: layout rtl
@@ -45,7 +57,7 @@ signoff: layout rtl
 	signoff run signoff/core.toml
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings:
+crossings: venv rtl layout
 	$(PYTHON) benches/crossings.py
 
 clean:
