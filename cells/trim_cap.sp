@@ -3,9 +3,9 @@
 * GDRV (driven) and VSS, so DANODE sees the same total capacitance at every code.
 .subckt trim_cap GDRV DANODE T0 T0B T1 T1B T2 T2B T3 T3B VDD33 VSS
 
-* base, 0.79 of the driven capacitance the dummy needs at mid spread. It is 26 units of
-* 4.71 fF (122.5 fF, for 120.2 fF from the single 8.9 um plate it replaces), each its own
-* instance so that every unit draws its own mismatch, as the drawn units do.
+* base, 25 units of 4.71 fF (117.8 fF), each its own instance so that every unit draws its
+* own mismatch, as the drawn units do. One unit fewer than the dummy needs at mid spread puts
+* the best codes of a SPAD at -12 % and +12 % in 2 to 13 rather than 1 to 12.
 xb0 DANODE GDRV cap_cmim w=1.72u l=1.72u
 xb1 DANODE GDRV cap_cmim w=1.72u l=1.72u
 xb2 DANODE GDRV cap_cmim w=1.72u l=1.72u
@@ -31,14 +31,14 @@ xb21 DANODE GDRV cap_cmim w=1.72u l=1.72u
 xb22 DANODE GDRV cap_cmim w=1.72u l=1.72u
 xb23 DANODE GDRV cap_cmim w=1.72u l=1.72u
 xb24 DANODE GDRV cap_cmim w=1.72u l=1.72u
-xb25 DANODE GDRV cap_cmim w=1.72u l=1.72u
 
-* fixed load, evens the two anodes' totals; 4 units (18.9 fF, for 16.9 fF from the 3.3 um
-* plate; 3 units would fall 2.7 fF short)
+* fixed load, evens the two anodes' totals; 5 units (23.6 fF). The unit taken from the base
+* sits here, so DANODE's total is what it was with 26 and 4.
 xf0 DANODE VSS cap_cmim w=1.72u l=1.72u
 xf1 DANODE VSS cap_cmim w=1.72u l=1.72u
 xf2 DANODE VSS cap_cmim w=1.72u l=1.72u
 xf3 DANODE VSS cap_cmim w=1.72u l=1.72u
+xf4 DANODE VSS cap_cmim w=1.72u l=1.72u
 
 * bit 0, one 4.7 fF unit (3 % of the driven capacitance)
 xu0a DANODE p0 cap_cmim w=1.72u l=1.72u

@@ -200,15 +200,17 @@ SHIELD = 2.13
 def unit_nets():
     """Net of every active unit's bottom plate, keyed by (column, row).
 
-    Every group is symmetric about the centre unit, so each bit and the base share one centroid.
+    Every group has its centroid on the centre unit, so each bit and the base share one. The
+    five fixed units cannot be point-symmetric without the centre, which is bit 0's, so they are
+    mirrored about the centre column with one unit on it.
     """
     nets = {(column, row): "GDRV" for column in range(COLUMNS) for row in range(ROWS)}
     groups = {
         "p0": [(4, 2)],
         "p1": [(3, 2), (5, 2)],
         "p2": [(4, 1), (4, 3), (2, 2), (6, 2)],
-        "p3": [(3, 1), (5, 3), (5, 1), (3, 3), (4, 0), (4, 4), (1, 2), (7, 2)],
-        "VSS": [(0, 0), (8, 4), (8, 0), (0, 4)],
+        "p3": [(3, 1), (5, 3), (5, 1), (3, 3), (0, 2), (8, 2), (1, 2), (7, 2)],
+        "VSS": [(4, 0), (0, 1), (8, 1), (0, 4), (8, 4)],
     }
     for net, places in groups.items():
         for place in places:
