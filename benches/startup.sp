@@ -5,10 +5,10 @@ vdd VDD 0 pwl(0 0 0.1u 0 1.1u {vdd})
 vdd33 VDD33 0 pwl(0 0 0.1u 0 1.1u {vdd33})
 xb PB33 NB PB12 VDD VDD33 0 bias
 
-* core as the bias load, threshold code 4, trim code 7, gate driver low
+* core as the bias load, threshold code 15, trim code 7, gate driver low
 vtail VTAIL VDD33 0
 vout VOUT VDD 0
-xcore 0 SENSE_D SENSE_R SENSE_D VDD33 0 VDD33 0 VDD33 0 0 VDD33 0 0 VDD 0 DET PB33 NB PB12 VOUT VTAIL 0 core
+xcore 0 SENSE_D SENSE_R SENSE_D VDD33 0 VDD33 0 VDD33 0 0 VDD33 VDD VDD VDD VDD 0 0 DET PB33 NB PB12 VOUT VTAIL 0 core
 
 * sample mirrors on the bias lines
 xp PS PB33 VDD33 VDD33 sg13_hv_pmos w=4u l=1.5u

@@ -1,5 +1,5 @@
 * priquench analog front end
-.subckt afe GATE ARM TRIM0 TRIM1 TRIM2 TRIM3 TH0 TH1 TH2 TH3 GDRV ANODE DET PHOTON VDD VDD33 VSS
+.subckt afe GATE ARM TRIM0 TRIM1 TRIM2 TRIM3 TH0 TH1 TH2 TH3 TH4 TH5 GDRV ANODE DET PHOTON VDD VDD33 VSS
 
 * gate path
 xgateshift GATE gate_high gate_low VDD VDD33 VSS lvlshift
@@ -12,7 +12,7 @@ xtrimshift2 TRIM2 t2 t2b VDD VDD33 VSS lvlshift
 xtrimshift3 TRIM3 t3 t3b VDD VDD33 VSS lvlshift
 
 * comparator core and its bias
-xcore GDRV DANODE SENSE_R SENSE_D t0 t0b t1 t1b t2 t2b t3 t3b TH0 TH1 TH2 TH3 DET PB33 NB PB12 VDD VDD33 VSS core
+xcore GDRV DANODE SENSE_R SENSE_D t0 t0b t1 t1b t2 t2b t3 t3b TH0 TH1 TH2 TH3 TH4 TH5 DET PB33 NB PB12 VDD VDD33 VSS core
 xbias PB33 NB PB12 VDD VDD33 VSS bias
 
 * flag and quench path, real and dummy anodes on one drive

@@ -1,5 +1,5 @@
 * priquench top: hold-off sequencer in front of the analog front end
-.subckt priquench GATE_IN CLK RST_N HOLDOFF0 HOLDOFF1 HOLDOFF2 HOLDOFF3 TRIM0 TRIM1 TRIM2 TRIM3 TH0 TH1 TH2 TH3 GDRV ANODE DET PHOTON VDD VDD33 VSS
+.subckt priquench GATE_IN CLK RST_N HOLDOFF0 HOLDOFF1 HOLDOFF2 HOLDOFF3 TRIM0 TRIM1 TRIM2 TRIM3 TH0 TH1 TH2 TH3 TH4 TH5 GDRV ANODE DET PHOTON VDD VDD33 VSS
 
 * sequencer, rtl/holdoff_cosim.sv through d_cosim
 * The deck defines the model holdoff_cosim, because the path to the compiled vvp depends on
@@ -19,7 +19,7 @@ aoutputs [arm_d gate_d] [arm_seq gate_seq] sequencer_out
 xgatebuf GATE gate_seq VDD VSS sg13g2_buf_2    $ x2 for the gate level shifter's input and its wire
 xarmbuf ARM arm_seq VDD VSS sg13g2_buf_1       $ x1, one NOR input in the flag
 
-xafe GATE ARM TRIM0 TRIM1 TRIM2 TRIM3 TH0 TH1 TH2 TH3 GDRV ANODE DET PHOTON VDD VDD33 VSS afe
+xafe GATE ARM TRIM0 TRIM1 TRIM2 TRIM3 TH0 TH1 TH2 TH3 TH4 TH5 GDRV ANODE DET PHOTON VDD VDD33 VSS afe
 
 * estimated wiring between the sequencer and afe
 cwire_gate GATE VSS 5f

@@ -384,15 +384,21 @@ CENTRE = 21.5
 PAIR_PITCH = 1.13
 TAIL_PITCH = 1.88
 BAR_PITCH = 5.0
-UNIT_PITCH = 5.0
+UNIT_PITCH = 4.9
 
 # pair units of two fingers around one drain, mirror-symmetric with R and D swapped
 PAIR_UNITS = "RDDRDRRDRDDRDRRD"
 
-# threshold slots (bit, or None for the dummy), upper row first
-THRESHOLD_ROWS = [[3, 2, 3, 0, 1, 3, 2, 3], [3, 2, 3, 1, None, 3, 2, 3]]
+# threshold slots by group (bit, or P for the pedestal), upper row first; each slot is
+# point-symmetric with its mirror in the other row, so bits 3 to 5 share the array's centre
+THRESHOLD_ROWS = [[5, 5, 4, 3, 2, 0, 4, 5, 5], [5, 5, 4, 1, "P", 3, 4, 5, 5]]
+UNIT_WIDTHS = {0: 0.5, 1: 1.0}  # the rest are 2 um units
+TRACK_ORDER = [5, 4, 3, 2, 1, 0, "P"]  # nearest the row first
 
-SWITCH_WIDTHS = [0.5, 1.0, 2.0, 4.0]
+# switch slots left to right, beside the OUTD drop; the twins mirror them
+SWITCH_GROUPS = [0, 1, 2, 3, 4, 5, "P"]
+SWITCH_WIDTHS = {0: 0.3, 1: 0.3, 2: 0.5, 3: 1.0, 4: 2.0, 5: 4.0, "P": 0.5}
+SWITCH_PITCH = 1.7
 
 
 def crossover(cell, outer, inner, start, r_end, d_span, jumper, jumper_end):
@@ -553,81 +559,74 @@ def draw_loads(cell, pads, bottom):
 
 
 def draw_threshold(cell, pads, tap_top):
-    """Threshold units in two rows around the NB strap, drains to per-bit tracks."""
-    first = CENTRE - (7 * UNIT_PITCH + 4.68) / 2
-    row_y = [tap_top - 4.9, tap_top - 4.9 - 2.62]
+    """Threshold units in two rows around the NB strap, drains to per-group tracks.
+
+    Returns each group's tracks by row, the drains on them and the lower tap's y.
+    """
+    columns = len(THRESHOLD_ROWS[0])
+    first = CENTRE - ((columns - 1) * UNIT_PITCH + 4.68) / 2
+    last = first + (columns - 1) * UNIT_PITCH + 4.68
+    groups = [[group for group in TRACK_ORDER if group in slots] for slots in THRESHOLD_ROWS]
+    row_y = [tap_top - 0.5 - 0.6 * (len(groups[0]) - 1) - 2.6]
+    row_y.append(row_y[0] - 2.62)
     strap = row_y[0] - 0.31
-    tap_bottom = row_y[1] - 1.8 - 0.105 - 0.18 - 0.78
-    upper_tracks = {3: row_y[0] + 2.6, 2: row_y[0] + 3.2, 1: row_y[0] + 3.8, 0: row_y[0] + 4.4}
-    lower_tracks = {3: row_y[1] - 0.6, 2: row_y[1] - 1.2, 1: row_y[1] - 1.8}
+    tracks = [{group: row_y[0] + 2.6 + 0.6 * index for index, group in enumerate(groups[0])},
+              {group: row_y[1] - 0.6 - 0.6 * index for index, group in enumerate(groups[1])}]
+    tap_bottom = min(tracks[1].values()) - 0.105 - 0.18 - 0.78
     spans = {}
 
+    # units, each row's gates on the strap side; bits 0 and 1 are narrower
     for row, slots in enumerate(THRESHOLD_ROWS):
-        y = row_y[row]
-        outer = y + 2.0 if row == 0 else y
         tap = tap_top if row == 0 else tap_bottom + 0.78
-        for column, bit in enumerate(slots):
+        for column, group in enumerate(slots):
             x = first + column * UNIT_PITCH
-            device(cell, "nmos", x, y, w="2u", l="4u")
+            width = UNIT_WIDTHS.get(group, 2.0)
+            y = row_y[0] if row == 0 else row_y[1] + 2.0 - width
+            outer = y + width if row == 0 else y
+            device(cell, "nmos", x, y, w=f"{width}u", l="4u")
             vbar(cell, "Metal1", x + 0.15, outer, tap, 0.16)
             drain = x + 4.53
-            if bit is None:
-                vbar(cell, "Metal1", drain, outer, tap, 0.16)
-                gate = x + 2.34
-                box(cell, "GatPoly", x + 0.34, y - 0.4, x + 4.34, y - 0.18)
-                box(cell, "Cont", gate - 0.08, y - 0.32, gate + 0.08, y - 0.16)
-                box(cell, "Metal1", gate - 0.13, tap, gate + 0.13, y - 0.11)
-                continue
-            track = (upper_tracks if row == 0 else lower_tracks)[bit]
+            track = tracks[row][group]
             vbar(cell, "Metal1", drain, outer, track + (0.105 if row == 0 else -0.105), 0.16)
             via(cell, drain, track, "Metal1", "Metal2")
-            spans.setdefault((row, bit), []).append(drain)
+            spans.setdefault((row, group), []).append(drain)
 
-    # NB strap between the rows; the dummy's column is bridged around
-    for column in range(8):
+    # NB strap between the rows, out on the left
+    for column in range(columns):
         x = first + column * UNIT_PITCH
-        if THRESHOLD_ROWS[1][column] is None:
-            continue
         box(cell, "GatPoly", x + 0.34, row_y[1] + 2.0, x + 4.34, row_y[0])
         for index in range(5):
             cx = x + 0.74 + 0.8 * index
             box(cell, "Cont", cx - 0.08, strap - 0.08, cx + 0.08, strap + 0.08)
-    dummy = THRESHOLD_ROWS[1].index(None)
-    box(cell, "GatPoly", first + (dummy - 1) * UNIT_PITCH + 4.0, strap + 0.07,
-        first + (dummy + 1) * UNIT_PITCH + 0.5, row_y[0] - 0.07)
-    box(cell, "Metal1", 0.3, strap - 0.13, first + 7 * UNIT_PITCH + 4.34, strap + 0.13)
-    via(cell, 0.5, strap, "Metal1", "Metal2")
-    pads["NB"] = ("Metal2", (0, strap - 0.25, 1.0, strap + 0.25))
+    box(cell, "Metal1", -1.3, strap - 0.13, last - 0.34, strap + 0.13)
+    via(cell, -1.0, strap, "Metal1", "Metal2")
+    pads["NB"] = ("Metal2", (-1.5, strap - 0.25, -0.5, strap + 0.25))
 
     # substrate ties, joined on the right
-    width = 7 * UNIT_PITCH + 4.68
     for y in (tap_top, tap_bottom):
-        device(cell, "ptap1", first, y, w=f"{width:.2f}u", l="0.78u")
-        box(cell, "Metal1", first, y, first + width, y + 0.78)
-    for y in (tap_top, tap_bottom):
-        box(cell, "Metal1", first + width, y, 2 * CENTRE - 1.0, y + 0.78)
-    vbar(cell, "Metal1", 2 * CENTRE - 1.15, tap_bottom, tap_top + 0.78)
+        device(cell, "ptap1", first, y, w=f"{last - first:.2f}u", l="0.78u")
+        box(cell, "Metal1", first, y, 2 * CENTRE + 1.5, y + 0.78)
+    vbar(cell, "Metal1", 2 * CENTRE + 1.35, tap_bottom, tap_top + 0.78)
     jump(cell, CENTRE, tap_top + 0.39, "Metal1", "Metal3")
     vbar(cell, "Metal3", CENTRE, tap_top + 0.39, -2.4)
-    box(cell, "Metal1", 0.3, tap_bottom, first, tap_bottom + 0.78)
-    via(cell, 0.5, tap_bottom + 0.39, "Metal1", "Metal2")
-    pads["VSS"] = ("Metal2", (0, tap_bottom + 0.14, 1.0, tap_bottom + 0.64))
-    return upper_tracks, lower_tracks, spans, tap_bottom
+    box(cell, "Metal1", -1.5, tap_bottom, first, tap_bottom + 0.78)
+    via(cell, -1.0, tap_bottom + 0.39, "Metal1", "Metal2")
+    pads["VSS"] = ("Metal2", (-1.5, tap_bottom + 0.14, -0.5, tap_bottom + 0.64))
+    return tracks, spans, tap_bottom
 
 
-def draw_switches(cell, pads, tap_bottom, tracks):
+def draw_switches(cell, pads, tap_bottom, tracks, spans):
     """Switch pairs beside the OUTD drop, their off twins beside the OUTR drop, code inverters
     between, code tracks below."""
-    upper_tracks, lower_tracks, spans = tracks
     vdd_bus = tap_bottom - 0.6
     outd_bus = tap_bottom - 1.3
     stack_y = tap_bottom - 2.0
     base = stack_y - 4.4
-    order = [3, 2, 1, 0]
+    bits = range(6)
     code_tracks = {}
-    for index, bit in enumerate(order):
-        code_tracks[("TB", bit)] = base - 1.2 - 1.2 * index
-        code_tracks[("TH", bit)] = base - 1.8 - 1.2 * index
+    for bit in bits:
+        code_tracks[("TB", bit)] = base - 1.2 - 1.2 * bit
+        code_tracks[("TH", bit)] = base - 1.8 - 1.2 * bit
     edge = min(code_tracks.values()) - 0.7
 
     def gate(x, track):
@@ -637,23 +636,32 @@ def draw_switches(cell, pads, tap_bottom, tracks):
         via(cell, x, track, "Metal1", "Metal2")
 
     # switch pairs on a shared source, OUTD left, VDD right, twins mirrored about the centre
-    pair_x = {bit: 33.4 + 2.0 * bit for bit in range(4)}
-    twin_x = {bit: 2 * CENTRE - pair_x[bit] - 0.81 for bit in range(4)}
-    for bit, width in enumerate(SWITCH_WIDTHS):
-        x = pair_x[bit]
+    pair_x = {group: 29.2 + SWITCH_PITCH * index for index, group in enumerate(SWITCH_GROUPS)}
+    twin_x = {group: 2 * CENTRE - x - 0.81 for group, x in pair_x.items()}
+    for group in SWITCH_GROUPS:
+        x, width = pair_x[group], SWITCH_WIDTHS[group]
         device(cell, "nmos", x, base, w=f"{width}u", l="0.13u")
-        device(cell, "nmos", x + 0.51, base, w=f"{width}u", l="0.13u")
         vbar(cell, "Metal1", x + 0.15, base, outd_bus + 0.105, 0.16)
         via(cell, x + 0.15, outd_bus, "Metal1", "Metal2")
         vbar(cell, "Metal1", x + 0.66, base, stack_y, 0.16)
         jump(cell, x + 0.66, stack_y, "Metal1", "Metal3")
-        vbar(cell, "Metal1", x + 1.17, base, vdd_bus + 0.105, 0.16)
-        via(cell, x + 1.17, vdd_bus, "Metal1", "Metal2")
-        gate(x + 0.405, code_tracks[("TH", bit)])
-        gate(x + 0.915, code_tracks[("TB", bit)])
+        if group == "P":
+            # always on, its gate up to the VDD bus beside its own source column
+            box(cell, "GatPoly", x + 0.34, base - 0.3, x + 0.47, base - 0.18)
+            gate_contact(cell, x + 0.405, base - 0.42, 0.3)
+            box(cell, "Metal1", x + 0.275, base - 0.55, x + 1.45, base - 0.29)
+            jump(cell, x + 1.3, base - 0.42, "Metal1", "Metal3")
+            vbar(cell, "Metal3", x + 1.3, base - 0.42, vdd_bus + 0.15)
+            via(cell, x + 1.3, vdd_bus, "Metal2", "Metal3")
+        else:
+            device(cell, "nmos", x + 0.51, base, w=f"{width}u", l="0.13u")
+            vbar(cell, "Metal1", x + 1.17, base, vdd_bus + 0.105, 0.16)
+            via(cell, x + 1.17, vdd_bus, "Metal1", "Metal2")
+            gate(x + 0.405, code_tracks[("TH", group)])
+            gate(x + 0.915, code_tracks[("TB", group)])
 
         # twin, OUTR right, source left
-        twin = twin_x[bit]
+        twin = twin_x[group]
         device(cell, "nmos", twin, base, w=f"{width}u", l="0.13u")
         vbar(cell, "Metal1", twin + 0.66, base, outd_bus + 0.105, 0.16)
         via(cell, twin + 0.66, outd_bus, "Metal1", "Metal2")
@@ -662,57 +670,60 @@ def draw_switches(cell, pads, tap_bottom, tracks):
         box(cell, "GatPoly", twin + 0.34, base - 0.3, twin + 0.47, base - 0.18)
         gate_contact(cell, twin + 0.405, base - 0.42, 0.3)
 
-        # source node up to both rows of units, and over to the twin
+        # source node up to the units, joined to the twin on the upper row's track where the
+        # group has units there
         column = x + 0.66
-        top = upper_tracks[bit]
+        rows = [row for row in (0, 1) if group in tracks[row]]
+        main = rows[0]
         for x_column in (column, twin + 0.15):
-            vbar(cell, "Metal3", x_column, stack_y, top + 0.15)
-            via(cell, x_column, top, "Metal2", "Metal3")
-        upper = spans[(0, bit)] + [column, twin + 0.15]
-        hbar(cell, "Metal2", min(upper), max(upper), top)
-        if bit in lower_tracks:
-            via(cell, column, lower_tracks[bit], "Metal2", "Metal3")
-            lower = spans[(1, bit)] + [column]
-            hbar(cell, "Metal2", min(lower), max(lower), lower_tracks[bit])
+            vbar(cell, "Metal3", x_column, stack_y, tracks[main][group] + 0.15)
+            via(cell, x_column, tracks[main][group], "Metal2", "Metal3")
+        for row in rows:
+            ends = spans[(row, group)] + [column] + ([twin + 0.15] if row == main else [])
+            hbar(cell, "Metal2", min(ends), max(ends), tracks[row][group])
+            if row != main:
+                via(cell, column, tracks[row][group], "Metal2", "Metal3")
 
     # twin gates to the substrate tie
     tie_x = 2.2
-    box(cell, "Metal1", tie_x - 0.13, base - 0.55, twin_x[0] + 0.535, base - 0.29)
+    box(cell, "Metal1", tie_x - 0.13, base - 0.55, twin_x[SWITCH_GROUPS[0]] + 0.535, base - 0.29)
     vbar(cell, "Metal1", tie_x, base - 0.55, tap_bottom + 0.39, 0.26)
 
-    # code inverters
-    for bit in range(4):
-        x = 10.3 + 5.9 * bit
-        pad_x = 11.2 + 6.0 * bit
-        device(cell, "nmos", x, base, w="0.3u", l="0.13u")
-        device(cell, "pmos", x + 2.0, base, w="0.5u", l="0.13u")
-        device(cell, "ntap1", x + 3.6, base, w="1u", l="1u")
-        box(cell, "NWell", x + 1.69, base - 0.31, x + 4.84, base + 1.24)
-        vbar(cell, "Metal1", x + 0.15, base, tap_bottom, 0.16)
-        vbar(cell, "Metal1", x + 2.66, base, vdd_bus + 0.105, 0.16)
-        via(cell, x + 2.66, vdd_bus, "Metal1", "Metal2")
-        vbar(cell, "Metal1", x + 4.1, base + 0.5, vdd_bus + 0.105)
-        via(cell, x + 4.1, vdd_bus, "Metal1", "Metal2")
-        vbar(cell, "Metal1", x + 0.66, base, base + 0.96, 0.16)
-        vbar(cell, "Metal1", x + 2.15, base, base + 0.96, 0.16)
-        box(cell, "Metal1", x + 0.58, base + 0.7, x + 2.23, base + 0.96)
-        jump(cell, x + 1.4, base + 0.83, "Metal1", "Metal3")
-        tb_track = code_tracks[("TB", bit)]
-        th_track = code_tracks[("TH", bit)]
-        vbar(cell, "Metal3", x + 1.4, tb_track - 0.15, base + 0.83)
-        via(cell, x + 1.4, tb_track, "Metal2", "Metal3")
-        gate(x + 0.405, th_track)
-        gate(x + 2.405, th_track)
-        hbar(cell, "Metal2", x + 1.4, pair_x[bit] + 0.915, tb_track)
-        hbar(cell, "Metal2", x + 0.405, pair_x[bit] + 0.405, th_track)
-        via(cell, pad_x, th_track, "Metal2", "Metal3")
-        vbar(cell, "Metal3", pad_x, edge, th_track + 0.15)
-        pads[f"TH{bit}"] = ("Metal3", (pad_x - 0.25, edge, pad_x + 0.25, edge + 0.5))
+    # code inverters, nmos and pmos in rows of their own, joined on the code tracks
+    inverter_n = {bit: 14.6 + 1.1 * bit for bit in bits}
+    inverter_p = {bit: 21.61 + 1.1 * bit for bit in bits}
+    well = (inverter_p[0] - 0.31, inverter_p[5] + 0.81 + 0.31)
+    tie_y = base + 1.5
+    box(cell, "NWell", well[0], base - 0.31, well[1], tie_y + 1.31)
+    device(cell, "ntap1", well[0] + 0.31, tie_y, w=f"{well[1] - well[0] - 0.62:.2f}u", l="1u")
+    box(cell, "Metal1", well[0] + 0.51, tie_y + 0.03, well[1] - 0.51, tie_y + 0.97)
+    middle = (well[0] + well[1]) / 2
+    vbar(cell, "Metal1", middle, tie_y + 0.5, vdd_bus + 0.105, 0.26)
+    via(cell, middle, vdd_bus, "Metal1", "Metal2")
+    for bit in bits:
+        tb_track, th_track = code_tracks[("TB", bit)], code_tracks[("TH", bit)]
+        x_n, x_p = inverter_n[bit], inverter_p[bit]
+        device(cell, "nmos", x_n, base, w="0.3u", l="0.13u")
+        device(cell, "pmos", x_p, base, w="0.5u", l="0.13u")
+        vbar(cell, "Metal1", x_n + 0.15, base, tap_bottom, 0.16)
+        vbar(cell, "Metal1", x_p + 0.15, base, tie_y + 0.5, 0.16)
+        for x in (x_n, x_p):
+            vbar(cell, "Metal1", x + 0.66, base, base + 0.96, 0.16)
+            jump(cell, x + 0.66, base + 0.83, "Metal1", "Metal3")
+            vbar(cell, "Metal3", x + 0.66, tb_track - 0.15, base + 0.83)
+            via(cell, x + 0.66, tb_track, "Metal2", "Metal3")
+            gate(x + 0.405, th_track)
+        hbar(cell, "Metal2", x_n + 0.66, pair_x[bit] + 0.915, tb_track)
+        hbar(cell, "Metal2", x_n + 0.405, pair_x[bit] + 0.405, th_track)
+        via(cell, x_n + 0.66, th_track, "Metal2", "Metal3")
+        vbar(cell, "Metal3", x_n + 0.66, edge, th_track + 0.15)
+        pads[f"TH{bit}"] = ("Metal3", (x_n + 0.41, edge, x_n + 0.91, edge + 0.5))
 
     # OUTD branch, mirrored on OUTR by a stub of the same length
-    hbar(cell, "Metal2", pair_x[0] + 0.15, 2 * CENTRE - 1.0, outd_bus)
+    first = pair_x[SWITCH_GROUPS[0]]
+    hbar(cell, "Metal2", first + 0.15, 2 * CENTRE - 1.0, outd_bus)
     via(cell, 2 * CENTRE - 1.0, outd_bus, "Metal2", "Metal3")
-    hbar(cell, "Metal2", 1.0, 2 * CENTRE - pair_x[0] - 0.15, outd_bus)
+    hbar(cell, "Metal2", 1.0, 2 * CENTRE - first - 0.15, outd_bus)
     via(cell, 1.0, outd_bus, "Metal2", "Metal3")
     hbar(cell, "Metal2", 1.3, 2 * CENTRE, vdd_bus)
     pads["VDD"] = ("Metal2", (2 * CENTRE - 1.0, vdd_bus - 0.25, 2 * CENTRE, vdd_bus + 0.25))
@@ -724,8 +735,8 @@ def draw_comp_in():
     pads = {}
     draw_pmos(cell, pads)
     draw_loads(cell, pads, -14.0)
-    upper, lower, spans, tap_bottom = draw_threshold(cell, pads, -16.0)
-    edge = draw_switches(cell, pads, tap_bottom, (upper, lower, spans))
+    tracks, spans, tap_bottom = draw_threshold(cell, pads, -16.0)
+    edge = draw_switches(cell, pads, tap_bottom, tracks, spans)
 
     # output drops to the lower edge
     for x in (1.0, 2 * CENTRE - 1.0):
@@ -996,7 +1007,7 @@ def draw_core():
         ports[net] = ("Metal3", (x_from - 0.25, y_to + 1.0, x_from + 0.25, y_to + 2.0))
 
     # static lines and outputs straight down to the lower edge
-    for net in ("TH0", "TH1", "TH2", "TH3"):
+    for net in ("TH0", "TH1", "TH2", "TH3", "TH4", "TH5"):
         ports[net] = down_to_edge(top, *centre(comp_in_pads[net][1]), comp_in_pads[net][0])
     for net in ("GDRV", "T0", "T0B", "T1", "T1B", "T2", "T2B", "T3", "T3B"):
         ports[net] = down_to_edge(top, *centre(trim_pads[net][1]), trim_pads[net][0])
