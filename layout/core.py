@@ -670,6 +670,11 @@ def draw_switches(cell, pads, tap_bottom, tracks, spans):
         box(cell, "GatPoly", twin + 0.34, base - 0.3, twin + 0.47, base - 0.18)
         gate_contact(cell, twin + 0.405, base - 0.42, 0.3)
 
+        # a VDD line in the mirror place of the xd drain, which crosses the OUTD bus
+        if group != "P":
+            vbar(cell, "Metal1", twin - 0.36, base, vdd_bus + 0.105, 0.16)
+            via(cell, twin - 0.36, vdd_bus, "Metal1", "Metal2")
+
         # source node up to the units, joined to the twin on the upper row's track where the
         # group has units there
         column = x + 0.66
@@ -685,7 +690,7 @@ def draw_switches(cell, pads, tap_bottom, tracks, spans):
                 via(cell, column, tracks[row][group], "Metal2", "Metal3")
 
     # twin gates to the substrate tie
-    tie_x = 2.2
+    tie_x = 1.7
     box(cell, "Metal1", tie_x - 0.13, base - 0.55, twin_x[SWITCH_GROUPS[0]] + 0.535, base - 0.29)
     vbar(cell, "Metal1", tie_x, base - 0.55, tap_bottom + 0.39, 0.26)
 
