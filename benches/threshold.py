@@ -8,7 +8,7 @@ import numpy as np
 
 BITS = 6
 BAND_MV = (20.0, 60.0)
-INTERFACE_CODE = 6  # about 20 mV at tt; the 40 mV code is the offset bench's
+INTERFACE_CODE = 6  # about 20 mV at tt (the offset bench has the 40 mV code)
 STEPS_FILE = "threshold_steps.dat"
 TOP_FILE = "threshold_top.dat"
 COLUMNS = ["v(det)", "v(half)", "v(sense_r)", "v(sense_d)", "v(xcore.outr)", "v(xcore.outd)"]

@@ -1,4 +1,4 @@
-* threshold codes: the trip point of every code from 1 up past 60 mV, then the 100 mV and top codes
+* threshold codes: the trip point of every code from 1 up past 60 mV, then of codes 39 and 63
 .include core_harness.sp
 
 vdd VDD 0 {vdd}
@@ -61,8 +61,9 @@ end
 delete all
 wrdata threshold_steps.dat v(DET) v(HALF) v(SENSE_R) v(SENSE_D) v(TH0) v(TH1) v(TH2) v(TH3) v(TH4) v(TH5) v(xcore.outr) v(xcore.outd)
 
-* the 100 mV code, then the top code, on a 0.21 mV/ns ramp from 40 mV
+* code 39 (about 100 mV at tt), then code 63, on a 0.21 mV/ns ramp from 40 mV
 * reset reloads the circuit, which undoes every alter above.
+alterparam c0=1
 alterparam c1=1
 alterparam c2=1
 alterparam c5=1

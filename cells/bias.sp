@@ -9,7 +9,7 @@ xmn1 PB33 NG VSS VSS sg13_hv_nmos w=4u l=2u $ long for a 1:1 mirror
 xmn2 NG NG VSS VSS sg13_hv_nmos w=4u l=2u $ long for a 1:1 mirror
 
 * lv nmos reference for the threshold units
-xmp3 NB PB33 VDD33 VDD33 sg13_hv_pmos w=4.9u l=1.5u $ threshold unit reference, about 10 mV a code at tt
+xmp3 NB PB33 VDD33 VDD33 sg13_hv_pmos w=4.9u l=1.5u $ threshold unit reference, about 10 mV a unit (four codes) at tt
 xmnb1 NB NB VSS VSS sg13_lv_nmos w=2u l=4u $ two threshold units
 xmnb2 NB NB VSS VSS sg13_lv_nmos w=2u l=4u
 

@@ -12,13 +12,13 @@ xmd OUTD IND CS VDD33 sg13_hv_pmos w=80u l=0.75u ng=16 $ 60 um2 for offset, gm a
 xrr OUTR VSS VSS rppd w=4u l=37u $ about 2.4 kOhm, full switch below 1 V
 xrd OUTD VSS VSS rppd w=4u l=37u $ wide for matching
 
-* threshold units on NB, a quarter of the comparator's 10 mV unit a code: the pedestal
-* and bits 2 to 5 are 2/4 um units like the NB reference, bits 1 and 0 one device of half
-* and a quarter of its width
-xup SP NB VSS VSS sg13_lv_nmos w=2u l=4u $ pedestal of four codes, lifts code 1 above the offset
-xu0 S0 NB VSS VSS sg13_lv_nmos w=0.5u l=4u $ 3 mV at tt
-xu1 S1 NB VSS VSS sg13_lv_nmos w=1u l=4u
-xu2a S2 NB VSS VSS sg13_lv_nmos w=2u l=4u $ 2x4 um for matching
+* threshold units on NB, about 2.6 mV a code at tt
+* The pedestal and bits 2 to 5 are 2/4 um units like the NB reference. Bits 0 and 1 are one
+* device each, a quarter and a half of the unit's width.
+xup SP NB VSS VSS sg13_lv_nmos w=2u l=4u $ pedestal of four codes, lifts code 1 above comp_out's offset
+xu0 S0 NB VSS VSS sg13_lv_nmos w=0.5u l=4u $ quarter width for one code
+xu1 S1 NB VSS VSS sg13_lv_nmos w=1u l=4u $ half width for two codes
+xu2a S2 NB VSS VSS sg13_lv_nmos w=2u l=4u $ 2x4 um for matching, four codes a unit
 xu3a S3 NB VSS VSS sg13_lv_nmos w=2u l=4u
 xu3b S3 NB VSS VSS sg13_lv_nmos w=2u l=4u
 xu4a S4 NB VSS VSS sg13_lv_nmos w=2u l=4u
@@ -37,8 +37,8 @@ xu5h S5 NB VSS VSS sg13_lv_nmos w=2u l=4u
 * threshold switches, each group steered between OUTD and VDD, the pedestal always on
 * An idle unit still carries its current into VDD, so no source node floats. A bare
 * switch left the operating point without a solution at ss_cold.
-xsp OUTD VDD SP VSS sg13_lv_nmos w=0.5u l=0.13u $ as a one-unit switch
-xs0 OUTD TH0 S0 VSS sg13_lv_nmos w=0.3u l=0.13u $ scaled with the bit weight, 0.3 um at least
+xsp OUTD VDD SP VSS sg13_lv_nmos w=0.5u l=0.13u $ on for good, so the pedestal sees the drain voltage of the other units
+xs0 OUTD TH0 S0 VSS sg13_lv_nmos w=0.3u l=0.13u $ 0.5 um a unit, 0.3 um at least
 xs1 OUTD TH1 S1 VSS sg13_lv_nmos w=0.3u l=0.13u
 xs2 OUTD TH2 S2 VSS sg13_lv_nmos w=0.5u l=0.13u
 xs3 OUTD TH3 S3 VSS sg13_lv_nmos w=1u l=0.13u

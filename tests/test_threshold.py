@@ -176,3 +176,11 @@ def test_script_fails_without_its_files(tmp_path):
     assert result.returncode != 0
     assert "no such waveform file" in result.stderr
     assert "step_max_mv" not in result.stdout
+
+
+def test_deck_writes_every_column_the_script_reads():
+    deck = (ROOT / "benches/threshold.sp").read_text().lower()
+    writes = [line.split()[1:] for line in deck.split("\n") if line.startswith("wrdata")]
+    assert [names[0] for names in writes] == [threshold.STEPS_FILE, threshold.TOP_FILE]
+    for names in writes:
+        assert set(threshold.COLUMNS) <= set(names[1:])

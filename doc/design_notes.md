@@ -144,3 +144,47 @@ With MN and MP as ideal switches, the avalanche current charged the model's anod
 ## Noise shares from the per-device spectra
 
 ngspice's integrated per-device totals after .noise were implausible for the PSP devices (their sum was 1.55 mV against an output total of 0.8 mV). The jitter bench integrates the per-device spectra of the noise plot over its own band instead, and checks first that one rppd bar gives 4kTR.
+
+## Trim codes at the bottom of the range
+
+With the base at 26 units and the fixed capacitor at 4, the spread bench found trim code 1 for the SPAD at -12 % at ss_cold and 12 for +12 % at ff_cold, so the low end had no code in hand. A base unit is worth one trim LSB, so one unit moved from the base (GDRV to DANODE) to the fixed capacitor (DANODE to VSS): base 25, fixed 5. DANODE's total and the array's geometry stay, and every best code rises by one. With the release 3 threshold and only this change, spread found codes 7 and 2 at ss_cold and 13 and 6 at ff_cold for the SPAD at +12 and -12 %, with no output at either edge, and falseout found code 7 at tt (6 before). These are runs of afe with the extracted core (`signoff sim` of spread at ss_cold and ff_cold, falseout at tt).
+
+Bit 0 holds the array's centre unit, so five fixed units cannot be point-symmetric. They sit mirrored about the centre column, one of them at the bottom of that column, and their centroid is still the centre. Bit 3's two units on the centre column moved to the ends of the middle row to make room.
+
+## Threshold step of 10 mV
+
+The release 3 threshold had four binary bits of 2/4 um units on NB. Every 40 mV bench takes a code on one side of 40 mV, so the code it ran at lay anywhere within one step above 40 mV, and the detection spread grows by about 30 ps for each mV. On the extracted core with afe's bias (offset bench, release 3 core) the step from code 2 to code 4 was 10.3, 8.4, 11.3 and 10.5 mV a code at tt, ss_cold, ss_hot and ff_cold, and it shrinks at high codes, where OUTD falls and the units lose headroom (7.2 mV a code between codes 10 and 15 at tt).
+
+The threshold now has six binary bits (TH0 to TH5) with a least step of a quarter of the old unit. The step follows the unit current over the pair's gm, and it still moves by 1.35 times between ss_cold and ss_hot. We kept that drift and chose the step for ss_hot, where it is largest; six bits then still reach past 100 mV at ss_cold, where it is smallest. A threshold that drifts less would need a unit current that follows the pair's gm more closely than the constant-gm bias does, which means a new reference and a change to comp_out's current, which comes from the same NB line. A fifth bit of half weight would have left a step of about 5 mV at tt.
+
+| group | devices | weight in codes |
+|---|---|---|
+| pedestal | one 2/4 um unit, switch gate at VDD | 4, always on |
+| bit 0 | one 0.5/4 um device | 1 |
+| bit 1 | one 1/4 um device | 2 |
+| bits 2 to 5 | 1, 2, 4 and 8 units of 2/4 um | 4 to 32 |
+
+Bits 2 to 5 and the pedestal keep the NB reference's own geometry, so their ratio to the reference holds at every corner, and each unit is its own instance. Made entirely of quarter-width units, the array would have needed 67 devices. Bits 0 and 1 are narrow devices instead, and they come out weaker than their width (threshold bench): by 2 % at tt and by 11 % (bit 0) and 6 % (bit 1) at ss_cold. So every carry into bit 2 takes a step about a third of a code larger than its neighbours (2.61 mV against 1.87 mV at ss_cold). The largest step in the 20 to 60 mV band is the carry into bit 4 at ss_hot. The switches keep their old width for each unit's current (0.5 um a unit), with 0.3 um for bits 0 and 1.
+
+In the layout the 18 devices sit in two rows of nine around the NB strap, each slot point-symmetric with its mirror in the other row, so bits 3 to 5 share the array's centre. The six switch pairs and the pedestal's switch sit beside the OUTD drop with their off twins mirrored beside the OUTR drop. The code inverters no longer fit between them, so their nmos and pmos devices stand in two short rows of their own and are joined on the code tracks. The core grew from 10325 to 10908 um2, and its wiring from 603 to 662 fF (pex of signoff/core.toml).
+
+The threshold bench measures the step in one transient on a slow ramp (0.15 mV/ns at the sense difference). At each rise of DET the deck raises the code by one and steps SENSE_R down by 3 mV, so DET falls at once and the next rise is the next code's trip. It stops after the first code above 62 mV. A second transient does the same for code 39 and code 63. benches/threshold.py finds the rises and reads the code from the TH pins. The figures below come from `signoff sim signoff/priquench.toml threshold` and `offset` at each corner, on afe's bias with the extracted core, untrimmed.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| code 1 | 5.3 mV | 5.3 mV | 10.5 mV | 6.1 mV |
+| code 15 (offset bench) | 41.1 mV | 34.4 mV | 49.2 mV | 42.6 mV |
+| lowest code at 40 mV or more | 15, 41.0 mV | 18, 40.6 mV | 12, 41.3 mV | 15, 42.6 mV |
+| largest step, codes from below 20 mV to above 60 mV | 2.77 mV | 2.62 mV | 3.24 mV | 2.66 mV |
+| code 39 | 95.8 mV | 80.1 mV | 103.1 mV | 102.2 mV |
+| code 63 | 136.0 mV | 115.0 mV | 136.7 mV | 149.3 mV |
+
+Code 15 is the code nearest 40 mV at tt, and the offset rows use it. Over 30 mismatch samples at tt its trip has a sigma of 4.49 mV on afe's bias and 3.46 mV on the core alone, against 3.83 and 2.69 mV at code 4 in release 3. By the kit's mismatch parameters the threshold array's own share is well under 1 mV at this code. Another draw of the core's 30 samples (`--seed 2`) gave 2.92 mV, so most of the difference is the draw, which the added devices reshuffle. At the 40 mV code one more unit runs into VDD than at the old code 4, which raises the core's VDD current by 6.6 uA at tt (operating point of the schematic core with afe's bias, inputs at zero).
+
+## Code 1 below zero with a 2.6 mV step
+
+comp_out's offset puts the trip point of code 0 below zero, at about -8, -5, -4 and -7 mV at tt, ss_cold, ss_hot and ff_cold (extrapolated from release 3's codes 1 and 2). With a quarter of the old step, code 1 would have tripped at about -5 mV at tt, and a span row met only by a negative figure fails. The pedestal unit, always switched onto OUTD, lifts every trip point by four codes. Code 1 now trips at 5.3 to 10.5 mV (table above). The pedestal is a unit on NB and moves with the step over the corners. We did not remove comp_out's offset itself, since it comes with comp_out's speed (see "Detection too slow on the extracted core").
+
+## Output imbalance with six switches
+
+The first extraction of the six-bit core gave OUTD 34.84 fF of wiring and OUTR 33.82 fF. OUTD had 4.22 fF to VDD against 1.41 fF on OUTR, because the six xd drains, which are VDD, cross the OUTD bus on their way to the VDD bus. The twin side now has a VDD line in the mirror place of each xd drain, from the switch row up to the VDD bus, which gives OUTR 34.93 fF and OUTD 34.84 fF (pex of signoff/core.toml). A mirror of the pedestal switch's gate riser as well gave 35.07 fF against 34.84 fF and was left out.
