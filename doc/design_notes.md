@@ -179,7 +179,7 @@ The threshold bench measures the step in one transient on a slow ramp (0.15 mV/n
 | code 39 | 95.8 mV | 80.1 mV | 103.1 mV | 102.2 mV |
 | code 63 | 136.0 mV | 115.0 mV | 136.7 mV | 149.3 mV |
 
-Code 15 is the code nearest 40 mV at tt, and the offset rows use it. Over 30 mismatch samples at tt its trip has a sigma of 4.49 mV on afe's bias and 3.46 mV on the core alone, against 3.83 and 2.69 mV at code 4 in release 3. By the kit's mismatch parameters the threshold array's own share is well under 1 mV at this code. Another draw of the core's 30 samples (`--seed 2`) gave 2.92 mV, so most of the difference is the draw, which the added devices reshuffle. At the 40 mV code one more unit runs into VDD than at the old code 4, which raises the core's VDD current by 6.6 uA at tt (operating point of the schematic core with afe's bias, inputs at zero).
+Code 15 is the code nearest 40 mV at tt, and the offset rows use it. Over 30 mismatch samples at tt its trip has a sigma of 4.49 mV on afe's bias and 3.46 mV on the core alone, against 3.83 and 2.69 mV at code 4 in release 3. By the kit's mismatch parameters the threshold array's own share is well under 1 mV at this code. Another draw of the core's 30 samples (`signoff sim signoff/core.toml core_trip --samples 30 --seed 2`) gave 2.92 mV on this core and 3.69 mV on the release 3 core at code 4, so the difference is the draw, which the added devices reshuffle, and not the design. At the 40 mV code one more unit runs into VDD than at the old code 4, which raises the core's VDD current by 6.6 uA at tt (operating point of the schematic core with afe's bias, inputs at zero).
 
 ## Code 1 below zero with a 2.6 mV step
 
