@@ -20,7 +20,7 @@ DEVICE_NOISE = "onoise_n.xcore.{}.nr1"
 BOLTZMANN = 1.380649e-23
 BAND_HZ = (1e6, 1e11)  # sweep; the band runs from its start to the comparator's edge
 POINTS_PER_DECADE = 20
-CANDIDATE_CODES = (3, 7)
+CANDIDATE_CODES = (8, 24)  # 40 mV lies near code 12 at ss_hot and 18 at ss_cold
 THRESHOLD_V = 0.040
 FIRST_GATE_S = 250e-9  # tgate of benches/pixel.sp
 SLOPE_SPAN_S = 5e-12
@@ -56,6 +56,8 @@ def trip_points(text):
 
 def chosen_code(trips, target=THRESHOLD_V):
     """The lowest code that trips at the target or above, as aval chooses."""
+    if trips[min(trips)][1] >= target:
+        raise BenchError(f"the lowest candidate code already trips at {1e3 * target:.0f} mV or more")
     for code in sorted(trips):
         if trips[code][1] >= target:
             return code
