@@ -15,14 +15,15 @@ OUT = ROOT / "build/crossings"
 WORKERS = 3  # ngspice runs at once, one thread each
 
 BENCHES = {"edge": "lvlshift, gate_drv", "falseout": "sense_res, trim_cap", "function": "quench, flag, the whole afe",
-           "offset": "comp_in, comp_out", "startup": "bias"}
+           "offset": "comp_in, comp_out", "threshold": "comp_in's threshold array", "startup": "bias"}
 CROSSINGS = ("ff_hot_low", "ff_wcs_cold", "ss_bcs_cold", "sf_low_cold", "fs_low_cold", "ff_hot_high")
 MISMATCH = (("falseout", "ss_hot", 30), ("falseout", "ff_cold", 30))
 CASES = [(bench, corner, 0) for corner in CROSSINGS for bench in BENCHES] + list(MISMATCH)
 NOTED = {"edge": ("swing_v",), "falseout": ("th_code", "th_trip_mv", "residue_mv"),
          "function": ("th_code", "th_trip_mv", "outr_peak_v", "outd_peak_v"),
-         "offset": ("trip_mv", "outr_trip_code2", "outd_trip_code2", "outr_trip_code4", "outd_trip_code4",
-                    "outr_trip_code10", "outd_trip_code10"),
+         "offset": ("trip_mv", "outr_trip_code15", "outd_trip_code15"),
+         "threshold": ("step_first_code", "step_last_code", "outr_trip_code6", "outd_trip_code6", "outr_trip_code39",
+                       "outd_trip_code39"),
          "startup": ()}
 
 

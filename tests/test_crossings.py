@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import crossings  # noqa: E402
 
 CEILING = {"name": "lv_device_voltage", "figure": "function.lv_max_v", "max": 1.32}
-FLOOR = {"name": "threshold_span_high", "figure": "offset.trip_code15_mv", "min": 100}
+FLOOR = {"name": "threshold_span_high", "figure": "threshold.trip_code63_mv", "min": 100}
 
 
 def test_verdict_of_a_ceiling_in_both_orders():
