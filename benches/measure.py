@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.decks import THRESHOLD_BITS  # noqa: E402
+
 BREAKDOWN = 15.0  # V_BD of benches/spad.sp
 RESTORE_TOLERANCE = 0.02
 QUENCH_LEVEL = 2.5
@@ -363,7 +366,7 @@ def lv_devices(top="xtop"):
     afe = f"{top}.xafe"
     gate, arm, q = f"v({top}.gate)", f"v({top}.arm)", f"v({afe}.q)"
     shifters = {"xgateshift": gate, **{f"xtrimshift{bit}": f"v(trim{bit}_pin)" for bit in range(4)}, "xquenchshift": q}
-    thresholds = [f"v(th{bit}_pin)" for bit in range(4)]
+    thresholds = [f"v(th{bit}_pin)" for bit in range(THRESHOLD_BITS)]
     outr, outd, nb, pb12 = (f"v({afe}.{net})" for net in ("xcore.outr", "xcore.outd", "nb", "pb12"))
     return {
         **{group: nets for name, pin in shifters.items() for group, nets in shifter_devices(afe, name, pin).items()},
@@ -383,22 +386,67 @@ def lv_devices(top="xtop"):
 LV_DEVICES = lv_devices()
 
 
-def lv_device_voltages(waves, devices=LV_DEVICES):
-    """Highest voltage between any two nets of each device over the whole run, in volts."""
+LV_HOLD = 200e-12
+
+
+def lv_differences(waves, devices):
+    """Each device's highest net minus its lowest at every instant, with the time scale."""
     time = wave(waves, "time")
-    worst = {}
+    differences = {}
     for device, nets in devices.items():
         levels = np.array([np.zeros_like(time) if net is None else wave(waves, net) for net in nets])
-        worst[device] = float(np.max(levels.max(axis=0) - levels.min(axis=0)))
-    return worst
+        if not np.all(np.isfinite(levels)):
+            raise MeasureError(f"{device}: a voltage is not finite")
+        differences[device] = levels.max(axis=0) - levels.min(axis=0)
+    return time, differences
+
+
+def lv_device_voltages(waves, devices=LV_DEVICES):
+    """Highest voltage between any two nets of each device over the whole run, in volts."""
+    _, differences = lv_differences(waves, devices)
+    return {device: float(np.max(difference)) for device, difference in differences.items()}
+
+
+def longest_at_or_above(time, values, level):
+    """Longest continuous time in which values, taken as linear between samples, stay at or above level."""
+    above = values >= level
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    moments = time[changes] + (level - values[changes]) / (values[changes + 1] - values[changes]) * \
+        (time[changes + 1] - time[changes])
+    starts = np.concatenate(([time[0]] if above[0] else [], moments[~above[changes]]))
+    ends = np.concatenate((moments[above[changes]], [time[-1]] if above[-1] else []))
+    return float(np.max(ends - starts)) if starts.size else 0.0
+
+
+def held_level(time, values, hold=LV_HOLD, tolerance=10e-6):
+    """Highest level that values stay at or above for hold seconds without a break, in volts."""
+    if time[-1] - time[0] < hold:
+        raise MeasureError(f"the run is shorter than {hold * 1e12:.0f} ps")
+    low, high = float(np.min(values)), float(np.max(values))
+    while high - low > tolerance:
+        middle = (low + high) / 2
+        if longest_at_or_above(time, values, middle) >= hold:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def lv_held_voltages(waves, devices=LV_DEVICES, hold=LV_HOLD):
+    """For each device, the highest voltage between its nets that lasts hold seconds or longer."""
+    time, differences = lv_differences(waves, devices)
+    return {device: held_level(time, difference, hold) for device, difference in differences.items()}
+
+
+def lv_parts(worst, name):
+    part = lambda prefix: max(value for device, value in worst.items() if device.startswith(prefix))
+    return {f"{name}_max_v": max(worst.values()), f"{name}_shifter_max_v": part("x"),
+            f"{name}_core_max_v": max(part("comp_in"), part("comp_out")), f"{name}_flag_max_v": part("flag"),
+            f"{name}_sequencer_max_v": part("sequencer")}
 
 
 def lv_figures(waves):
-    worst = lv_device_voltages(waves)
-    part = lambda prefix: max(value for device, value in worst.items() if device.startswith(prefix))
-    return {"lv_max_v": max(worst.values()), "lv_shifter_max_v": part("x"),
-            "lv_core_max_v": max(part("comp_in"), part("comp_out")), "lv_flag_max_v": part("flag"),
-            "lv_sequencer_max_v": part("sequencer")}
+    return {**lv_parts(lv_device_voltages(waves), "lv"), **lv_parts(lv_held_voltages(waves), "lv_held")}
 
 
 # every net that the top run must write

@@ -11,18 +11,29 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from model import fit  # noqa: E402
-from model.equations import ModelError, STEP_S  # noqa: E402
+from model.equations import GATE_WIDTH_S, ModelError, STEP_S, detected_within_gate  # noqa: E402
 from model.pixel import Pixel, figures  # noqa: E402
-from model.decks import (BenchError, check_extracted, check_no_schematic_core, echoed_number, pwl, simulate,  # noqa: E402
-                         write_deck)
-from model.waves import BlockError, crossing, read_waves, wave, window  # noqa: E402
+from model.decks import (THRESHOLD_BITS, TRIM_BITS, BenchError, check_extracted, check_no_schematic_core,  # noqa: E402
+                         echoed_code, echoed_number, pwl, simulate, write_deck)
+from model.waves import BlockError, crossing, read_waves, value_at, wave, window  # noqa: E402
 
 MID_GATE_S = 5e-9
 AFE_FIRST_GATE_S = 250e-9  # tgate of benches/pixel.sp
 INNER_NET = "v(xafe.xcore.xout_z)"
+SENSITIVITY_STEP_MV = 10
+SENSE_STOP_S = 0.5e-9  # past the closing edge
+INNER_SWING_V = 0.2
+NEAR_TRIP_SWING_V = 0.05  # an avalanche near the smallest detected moves the inner net by about 0.1 V
 
 
 # the transistor case
+
+def check_inner_net(time, waves, start, stop, least_v=INNER_SWING_V):
+    inner = window(time, wave(waves, INNER_NET), start, stop)
+    swing = float(np.max(inner) - np.min(inner))
+    if swing < least_v:
+        raise BenchError(f"{INNER_NET} moved by only {swing:.3f} V after the avalanche")
+
 
 def afe_delay_s(waves):
     """Onset of the mid-gate avalanche to DET at half swing, after checking that the extracted core's inner net moved."""
@@ -30,11 +41,65 @@ def afe_delay_s(waves):
     onset = crossing(time, wave(waves, "v(trig)"), 0.5, True, AFE_FIRST_GATE_S)
     half = float(np.median(wave(waves, "v(vdd_pad)"))) / 2
     detected = crossing(time, wave(waves, "v(det)"), half, True, onset)
-    inner = window(time, wave(waves, INNER_NET), onset, detected + 0.5e-9)
-    swing = float(np.max(inner) - np.min(inner))
-    if swing < 0.2:
-        raise BenchError(f"{INNER_NET} moved by only {swing:.3f} V during the detection")
+    check_inner_net(time, waves, onset, detected + 0.5e-9)
     return detected - onset
+
+
+def afe_case(waves, gate_s=AFE_FIRST_GATE_S):
+    """One avalanche in one gate: its delay where it was detected within the gate (else None), and
+    the sense pair's peak difference from its onset to the gate's closing edge, in volts."""
+    time = wave(waves, "time")
+    closing = gate_s + GATE_WIDTH_S
+    if time[-1] < closing:
+        raise BenchError("the run ends before the gate's closing edge")
+    half = float(np.median(wave(waves, "v(vdd_pad)"))) / 2
+    crossing(time, wave(waves, "v(gate)"), half, True, gate_s, gate_s + 1e-9)
+    onset = crossing(time, wave(waves, "v(trig)"), 0.5, True, gate_s, closing)
+    det = wave(waves, "v(det)")
+    if value_at(time, det, onset) > half:
+        raise BenchError("DET was high at the avalanche's onset")
+    try:
+        rise = crossing(time, det, half, True, onset)
+    except BlockError:
+        rise = None
+    peak = float(np.max(window(time, wave(waves, "v(xafe.sense_r)") - wave(waves, "v(xafe.sense_d)"), onset, closing)))
+    check_inner_net(time, waves, onset, closing, NEAR_TRIP_SWING_V)
+    if not detected_within_gate(onset, rise, gate_s):
+        return None, peak
+    return rise - onset, peak
+
+
+def sensitivity_figures(cases):
+    """Figures of the cases above and below the model's smallest detected amplitude, each given as
+    (amplitude in mV, delay in s or None, sense peak in V), with the count of those that disagree
+    with the model: the case above must be detected within the gate and the case below must not."""
+    (above, above_delay, _), (below, below_delay, _) = cases["above"], cases["below"]
+    if not above > below:
+        raise BenchError(f"the case above ({above:.4g} mV) is not above the case below ({below:.4g} mV)")
+    found = {"sensitivity_disagreements": int(above_delay is None) + int(below_delay is not None)}
+    for side, (amplitude, delay, peak) in cases.items():
+        found |= {f"afe_{side}_amplitude_mv": amplitude, f"afe_{side}_detected": int(delay is not None),
+                  f"afe_{side}_peak_mv": 1e3 * peak}
+        if delay is not None:
+            found[f"afe_{side}_delay_ps"] = 1e12 * delay
+    return found
+
+
+def sensitivity(folder, common, smallest_mv, trim_code, threshold_code, skip):
+    """The transistors SENSITIVITY_STEP_MV above and below the model's smallest detected amplitude,
+    each in its own run from power-up, at static codes."""
+    cases = {}
+    for side, sign in (("above", 1), ("below", -1)):
+        amplitude = smallest_mv + sign * SENSITIVITY_STEP_MV
+        name = f"model_sense_{side}"
+        deck = write_deck(ROOT, "model_sense.sp", folder, {
+            **common, "AMP": f"{amplitude * 1e-3:.6g}", "TRIMCODE": trim_code, "THCODE": threshold_code,
+            "TRIGGER": f"{AFE_FIRST_GATE_S + MID_GATE_S:.6g}",
+            "STOP": f"{AFE_FIRST_GATE_S + GATE_WIDTH_S + SENSE_STOP_S:.6g}", "NAME": name}, f"{name}.sp")
+        check_no_schematic_core(ROOT, deck, skip)
+        simulate(deck)
+        cases[side] = (amplitude, *afe_case(read_waves(folder / f"{name}.dat")))
+    return sensitivity_figures(cases)
 
 
 def main():
@@ -48,8 +113,8 @@ def main():
     deck = write_deck(ROOT, "model_afe.sp", folder, common)
     check_no_schematic_core(ROOT, deck, skip)
     echoed = simulate(deck)
-    threshold_code = int(echoed_number(echoed, "th_code", deck.name))
-    trim_code = int(echoed_number(echoed, "trim_code", deck.name))
+    threshold_code = echoed_code(echoed, "th_code", deck.name, THRESHOLD_BITS)
+    trim_code = echoed_code(echoed, "trim_code", deck.name, TRIM_BITS)
     afe_trip_mv = echoed_number(echoed, "th_trip_mv", deck.name)
     afe_delay = afe_delay_s(read_waves(folder / "model_afe.dat"))
 
@@ -87,11 +152,16 @@ def main():
     pixel = Pixel(spad, network, comparator, path, excess, residue, edge_half, MID_GATE_S)
     found, rows = figures(pixel)
     model_delay = found["delay_150mv_ps"]
+
+    # the transistors either side of the smallest amplitude detected
+    beside = sensitivity(folder, common, found["min_amplitude_mv"], trim_code, threshold_code, skip)
+
     results = {
         "delta_ps": abs(model_delay - 1e12 * afe_delay),
         "model_delay_150mv_ps": model_delay,
         "afe_delay_150mv_ps": 1e12 * afe_delay,
         **found,
+        **beside,
         "th_code": threshold_code,
         "trim_code": trim_code,
         "afe_trip_mv": afe_trip_mv,

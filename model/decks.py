@@ -6,6 +6,8 @@ from pathlib import Path
 
 
 EXTRACTED = "* core, extracted by Magic"
+THRESHOLD_BITS = 4  # TH pins of afe
+TRIM_BITS = 4
 # ngspice reports these in its log and may still exit with 0
 ERROR = re.compile(r"^\s*((error|fatal)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|no such command|no such vector|is not a valid .* line|undefined parameter|"
@@ -51,14 +53,15 @@ def check_no_schematic_core(root, deck, skip):
         raise BenchError(f"{Path(deck).name} includes cells/core.sp")
 
 
-def write_deck(root, template, folder, tokens):
-    """A deck from its template in benches/, with every @TOKEN@ filled, written into folder."""
+def write_deck(root, template, folder, tokens, name=None):
+    """A deck from its template in benches/, with every @TOKEN@ filled, written into folder
+    under the template's name or the given one."""
     text = (Path(root) / "benches" / template).read_text()
     for key, value in tokens.items():
         text = text.replace(f"@{key}@", str(value))
     if re.search(r"@[A-Z_0-9]+@", text):
         raise BenchError(f"{template}: a token is left unfilled")
-    path = Path(folder, template)
+    path = Path(folder, name or template)
     path.write_text(text)
     return path
 
@@ -88,3 +91,11 @@ def echoed_number(values, name, deck):
         return float(values[name])
     except (KeyError, ValueError):
         raise BenchError(f"{deck} printed no number {name}") from None
+
+
+def echoed_code(values, name, deck, bits):
+    """A code that a deck echoed, which must be a whole number of the given width."""
+    value = echoed_number(values, name, deck)
+    if not (value.is_integer() and 0 <= value < 2 ** bits):
+        raise BenchError(f"{deck} printed {name} = {value:g}, not a {bits}-bit code")
+    return int(value)

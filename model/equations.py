@@ -6,10 +6,15 @@ import numpy as np
 from scipy.signal import lfilter
 
 STEP_S = 1e-12
+GATE_WIDTH_S = 10e-9  # from the opening of GATE's bench pulse to the start of its fall
 
 
 class ModelError(Exception):
     """The model meets a case that it cannot judge, such as no detection at all."""
+
+
+class NoDecision(ModelError):
+    """The comparator does not decide within the waveforms it was given."""
 
 
 @dataclass
@@ -39,8 +44,8 @@ class Network:
 
 @dataclass
 class Comparator:
-    """comp_in as a limited gain with a pole and a right-half-plane zero; comp_out as an integrator
-    that starts lead_v below the DC trip and decides at charge_vs, then a latency."""
+    """comp_in as a limited gain with a pole and a right-half-plane zero; comp_out as a leaky
+    integrator that starts lead_v below the DC trip and decides at charge_vs, then a latency."""
     trip_v: float
     gain: float
     pole_s: float
@@ -183,18 +188,32 @@ def first_stage_v(input_v, comparator):
     return output
 
 
-def integrated_overdrive_vs(overdrive_v, lead_v):
-    """comp_out's integral of its input above lead_v below the DC trip, in volt-seconds.
-    Its comparison node starts to climb before the DC trip, which includes the offset of the stage after it."""
-    return np.cumsum(np.maximum(overdrive_v + lead_v, 0.0)) * STEP_S
+def leak_time_s(comparator):
+    """Time constant of comp_out's comparison node, charge over lead, in seconds.
+    The node has finite gain, so it settles at a level set by its input. This time constant puts
+    that level exactly at the decision when the input rests at the DC trip, so that an input held
+    below the trip is never detected. With no lead the node is a plain integrator."""
+    return comparator.charge_vs / comparator.lead_v if comparator.lead_v > 0 else np.inf
+
+
+def integrated_overdrive_vs(overdrive_v, lead_v, leak_s=np.inf):
+    """comp_out's charge from its input above lead_v below the DC trip, in volt-seconds, leaking
+    with leak_s. Its comparison node starts to climb before the DC trip, which includes the offset
+    of the stage after it."""
+    drive = np.maximum(np.asarray(overdrive_v, dtype=float) + lead_v, 0.0) * STEP_S
+    if np.isinf(leak_s):
+        return np.cumsum(drive)
+    # backward Euler, q[n] = (q[n-1] + drive[n]) / (1 + STEP_S / leak_s)
+    keep = 1 / (1 + STEP_S / leak_s)
+    return lfilter([keep], [1, -keep], drive)
 
 
 def decision_s(overdrive_v, comparator):
-    """Time at which comp_out's integral reaches its charge, plus its latency, in seconds from step 0."""
-    integral = integrated_overdrive_vs(overdrive_v, comparator.lead_v)
+    """Time at which comp_out's charge reaches its decision level, plus its latency, in seconds from step 0."""
+    integral = integrated_overdrive_vs(overdrive_v, comparator.lead_v, leak_time_s(comparator))
     reached = np.flatnonzero(integral >= comparator.charge_vs)
     if reached.size == 0:
-        raise ModelError("the comparator never decides")
+        raise NoDecision("the comparator never decides")
     index = reached[0]
     if index == 0:
         raise ModelError("the comparator has decided before the input moved")
@@ -205,18 +224,26 @@ def decision_s(overdrive_v, comparator):
 def detection_delay_s(amplitude_v, spad, net, comparator, excess_v, residue_v, arrival, window_s=4e-9):
     """Avalanche onset to DET at half swing, in seconds, for an onset at step arrival of the gate.
     excess_v and residue_v are the cathode's excess bias and the trimmed edge's residue on the
-    sense pair at each step from the gate's start, which the comparator sees from there on."""
-    count = min(int(round(window_s / STEP_S)), len(excess_v) - arrival)
-    if count < window_s / STEP_S / 2 or len(residue_v) != len(excess_v):
+    sense pair at each step from the gate's start, which the comparator sees from there on. The
+    comparator may decide up to their end, which must lie window_s or more after the onset."""
+    count = len(excess_v) - arrival
+    if count < window_s / STEP_S or len(residue_v) != len(excess_v):
         raise ModelError("the edge waveforms end too soon after the onset")
-    voltages, _ = simulate_network(net, count, excess_v[arrival:arrival + count],
-                                   series_resistance_ohm(amplitude_v, spad), spad.buildup_s)
-    input_v = np.array(residue_v[:arrival + count], dtype=float)
+    voltages, _ = simulate_network(net, count, excess_v[arrival:], series_resistance_ohm(amplitude_v, spad),
+                                   spad.buildup_s)
+    input_v = np.array(residue_v, dtype=float)
     input_v[arrival:] += differential_input_v(voltages)
     decided = decision_s(first_stage_v(input_v, comparator), comparator) - arrival * STEP_S
     if decided <= comparator.latency_s:
         raise ModelError("the comparator trips on the edge residue before the avalanche")
     return decided
+
+
+def detected_within_gate(onset_s, det_s, gate_s=0.0):
+    """An avalanche is detected within the gate when DET rises through half swing after its onset
+    and before the gate's closing edge, taken as the start of the fall of GATE's bench pulse,
+    GATE_WIDTH_S after that pulse opened at gate_s. det_s is None where DET did not rise."""
+    return det_s is not None and onset_s <= det_s < gate_s + GATE_WIDTH_S
 
 
 def quench_time_s(detection_s, path):

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from model.equations import (ANODE, GATE, SENSE, STEP_S, Comparator, ModelError, Network, QuenchPath, Spad, decision_s,
-                             first_stage_v, graded_junction_f, simulate_network)
+from model.equations import (ANODE, GATE, GATE_WIDTH_S, SENSE, STEP_S, Comparator, ModelError, Network, NoDecision,
+                             QuenchPath, Spad, decision_s, first_stage_v, graded_junction_f, simulate_network)
 from model.waves import BlockError, crossing, resample, value_at, wave
 
 # core block: a slow ramp for the trip point, then steps of SENSE_R, as bench currents
@@ -23,7 +23,6 @@ BENCH_EDGE_S = 30e-12
 # anode block: gate 1 for the edge, gate 2 for the network steps, gate 3 for the quench
 ANODE_GATE_S = 40e-9
 ANODE_PERIOD_S = 50e-9
-GATE_WIDTH_S = 10e-9
 MID_GATE_S = 5e-9
 STEP_CURRENT_A = 1e-3
 ANODE_STEP_A = 1.5e-3  # near the avalanche current, since MN's resistance rises with its current
@@ -163,21 +162,34 @@ def fit_first_stage(segments, trip_v):
 
 def fit_second_stage(segments, trip_v, gain, pole_s, swing_v, zero_s):
     """comp_out's charge (V s), latency (s) and lead (V), from the DET delays of the steps."""
-    def predicted(values):
+    def stage(values):
         charge, latency_ps, lead_mv = values
-        stage = Comparator(trip_v, gain, pole_s, charge * 1e-12, latency_ps * 1e-12, lead_mv * 1e-3, swing_v, zero_s)
-        return np.array([decision_s(first_stage_v(input_v, stage), stage) for input_v, _, _ in segments])
+        return Comparator(trip_v, gain, pole_s, charge * 1e-12, latency_ps * 1e-12, lead_mv * 1e-3, swing_v, zero_s)
+
+    def predicted(values, strict=False):
+        law, found = stage(values), []
+        for input_v, _, _ in segments:
+            try:
+                found.append(decision_s(first_stage_v(input_v, law), law))
+            except NoDecision:
+                # A trial law that never decides is scored at the segment's end, so that the
+                # search can move away from it. The fitted law must decide on every step.
+                if strict:
+                    raise
+                found.append(len(input_v) * STEP_S)
+        return np.array(found)
 
     delays = np.array([delay for _, _, delay in segments])
     try:
         result = least_squares(lambda values: (predicted(values) - delays) * 1e12, [20.0, 300.0, 10.0],
                                x_scale=[10.0, 100.0, 10.0], diff_step=1e-3, bounds=([0.1, 0, 0], [1e3, 2e3, 80]))
+        errors = predicted(result.x, strict=True) - delays
     except ModelError as error:
         raise BlockError(f"comp_out's law does not fit the core block ({error})") from None
     charge, latency_ps, lead_mv = result.x
     if not result.success:
         raise BlockError("comp_out's charge, latency and lead do not fit the core block")
-    return charge * 1e-12, latency_ps * 1e-12, lead_mv * 1e-3, float(np.max(np.abs(result.fun))) * 1e-12
+    return charge * 1e-12, latency_ps * 1e-12, lead_mv * 1e-3, float(np.max(np.abs(errors)))
 
 
 def det_rise_s(waves):
@@ -211,14 +223,14 @@ def step_levels(waves, name, start_s, length_s=STEP_LENGTH_S):
 
 
 def edge_waveforms(waves, spad):
-    """Gate 1: the cathode's 50 % point (s), and from the gate's start the excess bias and the
-    residue on the sense pair on the model's grid."""
+    """Gate 1: the cathode's 50 % point (s), and from the gate's start to its closing edge the
+    excess bias and the residue on the sense pair on the model's grid."""
     time = wave(waves, "time")
     cathode = wave(waves, "v(cathode)")
     low = value_at(time, cathode, ANODE_GATE_S - 0.2e-9)
     high = value_at(time, cathode, ANODE_GATE_S + MID_GATE_S)
     half = crossing(time, cathode, (low + high) / 2, True, ANODE_GATE_S - 0.5e-9, ANODE_GATE_S + GATE_WIDTH_S)
-    count = int(round((GATE_WIDTH_S - 0.1e-9) / STEP_S))
+    count = int(round(GATE_WIDTH_S / STEP_S))
     _, excess = resample(time, cathode - wave(waves, "v(anode)") - spad.breakdown_v, ANODE_GATE_S, STEP_S, count)
     _, residue = resample(time, wave(waves, "v(sense_r)") - wave(waves, "v(sense_d)"), ANODE_GATE_S, STEP_S, count)
     return half - ANODE_GATE_S, excess, residue

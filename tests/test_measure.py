@@ -365,3 +365,88 @@ def test_lv_voltage_counts_the_sequencer_buffers():
     figures = measure.lv_figures(lv_waves({"v(xtop.xarmbuf.net1)": 1.4}))
     assert figures["lv_sequencer_max_v"] == pytest.approx(1.4, abs=1e-3)
     assert figures["lv_max_v"] == pytest.approx(1.4, abs=1e-3)
+
+
+# lv voltage held for 200 ps
+
+def held_waves(time, **devices):
+    """One two-net device per keyword, its upper net carrying the given wave over a grounded lower net."""
+    waves = {"time": time, **{f"v({name})": values for name, values in devices.items()}}
+    return waves, {name: [f"v({name})", None] for name in devices}
+
+
+def test_held_voltage_ignores_a_50_ps_kick():
+    time = timeline(3e-9)
+    waves, devices = held_waves(time, kicked=VDD + pulse(time, 1e-9, 1.05e-9, 0.3, edge=1e-12))
+    assert measure.lv_device_voltages(waves, devices)["kicked"] == pytest.approx(1.5, abs=1e-3)
+    assert measure.lv_held_voltages(waves, devices)["kicked"] == pytest.approx(VDD, abs=1e-3)
+
+
+def test_held_voltage_counts_a_300_ps_level():
+    time = timeline(3e-9)
+    waves, devices = held_waves(time, held=VDD + pulse(time, 1e-9, 1.3e-9, 0.2, edge=1e-12))
+    assert measure.lv_held_voltages(waves, devices)["held"] == pytest.approx(1.4, abs=1e-3)
+
+
+def test_held_voltage_needs_the_whole_200_ps():
+    time = timeline(3e-9)
+    short = VDD + pulse(time, 1e-9, 1.19e-9, 0.2, edge=1e-12)
+    long = VDD + pulse(time, 1e-9, 1.21e-9, 0.2, edge=1e-12)
+    waves, devices = held_waves(time, short=short, long=long)
+    held = measure.lv_held_voltages(waves, devices)
+    assert held["short"] == pytest.approx(VDD, abs=1e-3)
+    assert held["long"] == pytest.approx(1.4, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [(1.45, 1.35), (1.35, 1.45)])
+def test_held_voltage_picks_the_worst_in_both_orders(order):
+    waves = lv_waves({})
+    time = waves["time"]
+    for net, level in zip(("v(xtop.xafe.xgateshift.my)", "v(photon)"), order):
+        waves[net] = waves[net] + pulse(time, GATE, GATE + 0.3e-9, level - 0.4)
+    figures = measure.lv_figures(waves)
+    assert figures["lv_held_max_v"] == pytest.approx(1.45, abs=1e-3)
+    assert figures["lv_held_shifter_max_v"] == pytest.approx(order[0], abs=1e-3)
+    assert figures["lv_held_flag_max_v"] == pytest.approx(order[1], abs=1e-3)
+    assert figures["lv_held_core_max_v"] == pytest.approx(VDD, abs=1e-3)
+
+
+def test_held_voltage_of_a_triangle_on_uneven_steps():
+    # 1.2 V up to 1.5 V over 1 ns and back: 200 ps wide at 1.47 V, 100 ps at 1.485 V, 400 ps at 1.44 V
+    steps = np.random.default_rng(7).uniform(0.2e-12, 9e-12, 2000)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    apex = time[-1] / 2
+    triangle = 1.5 - 0.3 * np.clip(np.abs(time - apex) / 1e-9, 0, 1)
+    assert measure.held_level(time, triangle) == pytest.approx(1.47, abs=1e-4)
+    assert measure.held_level(time, triangle, 100e-12) == pytest.approx(1.485, abs=1e-4)
+    assert measure.held_level(time, triangle, 400e-12) == pytest.approx(1.44, abs=1e-4)
+
+
+def test_held_voltage_across_both_nets_of_a_device():
+    # the source below ground while the drain is high counts as the difference
+    time = timeline(3e-9)
+    waves = {"time": time, "v(drain)": np.full_like(time, VDD), "v(source)": -pulse(time, 1e-9, 1.5e-9, 0.1, edge=1e-12)}
+    held = measure.lv_held_voltages(waves, {"device": ["v(drain)", "v(source)", None]})
+    assert held["device"] == pytest.approx(1.3, abs=1e-3)
+
+
+def test_held_voltage_refuses_missing_and_garbled_input(tmp_path):
+    time = timeline(3e-9)
+    waves, devices = held_waves(time, device=np.full_like(time, VDD))
+    with pytest.raises(measure.MeasureError):
+        measure.lv_held_voltages(waves, {"device": ["v(device)", "v(absent)"]})
+    broken = waves["v(device)"].copy()
+    broken[1000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.lv_held_voltages({**waves, "v(device)": broken}, devices)
+    short = timeline(150e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.lv_held_voltages(*held_waves(short, device=np.full_like(short, VDD)))
+    record = lv_waves({})
+    del record["v(xtop.xafe.xflag.qb)"]
+    with pytest.raises(measure.MeasureError):
+        measure.lv_figures(record)
+    garbled = tmp_path / "function.dat"
+    garbled.write_text(" time v(det)\n 0 0\n 1e-9 1.2.0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.figures("function", tmp_path)

@@ -6,11 +6,12 @@ import numpy as np
 import pytest
 
 from model import decks, fit
-from model.equations import (ANODE, CATHODE, GATE, SENSE, STEP_S, Comparator, ModelError, Network, QuenchPath, Spad,
-                             avalanche_current_a, buildup_fraction, decision_s, detection_delay_s,
-                             differential_input_v, first_stage_v, graded_junction_f, largest_departure,
-                             quench_time_s, series_resistance_ohm, simulate_network, spread)
-from model.pixel import in_range
+from model.equations import (ANODE, CATHODE, GATE, GATE_WIDTH_S, SENSE, STEP_S, Comparator, ModelError, Network,
+                             NoDecision, QuenchPath, Spad, avalanche_current_a, buildup_fraction, decision_s,
+                             detected_within_gate, detection_delay_s, differential_input_v, first_stage_v,
+                             graded_junction_f, largest_departure, leak_time_s, quench_time_s, series_resistance_ohm,
+                             simulate_network, spread)
+from model.pixel import Pixel, detected, figures, in_range, min_amplitude_mv
 from model.waves import BlockError, crossing, read_waves
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -118,6 +119,85 @@ def test_spread_and_departure_in_both_orders():
     assert largest_departure([-1, 2.5], 2) == 3
     with pytest.raises(ModelError):
         spread([])
+
+
+def test_leaky_decision_of_a_known_overdrive():
+    # tau = charge / lead = 1 ns, so a step of overdrive y decides after tau ln((y + lead) / y)
+    stage = Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=10e-12, latency_s=100e-12, lead_v=0.01)
+    assert leak_time_s(stage) == pytest.approx(1e-9)
+    assert decision_s(np.full(5000, 0.01), stage) == pytest.approx(1e-9 * math.log(2) + 100e-12, abs=2e-12)
+    assert decision_s(np.full(5000, 0.03), stage) == pytest.approx(1e-9 * math.log(4 / 3) + 100e-12, abs=2e-12)
+    assert leak_time_s(Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=10e-12, latency_s=0)) == math.inf
+
+
+def test_input_held_at_or_below_the_trip_is_never_decided():
+    stage = Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=10e-12, latency_s=0, lead_v=0.01)
+    for overdrive in (0.0, -0.002, -0.009):
+        with pytest.raises(NoDecision):
+            decision_s(np.full(20000, overdrive), stage)
+
+
+def test_detected_within_the_gate():
+    assert GATE_WIDTH_S == pytest.approx(10e-9)
+    assert detected_within_gate(5e-9, 9.99e-9)
+    assert not detected_within_gate(5e-9, 10e-9)
+    assert not detected_within_gate(5e-9, None)
+    assert not detected_within_gate(5e-9, 4.9e-9)
+    assert detected_within_gate(255e-9, 259.9e-9, 250e-9)
+    assert not detected_within_gate(255e-9, 260.1e-9, 250e-9)
+    assert not detected_within_gate(265e-9, 269.9e-9, 250e-9)
+
+
+def held_pixel(stage):
+    """A pixel whose cathode does not droop, whose anode nodes carry next to no capacitance and
+    whose avalanche builds up in 1 ps, so that the sense pair steps to exactly the avalanche's
+    amplitude at its onset, with no edge residue."""
+    count = int(GATE_WIDTH_S / STEP_S)
+    spad = Spad(breakdown_v=15, junction_f=200e-15, built_in_v=0.7, buildup_s=1e-12, sense_nominal_ohm=90)
+    net = network(coupling_f=1e-21, cathode_f=1e-6, junction_f=1e-18, anode_f=1e-18, sense_f=1e-18, switch_ohm=1e-3)
+    return Pixel(spad, net, stage, QuenchPath(0.3e-9, 0.4e-9, 0.8e-9), np.full(count, 2.5), np.zeros(count), 0.5e-9, 5e-9)
+
+
+def test_smallest_amplitude_of_a_plain_integrator():
+    # With no lead the decision takes charge / (G (A - trip)), which must end within the 4.99 ns
+    # from the onset at 5.01 ns to the closing edge: A = 44 + 50 / 4.99 / 2 mV.
+    stage = Comparator(trip_v=0.044, gain=2.0, pole_s=1e-12, charge_vs=50e-12, latency_s=0)
+    smallest = min_amplitude_mv(held_pixel(stage))
+    assert smallest == pytest.approx(44 + 25 / 4.99, abs=0.1)
+    assert detected(held_pixel(stage), smallest)
+    assert not detected(held_pixel(stage), smallest - 0.2)
+    # the latency comes out of the same 4.99 ns
+    late = Comparator(trip_v=0.044, gain=2.0, pole_s=1e-12, charge_vs=50e-12, latency_s=0.5e-9)
+    assert min_amplitude_mv(held_pixel(late)) == pytest.approx(44 + 25 / 4.49, abs=0.1)
+
+
+def test_smallest_amplitude_keeps_to_the_dc_trip():
+    # A lead of 15 mV lets the integrator start 7.5 mV of input below the trip, and its leak
+    # must still keep every amplitude under the trip undetected.
+    stage = Comparator(trip_v=0.044, gain=2.0, pole_s=1e-12, charge_vs=15e-12, latency_s=0, lead_v=0.015)
+    smallest = min_amplitude_mv(held_pixel(stage))
+    assert 44.0 < smallest < 44.2
+    assert not detected(held_pixel(stage), 43.0)
+
+
+def test_smallest_amplitude_refuses_a_pixel_that_detects_nothing_or_everything():
+    deaf = Comparator(trip_v=0.3, gain=2.0, pole_s=1e-12, charge_vs=50e-12, latency_s=0)
+    with pytest.raises(ModelError):
+        min_amplitude_mv(held_pixel(deaf))
+    eager = Comparator(trip_v=0.005, gain=2.0, pole_s=1e-12, charge_vs=1e-12, latency_s=0)
+    with pytest.raises(ModelError):
+        min_amplitude_mv(held_pixel(eager))
+
+
+def test_curves_start_at_the_smallest_amplitude():
+    stage = Comparator(trip_v=0.044, gain=2.0, pole_s=1e-12, charge_vs=50e-12, latency_s=0.2e-9)
+    found, rows = figures(held_pixel(stage))
+    amplitudes = [row[1] for row in rows if row[0] == "amplitude"]
+    assert amplitudes[0] == found["min_amplitude_mv"] == pytest.approx(44 + 25 / 4.79, abs=0.1)
+    assert amplitudes == sorted(amplitudes) and amplitudes[1] == 50
+    assert found["delay_min_amplitude_ps"] == pytest.approx(4990, abs=100)
+    assert "delay_50mv_ps" in found and "delay_40mv_ps" not in found
+    assert all(row[3] is not None for row in rows)
 
 
 def test_range_keeps_only_100_to_200_mv():
@@ -344,3 +424,89 @@ def test_afe_delay_needs_the_inner_net_to_move():
     waves[bench.INNER_NET] = np.full_like(time, 0.1)
     with pytest.raises(decks.BenchError):
         bench.afe_delay_s(waves)
+
+
+def sense_waves(det_at=None, det_high_from=None, stop=260.6e-9):
+    """A mid-gate avalanche on afe: GATE from 250 to 260 ns, onset at 255.01 ns, a 60 mV sense peak."""
+    time = np.arange(0, stop, 10e-12)
+    gate = 1.2 * (np.clip((time - 250e-9) / 100e-12, 0, 1) - np.clip((time - 260e-9) / 100e-12, 0, 1))
+    trig = np.clip((time - 255e-9) / 20e-12, 0, 1)
+    det = np.zeros_like(time)
+    if det_at is not None:
+        det = 1.2 * np.clip((time - det_at) / 100e-12 + 0.5, 0, 1)
+    if det_high_from is not None:
+        det = np.where(time >= det_high_from, 1.2, det)
+    sense = 0.06 * np.clip((time - 255.01e-9) / 0.2e-9, 0, 1) * np.exp(-np.maximum(time - 255.21e-9, 0) / 2e-9)
+    return {"time": time, "v(gate)": gate, "v(trig)": trig, "v(det)": det, "v(vdd_pad)": np.full_like(time, 1.2),
+            "v(xafe.sense_r)": sense, "v(xafe.sense_d)": 0.002 * gate / 1.2,
+            "v(xafe.xcore.xout_z)": 0.1 + 0.1 * np.clip((time - 255e-9) / 1e-9, 0, 1)}
+
+
+def test_afe_case_within_and_after_the_gate():
+    bench = load_bench()
+    delay, peak = bench.afe_case(sense_waves(det_at=256.21e-9))
+    assert delay == pytest.approx(1.2e-9, abs=2e-12)
+    assert peak == pytest.approx(0.058, abs=1e-3)
+    assert bench.afe_case(sense_waves(det_at=259.8e-9))[0] == pytest.approx(4.79e-9, abs=2e-12)
+    assert bench.afe_case(sense_waves(det_at=260.2e-9))[0] is None
+    assert bench.afe_case(sense_waves()) == (None, pytest.approx(0.058, abs=1e-3))
+
+
+def test_afe_case_refuses_a_broken_run():
+    bench = load_bench()
+    with pytest.raises(decks.BenchError):
+        bench.afe_case(sense_waves(det_high_from=254e-9))
+    with pytest.raises(decks.BenchError):
+        bench.afe_case(sense_waves(det_at=256.21e-9, stop=259e-9))
+    waves = sense_waves(det_at=256.21e-9)
+    waves["v(gate)"] = np.zeros_like(waves["time"])
+    with pytest.raises(BlockError):
+        bench.afe_case(waves)
+    waves = sense_waves(det_at=256.21e-9)
+    waves[bench.INNER_NET] = np.full_like(waves["time"], 0.1)
+    with pytest.raises(decks.BenchError):
+        bench.afe_case(waves)
+    waves = sense_waves(det_at=256.21e-9)
+    del waves["v(xafe.sense_d)"]
+    with pytest.raises(BlockError):
+        bench.afe_case(waves)
+
+
+@pytest.mark.parametrize("above, below, count", [(1e-9, None, 0), (None, None, 1), (1e-9, 2e-9, 1), (None, 2e-9, 2)])
+def test_sensitivity_counts_each_disagreement(above, below, count):
+    bench = load_bench()
+    found = bench.sensitivity_figures({"above": (85.0, above, 0.064), "below": (65.0, below, 0.050)})
+    assert found["sensitivity_disagreements"] == count
+    assert found["afe_above_detected"] == int(above is not None)
+    assert found["afe_below_detected"] == int(below is not None)
+    assert found["afe_above_peak_mv"] == pytest.approx(64) and found["afe_below_peak_mv"] == pytest.approx(50)
+    assert ("afe_above_delay_ps" in found) == (above is not None)
+    if below is not None:
+        assert found["afe_below_delay_ps"] == pytest.approx(2000)
+
+
+def test_sensitivity_refuses_cases_in_the_wrong_order():
+    bench = load_bench()
+    with pytest.raises(decks.BenchError):
+        bench.sensitivity_figures({"above": (65.0, 1e-9, 0.05), "below": (85.0, None, 0.064)})
+
+
+def test_codes_must_be_whole_and_fit_their_bits():
+    assert decks.echoed_code({"th_code": "5"}, "th_code", "deck", decks.THRESHOLD_BITS) == 5
+    for text in ("5.5", "-1", str(2 ** decks.THRESHOLD_BITS), "many"):
+        with pytest.raises(decks.BenchError):
+            decks.echoed_code({"th_code": text}, "th_code", "deck", decks.THRESHOLD_BITS)
+    with pytest.raises(decks.BenchError):
+        decks.echoed_code({}, "th_code", "deck", decks.THRESHOLD_BITS)
+
+
+def test_sensitivity_deck_fills_every_token(tmp_path):
+    tokens = {"HEADER": "h.spice", "NETLIST": "n.spice", "ROOT": ROOT, "AMP": "0.085", "TRIMCODE": 6, "THCODE": 5,
+              "TRIGGER": "2.55e-07", "STOP": "2.605e-07", "NAME": "model_sense_above"}
+    deck = decks.write_deck(ROOT, "model_sense.sp", tmp_path, tokens, "model_sense_above.sp")
+    text = deck.read_text()
+    assert deck.name == "model_sense_above.sp" and "alterparam amp = 0.085" in text and "wrdata model_sense_above.dat" in text
+    assert text.count("\ntran ") == 1
+    del tokens["THCODE"]
+    with pytest.raises(decks.BenchError):
+        decks.write_deck(ROOT, "model_sense.sp", tmp_path, tokens)
