@@ -1,4 +1,4 @@
-* model: comparator core with its bias, trip point and step responses
+* model: comparator core with its bias, trip point, step responses and avalanche-like pulses
 .include @HEADER@
 .include @NETLIST@
 .param thcode=@THCODE@

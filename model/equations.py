@@ -44,8 +44,8 @@ class Network:
 
 @dataclass
 class Comparator:
-    """comp_in as a limited gain with a pole and a right-half-plane zero; comp_out as a leaky
-    integrator that starts lead_v below the DC trip and decides at charge_vs, then a latency."""
+    """comp_in as a limited gain with a pole and a right-half-plane zero; comp_out as an integrator
+    that starts lead_v below the DC trip, leaks with leak_s and decides at charge_vs, then a latency."""
     trip_v: float
     gain: float
     pole_s: float
@@ -54,6 +54,7 @@ class Comparator:
     lead_v: float = 0.0
     swing_v: float = np.inf
     zero_s: float = 0.0
+    leak_s: float = np.inf
 
 
 @dataclass
@@ -188,18 +189,10 @@ def first_stage_v(input_v, comparator):
     return output
 
 
-def leak_time_s(comparator):
-    """Time constant of comp_out's comparison node, charge over lead, in seconds.
-    The node has finite gain, so it settles at a level set by its input. This time constant puts
-    that level exactly at the decision when the input rests at the DC trip, so that an input held
-    below the trip is never detected. With no lead the node is a plain integrator."""
-    return comparator.charge_vs / comparator.lead_v if comparator.lead_v > 0 else np.inf
-
-
 def integrated_overdrive_vs(overdrive_v, lead_v, leak_s=np.inf):
     """comp_out's charge from its input above lead_v below the DC trip, in volt-seconds, leaking
     with leak_s. Its comparison node starts to climb before the DC trip, which includes the offset
-    of the stage after it."""
+    of the stage after it, and it forgets a signal that has dropped back below the trip."""
     drive = np.maximum(np.asarray(overdrive_v, dtype=float) + lead_v, 0.0) * STEP_S
     if np.isinf(leak_s):
         return np.cumsum(drive)
@@ -210,7 +203,7 @@ def integrated_overdrive_vs(overdrive_v, lead_v, leak_s=np.inf):
 
 def decision_s(overdrive_v, comparator):
     """Time at which comp_out's charge reaches its decision level, plus its latency, in seconds from step 0."""
-    integral = integrated_overdrive_vs(overdrive_v, comparator.lead_v, leak_time_s(comparator))
+    integral = integrated_overdrive_vs(overdrive_v, comparator.lead_v, comparator.leak_s)
     reached = np.flatnonzero(integral >= comparator.charge_vs)
     if reached.size == 0:
         raise NoDecision("the comparator never decides")

@@ -7,7 +7,8 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from model.equations import (ANODE, GATE, GATE_WIDTH_S, SENSE, STEP_S, Comparator, ModelError, Network, NoDecision,
-                             QuenchPath, Spad, decision_s, first_stage_v, graded_junction_f, simulate_network)
+                             QuenchPath, Spad, decision_s, first_stage_v, graded_junction_f, integrated_overdrive_vs,
+                             simulate_network)
 from model.waves import BlockError, crossing, resample, value_at, wave
 
 # core block: a slow ramp for the trip point, then steps of SENSE_R, as bench currents
@@ -17,6 +18,13 @@ CORE_FIRST_STEP_S = 110e-9
 CORE_STEP_PERIOD_S = 26e-9
 CORE_STEP_HOLD_S = 14e-9
 CORE_STEPS_MV = (60, 66, 75, 90, 110, 140, 180)
+# Avalanche-like pulses after the steps, which rise at once and then fall below the trip as the
+# sense node does while the cathode droops. The steps alone leave comp_out's memory of a signal
+# that has dropped back below the trip unfitted.
+CORE_PULSES_MV = (46, 49, 52, 55, 58, 62, 68, 76)
+CORE_PULSE_DECAY_S = 4e-9
+CORE_PULSE_LENGTH_S = 8e-9
+CORE_PULSE_POINTS = 40
 CORE_SENSE_NOMINAL_OHM = 90
 BENCH_EDGE_S = 30e-12
 
@@ -32,6 +40,8 @@ STEP_LENGTH_S = 2e-9
 DET_S = ANODE_GATE_S + 2 * ANODE_PERIOD_S + 3e-9
 ANODE_STOP_S = ANODE_GATE_S + 2 * ANODE_PERIOD_S + 6e-9
 SWITCH_OFF_V = 0.5
+MAX_EVALUATIONS = 300
+PULSE_SCALE_PS = 1000  # a pulse's peak charge one decision level away costs as much as 1 ns
 
 
 def core_current_pwl():
@@ -39,15 +49,26 @@ def core_current_pwl():
     points = [(0, 0), (CORE_RAMP_S[0] - 5e-9, 0), (CORE_RAMP_S[0], CORE_RAMP_A[0]),
               (CORE_RAMP_S[1], CORE_RAMP_A[1]), (CORE_RAMP_S[1] + 1e-9, 0)]
     for number, millivolts in enumerate(CORE_STEPS_MV):
-        start = CORE_FIRST_STEP_S + number * CORE_STEP_PERIOD_S
+        start = core_segment_start_s(number)
         current = millivolts * 1e-3 / CORE_SENSE_NOMINAL_OHM
         points += [(start, 0), (start + BENCH_EDGE_S, current), (start + CORE_STEP_HOLD_S, current),
                    (start + CORE_STEP_HOLD_S + BENCH_EDGE_S, 0)]
+    decay = np.linspace(0, CORE_PULSE_LENGTH_S, CORE_PULSE_POINTS + 1)
+    for number, millivolts in enumerate(CORE_PULSES_MV, len(CORE_STEPS_MV)):
+        start = core_segment_start_s(number)
+        current = millivolts * 1e-3 / CORE_SENSE_NOMINAL_OHM * np.exp(-decay / CORE_PULSE_DECAY_S)
+        points += [(start, 0)] + [(start + BENCH_EDGE_S + moment, float(value)) for moment, value in zip(decay, current)]
+        points += [(start + 2 * BENCH_EDGE_S + CORE_PULSE_LENGTH_S, 0)]
     return points
 
 
+def core_segment_start_s(number):
+    """Start of the core block's step or pulse number, counted over the steps and then the pulses."""
+    return CORE_FIRST_STEP_S + number * CORE_STEP_PERIOD_S
+
+
 def core_stop_s():
-    return CORE_FIRST_STEP_S + len(CORE_STEPS_MV) * CORE_STEP_PERIOD_S
+    return core_segment_start_s(len(CORE_STEPS_MV) + len(CORE_PULSES_MV))
 
 
 def step_pwl(start_s, current_a, length_s=STEP_LENGTH_S):
@@ -137,7 +158,7 @@ def core_segments(waves, before_s=0.2e-9, length_s=CORE_STEP_HOLD_S - 0.5e-9):
     count = int(round((before_s + length_s) / STEP_S))
     segments = []
     for number in range(len(CORE_STEPS_MV)):
-        start = CORE_FIRST_STEP_S + number * CORE_STEP_PERIOD_S
+        start = core_segment_start_s(number)
         _, input_v = resample(time, differential, start - before_s, STEP_S, count)
         _, output_v = resample(time, output, start - before_s, STEP_S, count)
         delay = crossing(time, det, logic_half(waves), True, start, start + CORE_STEP_HOLD_S) - start + before_s
@@ -160,36 +181,84 @@ def fit_first_stage(segments, trip_v):
     return gain, pole_ps * 1e-12, zero_ps * 1e-12, swing, output_trip, float(np.sqrt(np.mean(result.fun ** 2)))
 
 
-def fit_second_stage(segments, trip_v, gain, pole_s, swing_v, zero_s):
-    """comp_out's charge (V s), latency (s) and lead (V), from the DET delays of the steps."""
+def core_pulses(waves, before_s=0.2e-9, length_s=CORE_STEP_PERIOD_S - 2e-9):
+    """For each pulse: the sense difference on the model's grid, and DET's delay or None where DET
+    stayed below half swing."""
+    time, differential, _, det = core_inputs(waves)
+    count = int(round((before_s + length_s) / STEP_S))
+    pulses = []
+    for number in range(len(CORE_STEPS_MV), len(CORE_STEPS_MV) + len(CORE_PULSES_MV)):
+        start = core_segment_start_s(number)
+        _, input_v = resample(time, differential, start - before_s, STEP_S, count)
+        try:
+            delay = crossing(time, det, logic_half(waves), True, start, start + length_s) - start + before_s
+        except BlockError:
+            delay = None
+        pulses.append((input_v, delay))
+    return pulses
+
+
+def pulse_residual_ps(law, input_v, delay):
+    """How far the law lies from a pulse's DET delay (None where DET stayed low), in ps. Where one
+    of the two does not decide, the law's peak charge stands in for its decision, so that the
+    residual moves smoothly as the law starts or stops deciding."""
+    overdrive = first_stage_v(input_v, law)
+    charge = integrated_overdrive_vs(overdrive, law.lead_v, law.leak_s)
+    peak = int(np.argmax(charge))
+    ratio = charge[peak] / law.charge_vs
+    if delay is None:
+        return PULSE_SCALE_PS * max(ratio - 1, 0.0)
+    if ratio >= 1:
+        return 1e12 * (decision_s(overdrive, law) - delay)
+    return 1e12 * (peak * STEP_S + law.latency_s - delay) + PULSE_SCALE_PS * (1 - ratio)
+
+
+def fit_second_stage(segments, pulses, trip_v, gain, pole_s, swing_v, zero_s):
+    """comp_out's law (charge, latency, lead and leak) from the DET delays of the steps and the
+    pulses, with the worst error on the steps and on the detected pulses (s) and the number of
+    pulses whose detection the law gets wrong."""
     def stage(values):
-        charge, latency_ps, lead_mv = values
-        return Comparator(trip_v, gain, pole_s, charge * 1e-12, latency_ps * 1e-12, lead_mv * 1e-3, swing_v, zero_s)
+        charge, latency_ps, lead_mv, leak_ns = values
+        return Comparator(trip_v, gain, pole_s, charge * 1e-12, latency_ps * 1e-12, lead_mv * 1e-3, swing_v, zero_s,
+                          leak_ns * 1e-9)
 
-    def predicted(values, strict=False):
-        law, found = stage(values), []
-        for input_v, _, _ in segments:
-            try:
-                found.append(decision_s(first_stage_v(input_v, law), law))
-            except NoDecision:
-                # A trial law that never decides is scored at the segment's end, so that the
-                # search can move away from it. The fitted law must decide on every step.
-                if strict:
-                    raise
-                found.append(len(input_v) * STEP_S)
-        return np.array(found)
+    def decided(law, input_v, strict=False):
+        # A law that never decides is scored at the segment's end, so that the search can move
+        # away from it. The fitted law must decide on every step.
+        try:
+            return decision_s(first_stage_v(input_v, law), law)
+        except NoDecision:
+            if strict:
+                raise
+            return len(input_v) * STEP_S
 
-    delays = np.array([delay for _, _, delay in segments])
+    def residuals(values):
+        law = stage(values)
+        found = [1e12 * (decided(law, input_v) - delay) for input_v, _, delay in segments]
+        return np.array(found + [pulse_residual_ps(law, input_v, delay) for input_v, delay in pulses])
+
     try:
-        result = least_squares(lambda values: (predicted(values) - delays) * 1e12, [20.0, 300.0, 10.0],
-                               x_scale=[10.0, 100.0, 10.0], diff_step=1e-3, bounds=([0.1, 0, 0], [1e3, 2e3, 80]))
-        errors = predicted(result.x, strict=True) - delays
+        result = least_squares(residuals, [20.0, 300.0, 10.0, 1.0], x_scale=[10.0, 100.0, 10.0, 1.0], diff_step=1e-3,
+                               bounds=([0.1, 0, 0, 0.05], [1e3, 2e3, 400, 100]), max_nfev=MAX_EVALUATIONS)
+        law = stage(result.x)
+        step_errors = [decided(law, input_v, strict=True) - delay for input_v, _, delay in segments]
     except ModelError as error:
         raise BlockError(f"comp_out's law does not fit the core block ({error})") from None
-    charge, latency_ps, lead_mv = result.x
-    if not result.success:
-        raise BlockError("comp_out's charge, latency and lead do not fit the core block")
-    return charge * 1e-12, latency_ps * 1e-12, lead_mv * 1e-3, float(np.max(np.abs(errors)))
+    if result.status < 0:
+        raise BlockError(f"comp_out's charge, latency, lead and leak do not fit the core block ({result.message})")
+    pulse_errors, misses = [], 0
+    for input_v, delay in pulses:
+        try:
+            found = decision_s(first_stage_v(input_v, law), law)
+        except NoDecision:
+            found = None
+        if (found is None) != (delay is None):
+            misses += 1
+        elif found is not None:
+            pulse_errors.append(found - delay)
+    return law, {"second_stage_error_s": float(np.max(np.abs(step_errors))),
+                 "pulse_error_s": float(np.max(np.abs(pulse_errors))) if pulse_errors else 0.0,
+                 "pulse_misses": misses}
 
 
 def det_rise_s(waves):
@@ -198,7 +267,7 @@ def det_rise_s(waves):
     supply = float(np.median(wave(waves, "v(vdd)")))
     rises = []
     for number in range(len(CORE_STEPS_MV)):
-        start = CORE_FIRST_STEP_S + number * CORE_STEP_PERIOD_S
+        start = core_segment_start_s(number)
         low = crossing(time, det, 0.1 * supply, True, start, start + CORE_STEP_HOLD_S)
         rises.append(crossing(time, det, 0.9 * supply, True, low, start + CORE_STEP_HOLD_S) - low)
     return float(np.median(rises))
@@ -207,11 +276,12 @@ def det_rise_s(waves):
 def fit_comparator(waves):
     trip_v = trip_point_v(waves)
     segments = core_segments(waves)
+    pulses = core_pulses(waves)
+    if all(delay is None for _, delay in pulses) or all(delay is not None for _, delay in pulses):
+        raise BlockError("the core block's pulses do not straddle the smallest one detected")
     gain, pole_s, zero_s, swing, output_trip, output_error = fit_first_stage(segments, trip_v)
-    charge, latency, lead, delay_error = fit_second_stage(segments, trip_v, gain, pole_s, swing, zero_s)
-    comparator = Comparator(trip_v, gain, pole_s, charge, latency, lead, swing, zero_s)
-    return comparator, {"output_trip_v": output_trip, "first_stage_error_v": output_error,
-                        "second_stage_error_s": delay_error}
+    comparator, quality = fit_second_stage(segments, pulses, trip_v, gain, pole_s, swing, zero_s)
+    return comparator, {"output_trip_v": output_trip, "first_stage_error_v": output_error, **quality}
 
 
 # anode block

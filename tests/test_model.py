@@ -9,7 +9,7 @@ from model import decks, fit
 from model.equations import (ANODE, CATHODE, GATE, GATE_WIDTH_S, SENSE, STEP_S, Comparator, ModelError, Network,
                              NoDecision, QuenchPath, Spad, avalanche_current_a, buildup_fraction, decision_s,
                              detected_within_gate, detection_delay_s, differential_input_v, first_stage_v,
-                             graded_junction_f, largest_departure, leak_time_s, quench_time_s, series_resistance_ohm,
+                             graded_junction_f, largest_departure, quench_time_s, series_resistance_ohm,
                              simulate_network, spread)
 from model.pixel import Pixel, detected, figures, in_range, min_amplitude_mv
 from model.waves import BlockError, crossing, read_waves
@@ -122,19 +122,26 @@ def test_spread_and_departure_in_both_orders():
 
 
 def test_leaky_decision_of_a_known_overdrive():
-    # tau = charge / lead = 1 ns, so a step of overdrive y decides after tau ln((y + lead) / y)
-    stage = Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=10e-12, latency_s=100e-12, lead_v=0.01)
-    assert leak_time_s(stage) == pytest.approx(1e-9)
+    # with a 1 ns leak a step of overdrive y decides after -tau ln(1 - charge / (tau (y + lead)))
+    stage = Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=10e-12, latency_s=100e-12, lead_v=0.01, leak_s=1e-9)
     assert decision_s(np.full(5000, 0.01), stage) == pytest.approx(1e-9 * math.log(2) + 100e-12, abs=2e-12)
     assert decision_s(np.full(5000, 0.03), stage) == pytest.approx(1e-9 * math.log(4 / 3) + 100e-12, abs=2e-12)
-    assert leak_time_s(Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=10e-12, latency_s=0)) == math.inf
+    plain = Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=10e-12, latency_s=100e-12, lead_v=0.01)
+    assert decision_s(np.full(5000, 0.01), plain) == pytest.approx(600e-12, abs=2e-12)
 
 
-def test_input_held_at_or_below_the_trip_is_never_decided():
-    stage = Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=10e-12, latency_s=0, lead_v=0.01)
+def test_leak_forgets_an_input_too_small_to_decide():
+    # The charge settles at tau (y + lead), 10 pV s for y = 0 here, which the decision level equals.
+    stage = Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=10e-12, latency_s=0, lead_v=0.01, leak_s=1e-9)
     for overdrive in (0.0, -0.002, -0.009):
         with pytest.raises(NoDecision):
             decision_s(np.full(20000, overdrive), stage)
+    # a short pulse that the plain integrator keeps is forgotten by the leaky one
+    pulse = np.r_[np.full(300, 0.04), np.full(20000, -0.005)]
+    decision_s(pulse, Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=20e-12, latency_s=0, lead_v=0.01))
+    with pytest.raises(NoDecision):
+        decision_s(pulse, Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=20e-12, latency_s=0, lead_v=0.01,
+                                     leak_s=1e-9))
 
 
 def test_detected_within_the_gate():
@@ -172,9 +179,9 @@ def test_smallest_amplitude_of_a_plain_integrator():
 
 
 def test_smallest_amplitude_keeps_to_the_dc_trip():
-    # A lead of 15 mV lets the integrator start 7.5 mV of input below the trip, and its leak
-    # must still keep every amplitude under the trip undetected.
-    stage = Comparator(trip_v=0.044, gain=2.0, pole_s=1e-12, charge_vs=15e-12, latency_s=0, lead_v=0.015)
+    # A lead of 15 mV lets the integrator start 7.5 mV of input below the trip, and a leak of
+    # charge over lead must still keep every amplitude under the trip undetected.
+    stage = Comparator(trip_v=0.044, gain=2.0, pole_s=1e-12, charge_vs=15e-12, latency_s=0, lead_v=0.015, leak_s=1e-9)
     smallest = min_amplitude_mv(held_pixel(stage))
     assert 44.0 < smallest < 44.2
     assert not detected(held_pixel(stage), 43.0)
@@ -247,30 +254,35 @@ def test_crossing_direction_and_interpolation():
 # fits
 
 def core_waves(stage, output_trip):
-    """Synthetic core block: a slow ramp and the steps, with comp_in's output from the model itself.
-    The time grid is fine only around the steps, where the fits look."""
+    """Synthetic core block: a slow ramp, the steps and the pulses, with comp_in's output and DET
+    from the model itself. The time grid is fine only around the steps and pulses, where the fits look."""
     before = 0.2e-9
-    starts = [fit.CORE_FIRST_STEP_S + number * fit.CORE_STEP_PERIOD_S for number in range(len(fit.CORE_STEPS_MV))]
-    fine = [start - before + STEP_S * np.arange(int(6.5e-9 / STEP_S)) for start in starts]
+    segments = len(fit.CORE_STEPS_MV) + len(fit.CORE_PULSES_MV)
+    starts = [fit.core_segment_start_s(number) for number in range(segments)]
+    fine = [start - before + STEP_S * np.arange(int(24.5e-9 / STEP_S)) for start in starts]
     time = np.unique(np.concatenate([np.arange(0, fit.core_stop_s(), 50e-12), *fine]))
     points = np.array(fit.core_current_pwl())
     differential = 90 * np.interp(time, points[:, 0], points[:, 1])
     output = first_stage_v(differential, stage) + output_trip
     det = np.where((time > fit.CORE_RAMP_S[0]) & (time < fit.CORE_RAMP_S[1]) & (differential > stage.trip_v), 1.2, 0)
-    for start, grid in zip(starts, fine):
+    for number, (start, grid) in enumerate(zip(starts, fine)):
         input_v = 90 * np.interp(grid, points[:, 0], points[:, 1])
         response = first_stage_v(input_v, stage)
         inside = (time >= grid[0]) & (time <= grid[-1])
         output[inside] = np.interp(time[inside], grid, response) + output_trip
-        decided = start - before + decision_s(response, stage)
-        det[(time >= decided) & (time < start + fit.CORE_STEP_HOLD_S)] = 1.2
+        try:
+            decided = start - before + decision_s(response, stage)
+        except NoDecision:
+            continue
+        hold = fit.CORE_STEP_HOLD_S if number < len(fit.CORE_STEPS_MV) else fit.CORE_PULSE_LENGTH_S
+        det[(time >= decided) & (time < start + max(hold, decided - start + 1e-9))] = 1.2
     return {"time": time, "v(sense_r)": differential, "v(sense_d)": 0 * time, "v(xcore.outd)": output,
             "v(xcore.outr)": 0 * time, "v(det)": det, "v(vdd)": np.full_like(time, 1.2)}
 
 
 def test_comparator_fit_recovers_its_parameters():
-    stage = Comparator(trip_v=0.0442, gain=2.25, pole_s=360e-12, charge_vs=12e-12, latency_s=280e-12,
-                       lead_v=0.012, swing_v=0.9, zero_s=50e-12)
+    stage = Comparator(trip_v=0.0442, gain=2.25, pole_s=360e-12, charge_vs=15e-12, latency_s=200e-12,
+                       lead_v=0.02, swing_v=0.9, zero_s=50e-12, leak_s=0.9e-9)
     found, quality = fit.fit_comparator(core_waves(stage, -0.03))
     assert found.trip_v == pytest.approx(0.0442, abs=0.3e-3)
     assert found.gain == pytest.approx(2.25, rel=0.02)
@@ -278,9 +290,33 @@ def test_comparator_fit_recovers_its_parameters():
     assert found.zero_s == pytest.approx(50e-12, rel=0.1)
     assert found.swing_v == pytest.approx(0.9, rel=0.1)
     assert quality["output_trip_v"] == pytest.approx(-0.03, abs=1e-3)
-    assert found.charge_vs == pytest.approx(12e-12, rel=0.1)
-    assert found.latency_s == pytest.approx(280e-12, abs=10e-12)
-    assert found.lead_v == pytest.approx(0.012, abs=2e-3)
+    assert found.charge_vs == pytest.approx(15e-12, rel=0.1)
+    assert found.latency_s == pytest.approx(200e-12, abs=10e-12)
+    assert found.lead_v == pytest.approx(0.02, abs=2e-3)
+    assert found.leak_s == pytest.approx(0.9e-9, rel=0.1)
+    assert quality["pulse_misses"] == 0 and quality["second_stage_error_s"] < 2e-12
+
+
+def test_core_pulses_rise_at_once_and_decay():
+    points = np.array(fit.core_current_pwl())
+    start = fit.core_segment_start_s(len(fit.CORE_STEPS_MV))
+    peak = fit.CORE_PULSES_MV[0] * 1e-3 / fit.CORE_SENSE_NOMINAL_OHM
+    assert np.interp(start + fit.BENCH_EDGE_S, points[:, 0], points[:, 1]) == pytest.approx(peak)
+    later = start + fit.BENCH_EDGE_S + fit.CORE_PULSE_DECAY_S
+    assert np.interp(later, points[:, 0], points[:, 1]) == pytest.approx(peak / math.e, rel=0.01)
+    assert np.interp(start + 3 * fit.BENCH_EDGE_S + fit.CORE_PULSE_LENGTH_S, points[:, 0], points[:, 1]) == 0
+    assert fit.core_stop_s() == pytest.approx(fit.core_segment_start_s(len(fit.CORE_STEPS_MV) + len(fit.CORE_PULSES_MV)))
+
+
+def test_comparator_fit_needs_pulses_either_side_of_detection():
+    stage = Comparator(trip_v=0.0442, gain=2.25, pole_s=360e-12, charge_vs=15e-12, latency_s=200e-12,
+                       lead_v=0.02, swing_v=0.9, zero_s=50e-12, leak_s=0.9e-9)
+    waves = core_waves(stage, -0.03)
+    for number in range(len(fit.CORE_STEPS_MV), len(fit.CORE_STEPS_MV) + len(fit.CORE_PULSES_MV)):
+        start = fit.core_segment_start_s(number)
+        waves["v(det)"][(waves["time"] >= start) & (waves["time"] < start + 20e-9)] = 0
+    with pytest.raises(BlockError):
+        fit.fit_comparator(waves)
 
 
 def test_first_stage_zero_moves_the_output_against_its_input():
@@ -293,7 +329,8 @@ def test_first_stage_zero_moves_the_output_against_its_input():
 
 
 def test_det_rise_from_the_core_block():
-    stage = Comparator(trip_v=0.0442, gain=2.25, pole_s=360e-12, charge_vs=12e-12, latency_s=280e-12)
+    stage = Comparator(trip_v=0.0442, gain=2.25, pole_s=360e-12, charge_vs=15e-12, latency_s=200e-12, lead_v=0.02,
+                       leak_s=0.9e-9)
     waves = core_waves(stage, -0.03)
     time = waves["time"]
     # each DET edge becomes a 200 ps ramp from 0 to 1.2 V, so 10-90 % takes 160 ps
@@ -306,7 +343,8 @@ def test_det_rise_from_the_core_block():
 
 
 def test_comparator_fit_fails_without_a_decision():
-    stage = Comparator(trip_v=0.0442, gain=2.25, pole_s=360e-12, charge_vs=3e-12, latency_s=330e-12)
+    stage = Comparator(trip_v=0.0442, gain=2.25, pole_s=360e-12, charge_vs=15e-12, latency_s=200e-12, lead_v=0.02,
+                       leak_s=0.9e-9)
     waves = core_waves(stage, -0.03)
     waves["v(det)"] = np.zeros_like(waves["time"])
     with pytest.raises(BlockError):
