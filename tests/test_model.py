@@ -308,6 +308,27 @@ def test_core_pulses_rise_at_once_and_decay():
     assert fit.core_stop_s() == pytest.approx(fit.core_segment_start_s(len(fit.CORE_STEPS_MV) + len(fit.CORE_PULSES_MV)))
 
 
+def test_core_pulses_read_each_detection_or_its_absence():
+    stage = Comparator(trip_v=0.0442, gain=2.25, pole_s=360e-12, charge_vs=15e-12, latency_s=200e-12,
+                       lead_v=0.02, swing_v=0.9, zero_s=50e-12, leak_s=0.9e-9)
+    waves = core_waves(stage, -0.03)
+    pulses = fit.core_pulses(waves)
+    assert len(pulses) == len(fit.CORE_PULSES_MV)
+    for (input_v, delay), millivolts in zip(pulses, fit.CORE_PULSES_MV):
+        assert np.max(input_v) == pytest.approx(millivolts * 1e-3, rel=0.01)
+        try:
+            expected = decision_s(first_stage_v(input_v, stage), stage)
+        except NoDecision:
+            expected = None
+        assert (delay is None) == (expected is None)
+        if delay is not None:
+            assert delay == pytest.approx(expected, abs=30e-12)
+    assert pulses[0][1] is None and pulses[-1][1] is not None
+    del waves["v(det)"]
+    with pytest.raises(BlockError):
+        fit.core_pulses(waves)
+
+
 def test_comparator_fit_needs_pulses_either_side_of_detection():
     stage = Comparator(trip_v=0.0442, gain=2.25, pole_s=360e-12, charge_vs=15e-12, latency_s=200e-12,
                        lead_v=0.02, swing_v=0.9, zero_s=50e-12, leak_s=0.9e-9)
