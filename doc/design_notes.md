@@ -144,3 +144,28 @@ With MN and MP as ideal switches, the avalanche current charged the model's anod
 ## Noise shares from the per-device spectra
 
 ngspice's integrated per-device totals after .noise were implausible for the PSP devices (their sum was 1.55 mV against an output total of 0.8 mV). The jitter bench integrates the per-device spectra of the noise plot over its own band instead, and checks first that one rppd bar gives 4kTR.
+
+## Model detecting avalanches that the transistors miss
+
+The model's curve gave a detection delay of 1819 ps for a 70 mV avalanche at tt (model bench on 2499340), but afe at the same 44.05 mV code did not detect even 72 mV (the afe runs below). comp_out's law integrated comp_in's output from a fitted lead below the DC trip and never forgot it, so a signal that had dropped back below the trip still counted, and an input held a few mV under the trip was detected in the end. The core block's steps all stay above the trip, so nothing in the fit saw that regime.
+
+An avalanche counts as detected within the gate when DET rises through half of VDD after the onset and before the gate's closing edge, which we take as the start of the fall of GATE's bench pulse, 10 ns after that pulse opens (detected_within_gate in model/equations.py). The model finds the smallest such amplitude at mid-gate by bisection to 0.1 mV, and its curves start there. The model bench then runs afe from power-up at the codes of its own search, once 10 mV above that amplitude and once 10 mV below, and model_sensitivity counts the cases that disagree with the model.
+
+A first fix gave comp_out's comparison node a leak of charge over lead, which puts its settled level at the decision exactly when the input rests at the DC trip. It fitted the steps (0.8 ps at tt) and gave 75.1 mV at tt, but at ss_hot the lead ran to its 80 mV bound, the smallest amplitude came out at 85.3 mV while afe detected 75.3 mV after 2014 ps, and model_spread rose to 534 ps. That leak forgot a decaying signal too soon, and the steps cannot tell how soon is right. The core block now also runs eight pulses that rise at once to 46 to 76 mV (bench current on 90 Ohm) and decay with 4 ns, as the sense node does while the cathode droops, and the leak is a fourth fitted parameter of comp_out. The fit then held the steps within 5.4 ps and the detected pulses within 4.6 ps at every corner, and got every pulse's detection right (at tt the 58 mV pulse tripped after 1705 ps and the 55 mV one did not). The leak came out at 0.79, 0.84, 0.93 and 0.46 ns at tt, ss_cold, ss_hot and ff_cold.
+
+Model bench runs (`signoff sim ... model`, afe with the extracted core, static codes from the bench's own search):
+
+| corner | trip of the code | smallest detected, model | 10 mV above: afe delay, sense peak | 10 mV below: afe, sense peak | model_agreement | model_spread |
+|---|---|---|---|---|---|---|
+| tt | 44.05 mV | 73.0 mV | 1199 ps, 63.3 mV | not detected, 48.9 mV | 9.0 ps | 342 ps |
+| ss_cold | 45.56 mV | 85.1 mV | 1345 ps, 69.8 mV | not detected, 56.2 mV | 1.4 ps | 511 ps, missed |
+| ss_hot | 42.43 mV | 78.3 mV | 1493 ps, 64.9 mV | not detected, 51.2 mV | 22.6 ps | 506 ps, missed |
+| ff_cold | 45.42 mV | 73.3 mV | 1046 ps, 64.0 mV | not detected, 49.5 mV | 8.3 ps | 295 ps |
+
+Single afe runs of the same deck placed the transistors' own boundary. At tt (codes 6 and 5) 65.1 and 72 mV were not detected (at 72 mV DET peaked at exactly half swing and fell back) and 75, 78 and 85.1 mV were, after 1483, 1340 and 1156 ps. At ss_hot (codes 3 and 4) 70 and 72.5 mV were not detected and 75.3 mV was. The model's 73.0 mV therefore lies inside the transistors' bracket of 72 to 75 mV at tt, and its 78.3 mV lies 3 to 6 mV above their bracket of 72.5 to 75.3 mV at ss_hot, on the safe side. The same 85.1 mV case with `tran 1n` gave 1138 ps against 1156 ps with `tran 100p`, so the deck keeps 100p.
+
+model_spread is now missed at both slow corners, by 11 ps at ss_cold and 6 ps at ss_hot, where the release 3 model gave 490 ps at each. The transistors' own spreads are 474 and 445 ps (aval, release 3 run). The model is accurate at 150 mV (1.4 and 22.6 ps) but late near 100 mV: at ss_cold it gives 1386 ps for 95.1 mV against 1345 ps on afe, and 1288 ps for 100 mV against 1256 ps in aval, and at ss_hot 1384 ps for 100 mV against 1311 ps. Two input errors that the new law no longer hides add up there. The model's SENSE_R lies 0.6 to 1 % under afe's at ss_cold and 1.3 to 2 % at ss_hot while SENSE_D agrees (95 mV cases), and the core block trips 0.12 to 0.33 mV above afe at the same code (trip_mv against afe_trip_mv at every corner). Taking afe's trip into the model (offline, on the same runs) gave 502 and 497 ps, and a refit with ten pulses up to 125 mV gave the same 505 ps at ss_hot, so the law is not the cause. The gap in SENSE_R is still open, and the row stands in signoff/pending.
+
+## lv device voltage held for 200 ps
+
+lv_device_voltage counts every instant, and at ff_cold it is set by edge kicks of some tens of ps (see the entry above on it). lv_device_voltage_held takes, for each lv device, the highest level that the spread of its terminal voltages stays at or above for a continuous 200 ps, and the worst device. The function bench (`signoff sim ... function`, priquench with the extracted core) gave 1.2022 V at tt and 1.3210 V at ff_cold, against 1.3006 and 1.4189 V counted at every instant. At ff_cold the held figure comes from nodes that sit a fraction of a mV outside the rails while VDD is at 1.32 V: OUTR and OUTD at -1.0 mV during the bias start-up at 31.6 ns (comp_out, 1.3210 V), and after it the TH2 pin at 1.3206 V and the flag's gates at 1.3204 V. The same run held 1.3259 V for 100 ps, 1.3205 V for 1 ns and 1.3200 V for 5 ns. The row therefore has no margin at the top of the supply range, and it stands in signoff/pending with its figure.
