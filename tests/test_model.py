@@ -6,11 +6,12 @@ import numpy as np
 import pytest
 
 from model import decks, fit
-from model.equations import (ANODE, CATHODE, GATE, SENSE, STEP_S, Comparator, ModelError, Network, QuenchPath, Spad,
-                             avalanche_current_a, buildup_fraction, decision_s, detection_delay_s,
-                             differential_input_v, first_stage_v, graded_junction_f, largest_departure,
-                             quench_time_s, series_resistance_ohm, simulate_network, spread)
-from model.pixel import in_range
+from model.equations import (ANODE, CATHODE, GATE, GATE_WIDTH_S, SENSE, STEP_S, Comparator, ModelError, Network,
+                             NoDecision, QuenchPath, Spad, avalanche_current_a, buildup_fraction, decision_s,
+                             detected_within_gate, detection_delay_s, differential_input_v, first_stage_v,
+                             graded_junction_f, largest_departure, quench_time_s, series_resistance_ohm,
+                             simulate_network, spread)
+from model.pixel import Pixel, detected, figures, in_range, min_amplitude_mv
 from model.waves import BlockError, crossing, read_waves
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -120,6 +121,92 @@ def test_spread_and_departure_in_both_orders():
         spread([])
 
 
+def test_leaky_decision_of_a_known_overdrive():
+    # with a 1 ns leak a step of overdrive y decides after -tau ln(1 - charge / (tau (y + lead)))
+    stage = Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=10e-12, latency_s=100e-12, lead_v=0.01, leak_s=1e-9)
+    assert decision_s(np.full(5000, 0.01), stage) == pytest.approx(1e-9 * math.log(2) + 100e-12, abs=2e-12)
+    assert decision_s(np.full(5000, 0.03), stage) == pytest.approx(1e-9 * math.log(4 / 3) + 100e-12, abs=2e-12)
+    plain = Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=10e-12, latency_s=100e-12, lead_v=0.01)
+    assert decision_s(np.full(5000, 0.01), plain) == pytest.approx(600e-12, abs=2e-12)
+
+
+def test_leak_forgets_an_input_too_small_to_decide():
+    # The charge settles at tau (y + lead), 10 pV s for y = 0 here, which the decision level equals.
+    stage = Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=10e-12, latency_s=0, lead_v=0.01, leak_s=1e-9)
+    for overdrive in (0.0, -0.002, -0.009):
+        with pytest.raises(NoDecision):
+            decision_s(np.full(20000, overdrive), stage)
+    # a short pulse that the plain integrator keeps is forgotten by the leaky one
+    pulse = np.r_[np.full(300, 0.04), np.full(20000, -0.005)]
+    decision_s(pulse, Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=20e-12, latency_s=0, lead_v=0.01))
+    with pytest.raises(NoDecision):
+        decision_s(pulse, Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=20e-12, latency_s=0, lead_v=0.01,
+                                     leak_s=1e-9))
+
+
+def test_detected_within_the_gate():
+    assert GATE_WIDTH_S == pytest.approx(10e-9)
+    assert detected_within_gate(5e-9, 9.99e-9)
+    assert not detected_within_gate(5e-9, 10e-9)
+    assert not detected_within_gate(5e-9, None)
+    assert not detected_within_gate(5e-9, 4.9e-9)
+    assert detected_within_gate(255e-9, 259.9e-9, 250e-9)
+    assert not detected_within_gate(255e-9, 260.1e-9, 250e-9)
+    assert not detected_within_gate(265e-9, 269.9e-9, 250e-9)
+
+
+def held_pixel(stage):
+    """A pixel whose cathode does not droop, whose anode nodes carry next to no capacitance and
+    whose avalanche builds up in 1 ps, so that the sense pair steps to exactly the avalanche's
+    amplitude at its onset, with no edge residue."""
+    count = int(GATE_WIDTH_S / STEP_S)
+    spad = Spad(breakdown_v=15, junction_f=200e-15, built_in_v=0.7, buildup_s=1e-12, sense_nominal_ohm=90)
+    net = network(coupling_f=1e-21, cathode_f=1e-6, junction_f=1e-18, anode_f=1e-18, sense_f=1e-18, switch_ohm=1e-3)
+    return Pixel(spad, net, stage, QuenchPath(0.3e-9, 0.4e-9, 0.8e-9), np.full(count, 2.5), np.zeros(count), 0.5e-9, 5e-9)
+
+
+def test_smallest_amplitude_of_a_plain_integrator():
+    # With no lead the decision takes charge / (G (A - trip)), which must end within the 4.99 ns
+    # from the onset at 5.01 ns to the closing edge: A = 44 + 50 / 4.99 / 2 mV.
+    stage = Comparator(trip_v=0.044, gain=2.0, pole_s=1e-12, charge_vs=50e-12, latency_s=0)
+    smallest = min_amplitude_mv(held_pixel(stage))
+    assert smallest == pytest.approx(44 + 25 / 4.99, abs=0.1)
+    assert detected(held_pixel(stage), smallest)
+    assert not detected(held_pixel(stage), smallest - 0.2)
+    # the latency comes out of the same 4.99 ns
+    late = Comparator(trip_v=0.044, gain=2.0, pole_s=1e-12, charge_vs=50e-12, latency_s=0.5e-9)
+    assert min_amplitude_mv(held_pixel(late)) == pytest.approx(44 + 25 / 4.49, abs=0.1)
+
+
+def test_smallest_amplitude_keeps_to_the_dc_trip():
+    # A lead of 15 mV lets the integrator start 7.5 mV of input below the trip, and a leak of
+    # charge over lead must still keep every amplitude under the trip undetected.
+    stage = Comparator(trip_v=0.044, gain=2.0, pole_s=1e-12, charge_vs=15e-12, latency_s=0, lead_v=0.015, leak_s=1e-9)
+    smallest = min_amplitude_mv(held_pixel(stage))
+    assert 44.0 < smallest < 44.2
+    assert not detected(held_pixel(stage), 43.0)
+
+
+def test_smallest_amplitude_refuses_a_pixel_that_detects_nothing_or_everything():
+    deaf = Comparator(trip_v=0.3, gain=2.0, pole_s=1e-12, charge_vs=50e-12, latency_s=0)
+    with pytest.raises(ModelError):
+        min_amplitude_mv(held_pixel(deaf))
+    eager = Comparator(trip_v=0.005, gain=2.0, pole_s=1e-12, charge_vs=1e-12, latency_s=0)
+    with pytest.raises(ModelError):
+        min_amplitude_mv(held_pixel(eager))
+
+
+def test_curves_start_at_the_smallest_amplitude():
+    stage = Comparator(trip_v=0.044, gain=2.0, pole_s=1e-12, charge_vs=50e-12, latency_s=0.2e-9)
+    found, rows = figures(held_pixel(stage))
+    amplitudes = [row[1] for row in rows if row[0] == "amplitude"]
+    assert amplitudes[0] == found["min_amplitude_mv"] == pytest.approx(44 + 25 / 4.79, abs=0.1)
+    assert amplitudes == sorted(amplitudes) and amplitudes[1] == 50
+    assert found["delay_min_amplitude_ps"] == pytest.approx(4990, abs=100)
+    assert "delay_50mv_ps" in found and "delay_40mv_ps" not in found
+    assert all(row[3] is not None for row in rows)
+
+
 def test_range_keeps_only_100_to_200_mv():
     assert max(in_range({70: 9.0, 100: 3.0, 150: 2.0, 200: 1.0, 250: 0.5})) == 3.0
     assert max(in_range({70: 0.1, 100: 1.0, 150: 2.0, 200: 3.0, 250: 9.0})) == 3.0
@@ -167,30 +254,35 @@ def test_crossing_direction_and_interpolation():
 # fits
 
 def core_waves(stage, output_trip):
-    """Synthetic core block: a slow ramp and the steps, with comp_in's output from the model itself.
-    The time grid is fine only around the steps, where the fits look."""
+    """Synthetic core block: a slow ramp, the steps and the pulses, with comp_in's output and DET
+    from the model itself. The time grid is fine only around the steps and pulses, where the fits look."""
     before = 0.2e-9
-    starts = [fit.CORE_FIRST_STEP_S + number * fit.CORE_STEP_PERIOD_S for number in range(len(fit.CORE_STEPS_MV))]
-    fine = [start - before + STEP_S * np.arange(int(6.5e-9 / STEP_S)) for start in starts]
+    segments = len(fit.CORE_STEPS_MV) + len(fit.CORE_PULSES_MV)
+    starts = [fit.core_segment_start_s(number) for number in range(segments)]
+    fine = [start - before + STEP_S * np.arange(int(24.5e-9 / STEP_S)) for start in starts]
     time = np.unique(np.concatenate([np.arange(0, fit.core_stop_s(), 50e-12), *fine]))
     points = np.array(fit.core_current_pwl())
     differential = 90 * np.interp(time, points[:, 0], points[:, 1])
     output = first_stage_v(differential, stage) + output_trip
     det = np.where((time > fit.CORE_RAMP_S[0]) & (time < fit.CORE_RAMP_S[1]) & (differential > stage.trip_v), 1.2, 0)
-    for start, grid in zip(starts, fine):
+    for number, (start, grid) in enumerate(zip(starts, fine)):
         input_v = 90 * np.interp(grid, points[:, 0], points[:, 1])
         response = first_stage_v(input_v, stage)
         inside = (time >= grid[0]) & (time <= grid[-1])
         output[inside] = np.interp(time[inside], grid, response) + output_trip
-        decided = start - before + decision_s(response, stage)
-        det[(time >= decided) & (time < start + fit.CORE_STEP_HOLD_S)] = 1.2
+        try:
+            decided = start - before + decision_s(response, stage)
+        except NoDecision:
+            continue
+        hold = fit.CORE_STEP_HOLD_S if number < len(fit.CORE_STEPS_MV) else fit.CORE_PULSE_LENGTH_S
+        det[(time >= decided) & (time < start + max(hold, decided - start + 1e-9))] = 1.2
     return {"time": time, "v(sense_r)": differential, "v(sense_d)": 0 * time, "v(xcore.outd)": output,
             "v(xcore.outr)": 0 * time, "v(det)": det, "v(vdd)": np.full_like(time, 1.2)}
 
 
 def test_comparator_fit_recovers_its_parameters():
-    stage = Comparator(trip_v=0.0442, gain=2.25, pole_s=360e-12, charge_vs=12e-12, latency_s=280e-12,
-                       lead_v=0.012, swing_v=0.9, zero_s=50e-12)
+    stage = Comparator(trip_v=0.0442, gain=2.25, pole_s=360e-12, charge_vs=15e-12, latency_s=200e-12,
+                       lead_v=0.02, swing_v=0.9, zero_s=50e-12, leak_s=0.9e-9)
     found, quality = fit.fit_comparator(core_waves(stage, -0.03))
     assert found.trip_v == pytest.approx(0.0442, abs=0.3e-3)
     assert found.gain == pytest.approx(2.25, rel=0.02)
@@ -198,9 +290,54 @@ def test_comparator_fit_recovers_its_parameters():
     assert found.zero_s == pytest.approx(50e-12, rel=0.1)
     assert found.swing_v == pytest.approx(0.9, rel=0.1)
     assert quality["output_trip_v"] == pytest.approx(-0.03, abs=1e-3)
-    assert found.charge_vs == pytest.approx(12e-12, rel=0.1)
-    assert found.latency_s == pytest.approx(280e-12, abs=10e-12)
-    assert found.lead_v == pytest.approx(0.012, abs=2e-3)
+    assert found.charge_vs == pytest.approx(15e-12, rel=0.1)
+    assert found.latency_s == pytest.approx(200e-12, abs=10e-12)
+    assert found.lead_v == pytest.approx(0.02, abs=2e-3)
+    assert found.leak_s == pytest.approx(0.9e-9, rel=0.1)
+    assert quality["pulse_misses"] == 0 and quality["second_stage_error_s"] < 2e-12
+
+
+def test_core_pulses_rise_at_once_and_decay():
+    points = np.array(fit.core_current_pwl())
+    start = fit.core_segment_start_s(len(fit.CORE_STEPS_MV))
+    peak = fit.CORE_PULSES_MV[0] * 1e-3 / fit.CORE_SENSE_NOMINAL_OHM
+    assert np.interp(start + fit.BENCH_EDGE_S, points[:, 0], points[:, 1]) == pytest.approx(peak)
+    later = start + fit.BENCH_EDGE_S + fit.CORE_PULSE_DECAY_S
+    assert np.interp(later, points[:, 0], points[:, 1]) == pytest.approx(peak / math.e, rel=0.01)
+    assert np.interp(start + 3 * fit.BENCH_EDGE_S + fit.CORE_PULSE_LENGTH_S, points[:, 0], points[:, 1]) == 0
+    assert fit.core_stop_s() == pytest.approx(fit.core_segment_start_s(len(fit.CORE_STEPS_MV) + len(fit.CORE_PULSES_MV)))
+
+
+def test_core_pulses_read_each_detection_or_its_absence():
+    stage = Comparator(trip_v=0.0442, gain=2.25, pole_s=360e-12, charge_vs=15e-12, latency_s=200e-12,
+                       lead_v=0.02, swing_v=0.9, zero_s=50e-12, leak_s=0.9e-9)
+    waves = core_waves(stage, -0.03)
+    pulses = fit.core_pulses(waves)
+    assert len(pulses) == len(fit.CORE_PULSES_MV)
+    for (input_v, delay), millivolts in zip(pulses, fit.CORE_PULSES_MV):
+        assert np.max(input_v) == pytest.approx(millivolts * 1e-3, rel=0.01)
+        try:
+            expected = decision_s(first_stage_v(input_v, stage), stage)
+        except NoDecision:
+            expected = None
+        assert (delay is None) == (expected is None)
+        if delay is not None:
+            assert delay == pytest.approx(expected, abs=30e-12)
+    assert pulses[0][1] is None and pulses[-1][1] is not None
+    del waves["v(det)"]
+    with pytest.raises(BlockError):
+        fit.core_pulses(waves)
+
+
+def test_comparator_fit_needs_pulses_either_side_of_detection():
+    stage = Comparator(trip_v=0.0442, gain=2.25, pole_s=360e-12, charge_vs=15e-12, latency_s=200e-12,
+                       lead_v=0.02, swing_v=0.9, zero_s=50e-12, leak_s=0.9e-9)
+    waves = core_waves(stage, -0.03)
+    for number in range(len(fit.CORE_STEPS_MV), len(fit.CORE_STEPS_MV) + len(fit.CORE_PULSES_MV)):
+        start = fit.core_segment_start_s(number)
+        waves["v(det)"][(waves["time"] >= start) & (waves["time"] < start + 20e-9)] = 0
+    with pytest.raises(BlockError):
+        fit.fit_comparator(waves)
 
 
 def test_first_stage_zero_moves_the_output_against_its_input():
@@ -213,7 +350,8 @@ def test_first_stage_zero_moves_the_output_against_its_input():
 
 
 def test_det_rise_from_the_core_block():
-    stage = Comparator(trip_v=0.0442, gain=2.25, pole_s=360e-12, charge_vs=12e-12, latency_s=280e-12)
+    stage = Comparator(trip_v=0.0442, gain=2.25, pole_s=360e-12, charge_vs=15e-12, latency_s=200e-12, lead_v=0.02,
+                       leak_s=0.9e-9)
     waves = core_waves(stage, -0.03)
     time = waves["time"]
     # each DET edge becomes a 200 ps ramp from 0 to 1.2 V, so 10-90 % takes 160 ps
@@ -226,7 +364,8 @@ def test_det_rise_from_the_core_block():
 
 
 def test_comparator_fit_fails_without_a_decision():
-    stage = Comparator(trip_v=0.0442, gain=2.25, pole_s=360e-12, charge_vs=3e-12, latency_s=330e-12)
+    stage = Comparator(trip_v=0.0442, gain=2.25, pole_s=360e-12, charge_vs=15e-12, latency_s=200e-12, lead_v=0.02,
+                       leak_s=0.9e-9)
     waves = core_waves(stage, -0.03)
     waves["v(det)"] = np.zeros_like(waves["time"])
     with pytest.raises(BlockError):
@@ -344,3 +483,89 @@ def test_afe_delay_needs_the_inner_net_to_move():
     waves[bench.INNER_NET] = np.full_like(time, 0.1)
     with pytest.raises(decks.BenchError):
         bench.afe_delay_s(waves)
+
+
+def sense_waves(det_at=None, det_high_from=None, stop=260.6e-9):
+    """A mid-gate avalanche on afe: GATE from 250 to 260 ns, onset at 255.01 ns, a 60 mV sense peak."""
+    time = np.arange(0, stop, 10e-12)
+    gate = 1.2 * (np.clip((time - 250e-9) / 100e-12, 0, 1) - np.clip((time - 260e-9) / 100e-12, 0, 1))
+    trig = np.clip((time - 255e-9) / 20e-12, 0, 1)
+    det = np.zeros_like(time)
+    if det_at is not None:
+        det = 1.2 * np.clip((time - det_at) / 100e-12 + 0.5, 0, 1)
+    if det_high_from is not None:
+        det = np.where(time >= det_high_from, 1.2, det)
+    sense = 0.06 * np.clip((time - 255.01e-9) / 0.2e-9, 0, 1) * np.exp(-np.maximum(time - 255.21e-9, 0) / 2e-9)
+    return {"time": time, "v(gate)": gate, "v(trig)": trig, "v(det)": det, "v(vdd_pad)": np.full_like(time, 1.2),
+            "v(xafe.sense_r)": sense, "v(xafe.sense_d)": 0.002 * gate / 1.2,
+            "v(xafe.xcore.xout_z)": 0.1 + 0.1 * np.clip((time - 255e-9) / 1e-9, 0, 1)}
+
+
+def test_afe_case_within_and_after_the_gate():
+    bench = load_bench()
+    delay, peak = bench.afe_case(sense_waves(det_at=256.21e-9))
+    assert delay == pytest.approx(1.2e-9, abs=2e-12)
+    assert peak == pytest.approx(0.058, abs=1e-3)
+    assert bench.afe_case(sense_waves(det_at=259.8e-9))[0] == pytest.approx(4.79e-9, abs=2e-12)
+    assert bench.afe_case(sense_waves(det_at=260.2e-9))[0] is None
+    assert bench.afe_case(sense_waves()) == (None, pytest.approx(0.058, abs=1e-3))
+
+
+def test_afe_case_refuses_a_broken_run():
+    bench = load_bench()
+    with pytest.raises(decks.BenchError):
+        bench.afe_case(sense_waves(det_high_from=254e-9))
+    with pytest.raises(decks.BenchError):
+        bench.afe_case(sense_waves(det_at=256.21e-9, stop=259e-9))
+    waves = sense_waves(det_at=256.21e-9)
+    waves["v(gate)"] = np.zeros_like(waves["time"])
+    with pytest.raises(BlockError):
+        bench.afe_case(waves)
+    waves = sense_waves(det_at=256.21e-9)
+    waves[bench.INNER_NET] = np.full_like(waves["time"], 0.1)
+    with pytest.raises(decks.BenchError):
+        bench.afe_case(waves)
+    waves = sense_waves(det_at=256.21e-9)
+    del waves["v(xafe.sense_d)"]
+    with pytest.raises(BlockError):
+        bench.afe_case(waves)
+
+
+@pytest.mark.parametrize("above, below, count", [(1e-9, None, 0), (None, None, 1), (1e-9, 2e-9, 1), (None, 2e-9, 2)])
+def test_sensitivity_counts_each_disagreement(above, below, count):
+    bench = load_bench()
+    found = bench.sensitivity_figures({"above": (85.0, above, 0.064), "below": (65.0, below, 0.050)})
+    assert found["sensitivity_disagreements"] == count
+    assert found["afe_above_detected"] == int(above is not None)
+    assert found["afe_below_detected"] == int(below is not None)
+    assert found["afe_above_peak_mv"] == pytest.approx(64) and found["afe_below_peak_mv"] == pytest.approx(50)
+    assert ("afe_above_delay_ps" in found) == (above is not None)
+    if below is not None:
+        assert found["afe_below_delay_ps"] == pytest.approx(2000)
+
+
+def test_sensitivity_refuses_cases_in_the_wrong_order():
+    bench = load_bench()
+    with pytest.raises(decks.BenchError):
+        bench.sensitivity_figures({"above": (65.0, 1e-9, 0.05), "below": (85.0, None, 0.064)})
+
+
+def test_codes_must_be_whole_and_fit_their_bits():
+    assert decks.echoed_code({"th_code": "5"}, "th_code", "deck", decks.THRESHOLD_BITS) == 5
+    for text in ("5.5", "-1", str(2 ** decks.THRESHOLD_BITS), "many"):
+        with pytest.raises(decks.BenchError):
+            decks.echoed_code({"th_code": text}, "th_code", "deck", decks.THRESHOLD_BITS)
+    with pytest.raises(decks.BenchError):
+        decks.echoed_code({}, "th_code", "deck", decks.THRESHOLD_BITS)
+
+
+def test_sensitivity_deck_fills_every_token(tmp_path):
+    tokens = {"HEADER": "h.spice", "NETLIST": "n.spice", "ROOT": ROOT, "AMP": "0.085", "TRIMCODE": 6, "THCODE": 5,
+              "TRIGGER": "2.55e-07", "STOP": "2.605e-07", "NAME": "model_sense_above"}
+    deck = decks.write_deck(ROOT, "model_sense.sp", tmp_path, tokens, "model_sense_above.sp")
+    text = deck.read_text()
+    assert deck.name == "model_sense_above.sp" and "alterparam amp = 0.085" in text and "wrdata model_sense_above.dat" in text
+    assert text.count("\ntran ") == 1
+    del tokens["THCODE"]
+    with pytest.raises(decks.BenchError):
+        decks.write_deck(ROOT, "model_sense.sp", tmp_path, tokens)
