@@ -14,7 +14,7 @@ cvdd33 vdd33 0 50p
 
 * bias, and the core with its DET load as in afe
 xbias pb33 nb pb12 vdd vdd33 0 bias
-xcore gdrv sense_d sense_r sense_d t0 t0b t1 t1b t2 t2b t3 t3b th0 th1 th2 th3 det pb33 nb pb12 vdd vdd33 0 core
+xcore gdrv sense_d sense_r sense_d t0 t0b t1 t1b t2 t2b t3 t3b th0 th1 th2 th3 th4 th5 det pb33 nb pb12 vdd vdd33 0 core
 xflag det arm photon q vdd 0 flag
 xdetload det_next det vdd 0 sg13g2_buf_1
 
@@ -45,6 +45,10 @@ vth2 th2_src 0 {vdd*bit(thcode,4)}
 rth2 th2_src th2 1k
 vth3 th3_src 0 {vdd*bit(thcode,8)}
 rth3 th3_src th3 1k
+vth4 th4_src 0 {vdd*bit(thcode,16)}
+rth4 th4_src th4 1k
+vth5 th5_src 0 {vdd*bit(thcode,32)}
+rth5 th5_src th5 1k
 
 * flag held reset, so that its input loads DET as in afe
 varm arm_src 0 {vdd}

@@ -6,7 +6,7 @@ from pathlib import Path
 
 
 EXTRACTED = "* core, extracted by Magic"
-THRESHOLD_BITS = 4  # TH pins of afe
+THRESHOLD_BITS = 6  # TH pins of afe
 TRIM_BITS = 4
 # ngspice reports these in its log and may still exit with 0
 ERROR = re.compile(r"^\s*((error|fatal)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
