@@ -3,35 +3,34 @@
 .control
 * lowest code tripping at 40 mV or more
 let threshold_rule = 1
+save v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(xafe.sense_d) v(vdd_pad) v(mark)
 .endc
 .include trim_search.sp
 
 .control
-save v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(xafe.sense_d) v(vdd_pad)
+* one mid-gate avalanche a gate, marked with its amplitude in mV
+* Each new amplitude is set 35 ns into the gate before, once ARM has re-armed the pixel.
+alter vtrigenable dc = 1
+let aval_amplitudes = vector(3) * 50 + 100
+let aval_index = 0
+while aval_index < 3
+  let aval_mark = aval_amplitudes[aval_index]
+  let aval_amplitude = aval_mark / 1000
+  alter v.xspad.vamplitude dc = $&aval_amplitude
+  alter vmark dc = $&aval_mark
+  let search_until = next_gate + 35n
+  if aval_index = 2
+    let search_until = next_gate + 20n
+  end
+  delete all
+  stop when time > $&search_until
+  resume
+  let next_gate = next_gate + period
+  let aval_index = aval_index + 1
+end
 set wr_singlescale
 set wr_vecnames
-let mid_gate = first_gate + 5n
-alterparam trig1 = $&mid_gate
-
-* A vector made after a transient vanishes at the next one, so run_stop is made before each.
-alterparam amp = 0.1
-reset
-let run_stop = first_gate + 20n
-tran 100p $&run_stop
-wrdata aval_100.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(xafe.sense_d) v(vdd_pad)
-
-alterparam amp = 0.15
-reset
-let run_stop = first_gate + 20n
-tran 100p $&run_stop
-wrdata aval_150.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(xafe.sense_d) v(vdd_pad)
-
-alterparam amp = 0.2
-reset
-let run_stop = first_gate + 20n
-tran 100p $&run_stop
-wrdata aval_200.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(xafe.sense_d) v(vdd_pad)
-
+wrdata aval.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(xafe.sense_d) v(vdd_pad) v(mark)
 echo "residue_mv = $&residue_mv"
 .endc
 .end

@@ -4,7 +4,7 @@
 .control
 save v(cathode) v(gdrv) v(vdd_pad)
 let run_stop = first_gate + 20n
-tran 100p $&run_stop
+tran 1n $&run_stop
 set wr_singlescale
 set wr_vecnames
 wrdata edge.dat v(cathode) v(gdrv) v(vdd_pad)

@@ -3,16 +3,20 @@
 .control
 * highest code tripping at 40 mV or less
 let threshold_rule = -1
+save v(cathode) v(det) v(photon) v(vdd_pad) v(mark)
 .endc
 .include trim_search.sp
 
 .control
-save v(cathode) v(det) v(photon) v(vdd_pad)
-let run_stop = first_gate + 66n
-tran 100p $&run_stop
+* two gates at the codes found, each 10 ns, with no avalanche
+alter vmark dc = 1
+let search_until = next_gate + period + 16n
+delete all
+stop when time > $&search_until
+resume
 set wr_singlescale
 set wr_vecnames
-wrdata falseout.dat v(cathode) v(det) v(photon) v(vdd_pad)
+wrdata falseout.dat v(cathode) v(det) v(photon) v(vdd_pad) v(mark)
 echo "residue_mv = $&residue_mv"
 .endc
 .end

@@ -26,9 +26,9 @@ def read_codes(output):
             codes[name] = float(found[0])
         except ValueError:
             raise BenchError(f"the search printed {name} = {found[0]}") from None
-    for name in ("th_code", "trim_code"):
-        if not (codes[name].is_integer() and 0 <= codes[name] <= 15):
-            raise BenchError(f"{name} = {codes[name]} is not a 4-bit code")
+    for name, bits in (("th_code", measure.THRESHOLD_BITS), ("trim_code", measure.TRIM_BITS)):
+        if not (codes[name].is_integer() and 0 <= codes[name] < 2**bits):
+            raise BenchError(f"{name} = {codes[name]} is not a {bits}-bit code")
         codes[name] = int(codes[name])
     return codes
 

@@ -18,7 +18,7 @@
 * the nets of benches/measure.py's function and lv parts, among them one that only the
 * extracted core has (xout_z; the schematic's is xout.z)
 save @SAVED@
-tran 100p 490n
+tran 1n 490n
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat @SAVED@

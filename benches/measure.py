@@ -11,11 +11,16 @@ BREAKDOWN = 15.0  # V_BD of benches/spad.sp
 RESTORE_TOLERANCE = 0.02
 QUENCH_LEVEL = 2.5
 RECHARGED = 0.05
-FIRST_GATE = 250e-9  # tgate of benches/pixel.sp
+FIRST_GATE = 250e-9  # tgate of benches/pixel.sp, the first gate slot
 PERIOD = 50e-9
+MARK_TOLERANCE = 0.25
 GATE_WIDTH = 10e-9
 ARM_START, ARM_END = 20e-9, 30e-9  # after each gate's rise
 AMPLITUDES_MV = (100, 150, 200)
+THRESHOLD_BITS = 4  # TH0 up, as the threshold_bits of benches/pixel.sp
+TRIM_BITS = 4
+EARLY_AFTER_EDGE = 1e-9  # edgearr's onset after the opening edge's 50 % point
+EARLY_TOLERANCE = 5e-12
 
 
 class MeasureError(Exception):
@@ -83,6 +88,25 @@ def gate_opens(number):
     return FIRST_GATE + number * PERIOD
 
 
+def marked_gates(waves, mark):
+    """Opening times of the gate slots that a search bench marked for measurement with v(mark), of
+    gates that close inside the run. The deck sets the mark between gates, so it is read 1 ns
+    before each slot."""
+    time, marks = wave(waves, "time"), wave(waves, "v(mark)")
+    slots = [gate_opens(number) for number in range(int((time[-1] - GATE_WIDTH - FIRST_GATE) // PERIOD) + 1)]
+    found = [opens for opens in slots if abs(value_at(time, marks, opens - 1e-9) - mark) < MARK_TOLERANCE]
+    if not found:
+        raise MeasureError(f"no gate marked {mark:g}")
+    return found
+
+
+def one_marked_gate(waves, mark):
+    found = marked_gates(waves, mark)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} gates marked {mark:g}, not one")
+    return found[0]
+
+
 def transition_time(time, values, start, stop, low, high, rising):
     """20-80 % time of one edge between the settled levels low and high."""
     span = high - low
@@ -93,22 +117,22 @@ def transition_time(time, values, start, stop, low, high, rising):
     return second - first
 
 
-def gate_off_levels(waves, gates):
+def gate_off_levels(waves, opening_times):
     """The cathode just before each gate, in volts."""
     time, cathode = wave(waves, "time"), wave(waves, "v(cathode)")
-    return [value_at(time, cathode, gate_opens(number) - 0.2e-9) for number in range(gates)]
+    return [value_at(time, cathode, opens - 0.2e-9) for opens in opening_times]
 
 
-def gate_off_error(waves, gates):
+def gate_off_error(waves, opening_times):
     """Worst distance of the cathode from V_BD just before a gate, in volts."""
-    return max(abs(level - BREAKDOWN) for level in gate_off_levels(waves, gates))
+    return max(abs(level - BREAKDOWN) for level in gate_off_levels(waves, opening_times))
 
 
-def gate_off_figures(waves, gates):
+def gate_off_figures(waves, opening_times, prefix=""):
     """The worst gate-off error and the cathode level before each gate, as printed figures."""
-    figures = {"gate_off_error_mv": 1e3 * gate_off_error(waves, gates)}
-    for number, level in enumerate(gate_off_levels(waves, gates)):
-        figures[f"cathode_before_gate{number}_v"] = level
+    figures = {f"{prefix}gate_off_error_mv": 1e3 * gate_off_error(waves, opening_times)}
+    for number, level in enumerate(gate_off_levels(waves, opening_times)):
+        figures[f"{prefix}cathode_before_gate{number}_v"] = level
     return figures
 
 
@@ -126,39 +150,58 @@ def edge_figures(waves):
         "rise_ps": 1e12 * transition_time(time, cathode, opens - 1e-9, closes, low, high, True),
         "fall_ps": 1e12 * transition_time(time, cathode, closes - 1e-9, closes + 4e-9, after, high, False),
         "swing_v": high - low,
-        "gate_off_error_mv": 1e3 * gate_off_error(waves, 1),
+        "gate_off_error_mv": 1e3 * gate_off_error(waves, [gate_opens(0)]),
     }
 
 
-def detection(waves, trigger_after=0.0):
-    """Avalanche onset (the trigger's 50 % point) to DET and to the anode at 2.5 V, in seconds."""
+def detection(waves, opens):
+    """Avalanche onset (the trigger's 50 % point) to DET and to the anode at 2.5 V, in seconds, for
+    the avalanche in the gate that opens at opens. DET must not have risen earlier in that gate."""
     time = wave(waves, "time")
-    onset = first_crossing(time, wave(waves, "v(trig)"), 0.5, True, trigger_after)
-    detected = first_crossing(time, wave(waves, "v(det)"), logic_half(waves), True, onset)
-    quenched = first_crossing(time, wave(waves, "v(anode)"), QUENCH_LEVEL, True, onset)
+    onset = first_crossing(time, wave(waves, "v(trig)"), 0.5, True, opens, opens + PERIOD)
+    early = rises_between(waves, "v(det)", opens, onset)
+    if early:
+        raise MeasureError(f"DET rose {1e12 * (early[0] - opens):.0f} ps into the gate, before the avalanche")
+    detected = first_crossing(time, wave(waves, "v(det)"), logic_half(waves), True, onset, opens + PERIOD)
+    quenched = first_crossing(time, wave(waves, "v(anode)"), QUENCH_LEVEL, True, onset, opens + PERIOD)
     peak = float(np.max(window(time, wave(waves, "v(xafe.sense_r)"), onset, detected)))
     return onset, detected - onset, quenched - onset, peak
 
 
-def aval_figures(waves_by_amplitude):
+def aval_figures(waves):
+    """Mid-gate avalanches, one a gate, each marked with its amplitude in mV."""
     figures, delays = {}, []
     for amplitude in AMPLITUDES_MV:
-        waves = waves_by_amplitude[amplitude]
-        _, delay, quench, peak = detection(waves)
+        opens = one_marked_gate(waves, amplitude)
+        _, delay, quench, peak = detection(waves, opens)
         delays.append(delay)
         figures[f"delay_{amplitude}mv_ps"] = 1e12 * delay
         figures[f"quench_{amplitude}mv_ps"] = 1e12 * quench
         figures[f"peak_{amplitude}mv_mv"] = 1e3 * peak
-        figures[f"gate_off_error_{amplitude}mv_mv"] = 1e3 * gate_off_error(waves, 1)
+        figures[f"gate_off_error_{amplitude}mv_mv"] = 1e3 * gate_off_error(waves, [opens])
     figures["spread_ps"] = 1e12 * (max(delays) - min(delays))
     return figures
 
 
-def edgearr_figures(middle, early):
-    _, delay_middle, _, _ = detection(middle)
-    _, delay_early, _, _ = detection(early)
+def edge_half_level(waves, opens):
+    """The cathode halfway between its level before a gate and 3.5 ns into it, as the trim search takes it."""
+    time, cathode = wave(waves, "time"), wave(waves, "v(cathode)")
+    return (value_at(time, cathode, opens - 0.5e-9) + value_at(time, cathode, opens + 3.5e-9)) / 2
+
+
+def edgearr_figures(waves):
+    """The mid-gate avalanche (mark 1) against the early one (mark 2), which must come 1 ns after the
+    early gate's opening edge crosses the mid-gate's 50 % level, within EARLY_TOLERANCE."""
+    middle, early = one_marked_gate(waves, 1), one_marked_gate(waves, 2)
+    _, delay_middle, _, _ = detection(waves, middle)
+    onset, delay_early, _, _ = detection(waves, early)
+    half = first_crossing(wave(waves, "time"), wave(waves, "v(cathode)"), edge_half_level(waves, middle), True,
+                          early - 0.5e-9, onset)
+    after = onset - half
+    if abs(after - EARLY_AFTER_EDGE) > EARLY_TOLERANCE:
+        raise MeasureError(f"the early avalanche came {1e12 * after:.1f} ps after the opening edge's 50 % point")
     return {"delay_mid_ps": 1e12 * delay_middle, "delay_early_ps": 1e12 * delay_early,
-            "delta_ps": 1e12 * abs(delay_early - delay_middle)}
+            "delta_ps": 1e12 * abs(delay_early - delay_middle), "early_after_edge_ps": 1e12 * after}
 
 
 def rises_between(waves, name, start, stop):
@@ -171,17 +214,21 @@ def outside(moments, windows):
     return [moment for moment in moments if not any(start <= moment < stop for start, stop in windows)]
 
 
-def falseout_figures(waves, gates):
-    """DET rises at either edge of any gate, plus PHOTON rises, with no avalanche."""
-    time = wave(waves, "time")
-    if time[-1] < gate_opens(gates - 1) + GATE_WIDTH + 5e-9:
+def falseout_figures(waves, opening_times, prefix=""):
+    """DET rises at either edge of the given gates, plus PHOTON rises from the first of them to the end
+    of the last one's period, with no avalanche. PHOTON must be low before the first, or a later rise
+    could not be seen."""
+    time, half = wave(waves, "time"), logic_half(waves)
+    if time[-1] < opening_times[-1] + GATE_WIDTH + 5e-9:
         raise MeasureError("the run ends before the last gate's closing edge has settled")
+    if value_at(time, wave(waves, "v(photon)"), opening_times[0] - 1e-9) > half:
+        raise MeasureError("PHOTON is already high before the first gate measured")
     outputs = 0
-    for number in range(gates):
-        for edge in (gate_opens(number), gate_opens(number) + GATE_WIDTH):
+    for opens in opening_times:
+        for edge in (opens, opens + GATE_WIDTH):
             outputs += len(rises_between(waves, "v(det)", edge - 1e-9, edge + 4e-9))
-    outputs += len(rises_between(waves, "v(photon)", gate_opens(0) - 1e-9, time[-1]))
-    return {"outputs": outputs, **gate_off_figures(waves, gates)}
+    outputs += len(rises_between(waves, "v(photon)", opening_times[0] - 1e-9, min(time[-1], opening_times[-1] + PERIOD)))
+    return {"outputs": outputs, **gate_off_figures(waves, opening_times, prefix)}
 
 
 def supply_power(waves, start, stop):
@@ -197,7 +244,11 @@ def supply_power(waves, start, stop):
 
 
 def power_figures(waves, gates):
-    start = gate_opens(0)
+    """Mean supply power over the marked gates, which must be gates periods in a row."""
+    opening_times = marked_gates(waves, 1)
+    if len(opening_times) != gates or opening_times[-1] - opening_times[0] > (gates - 0.5) * PERIOD:
+        raise MeasureError(f"{len(opening_times)} gates marked for the power, not {gates} in a row")
+    start = opening_times[0]
     return {"total_mw": 1e3 * supply_power(waves, start, start + gates * PERIOD)}
 
 
@@ -412,14 +463,20 @@ def figures(bench, folder):
     if bench == "edge":
         return edge_figures(load("edge"))
     if bench == "aval":
-        return aval_figures({amplitude: load(f"aval_{amplitude}") for amplitude in AMPLITUDES_MV})
+        return aval_figures(load("aval"))
+    if bench == "detection":
+        return aval_figures(load("detection"))
     if bench == "edgearr":
-        return edgearr_figures(load("edgearr_mid"), load("edgearr_early"))
+        return edgearr_figures(load("edgearr"))
     if bench == "falseout":
-        return falseout_figures(load("falseout"), 2)
+        waves = load("falseout")
+        return falseout_figures(waves, marked_gates(waves, 1))
     if bench == "spread":
-        high, low = falseout_figures(load("spread_high"), 2), falseout_figures(load("spread_low"), 2)
-        return {"outputs": high["outputs"] + low["outputs"], "outputs_high": high["outputs"], "outputs_low": low["outputs"]}
+        waves = load("spread")
+        high = falseout_figures(waves, marked_gates(waves, 1), "high_")
+        low = falseout_figures(waves, marked_gates(waves, 2), "low_")
+        return {**high, **low, "outputs": high["outputs"] + low["outputs"], "outputs_high": high["outputs"],
+                "outputs_low": low["outputs"]}
     if bench == "power":
         return power_figures(load("power"), 10)
     if bench == "function":

@@ -3,18 +3,30 @@
 .control
 * code tripping nearest to 40 mV
 let threshold_rule = 0
+save v(vdd_pad) v(vdd33_pad) i(vvdd) i(vvdd33) v(mark)
 .endc
 .include trim_search.sp
 
 .control
-save v(vdd_pad) v(vdd33_pad) i(vvdd) i(vvdd33)
-let fifth_gate = first_gate + 205n
-let run_stop = first_gate + 502n
-alterparam trig1 = $&fifth_gate
-reset
-tran 100p $&run_stop
+* ten gates (mark 1) with a mid-gate avalanche in the fifth
+alter vmark dc = 1
+let power_first = next_gate
+let search_until = power_first + 3 * period + 35n
+delete all
+stop when time > $&search_until
+resume
+alter vtrigenable dc = 1
+let search_until = power_first + 4 * period + 35n
+delete all
+stop when time > $&search_until
+resume
+alter vtrigenable dc = 0
+let search_until = power_first + 10 * period + 2n
+delete all
+stop when time > $&search_until
+resume
 set wr_singlescale
 set wr_vecnames
-wrdata power.dat v(vdd_pad) v(vdd33_pad) i(vvdd) i(vvdd33)
+wrdata power.dat v(vdd_pad) v(vdd33_pad) i(vvdd) i(vvdd33) v(mark)
 .endc
 .end

@@ -1,30 +1,36 @@
 * spread: no output at either gate edge with the SPAD at +12 % and -12 % of its capacitance
 .include pixel.sp
-
 .control
 * highest code tripping at 40 mV or less
 let threshold_rule = -1
-alterparam spad_cj = 224f
-reset
+save v(cathode) v(det) v(photon) v(vdd_pad) v(mark)
+alter v.xspad.vcapacitance dc = 1.12
 .endc
 .include trim_search.sp
+
 .control
-save v(cathode) v(det) v(photon) v(vdd_pad)
-let run_stop = first_gate + 66n
-tran 100p $&run_stop
+* two gates at +12 % (mark 1), then the SPAD at -12 % once ARM has re-armed the pixel
+alter vmark dc = 1
+let search_until = next_gate + period + 35n
+delete all
+stop when time > $&search_until
+resume
+let residue_high_mv = residue_mv
+echo "residue_high_mv = $&residue_high_mv"
+alter v.xspad.vcapacitance dc = 0.88
+.endc
+.include trim_search.sp
+
+.control
+* two gates at -12 % (mark 2)
+alter vmark dc = 2
+let search_until = next_gate + period + 16n
+delete all
+stop when time > $&search_until
+resume
 set wr_singlescale
 set wr_vecnames
-wrdata spread_high.dat v(cathode) v(det) v(photon) v(vdd_pad)
-echo "residue_high_mv = $&residue_mv"
-alterparam spad_cj = 176f
-reset
-.endc
-.include trim_search.sp
-.control
-save v(cathode) v(det) v(photon) v(vdd_pad)
-let run_stop = first_gate + 66n
-tran 100p $&run_stop
-wrdata spread_low.dat v(cathode) v(det) v(photon) v(vdd_pad)
+wrdata spread.dat v(cathode) v(det) v(photon) v(vdd_pad) v(mark)
 echo "residue_low_mv = $&residue_mv"
 .endc
 .end

@@ -18,7 +18,8 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ss_hot": "tab:red", "ff_cold": "tab:purple"}
 AMPLITUDES_MV = [100, 150, 200]
 THRESHOLD_CODES = [1, 2, 4, 10, 15]
-FIRST_GATE = 250e-9
+FIRST_GATE = 250e-9  # the gate slots of benches/pixel.sp
+PERIOD = 50e-9
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 RESIDUE = re.compile(r"^trim residue: code (\d+) top (\S+) bottom (\S+)$")
 
@@ -98,13 +99,25 @@ def edge_half_ns(folder, corner):
     path = Path(folder, "spec", "edgearr", corner, "run.log")
     if not path.is_file():
         raise PlotError(f"missing {path}")
-    found = re.findall(r"(?m)^search_t50\s+=\s+(\S+)", path.read_text())
+    found = re.findall(r"(?m)^edge_delay_ps\s*=\s*(\S+)", path.read_text())
     if not found:
-        raise PlotError(f"{path} holds no search_t50")
+        raise PlotError(f"{path} holds no edge_delay_ps")
     try:
-        return 1e9 * (float(found[-1]) - FIRST_GATE)
+        return float(found[-1]) / 1e3
     except ValueError:
-        raise PlotError(f"{path}: unreadable search_t50") from None
+        raise PlotError(f"{path}: unreadable edge_delay_ps") from None
+
+
+def marked_gate(waves, mark):
+    """Opening time of the one gate slot that a search bench marked with mark (read 1 ns before it)."""
+    if "time" not in waves or "v(mark)" not in waves:
+        raise PlotError("the waveforms hold no v(mark)")
+    time, marks = waves["time"], waves["v(mark)"]
+    slots = FIRST_GATE + PERIOD * np.arange(int((time[-1] - FIRST_GATE) // PERIOD) + 1)
+    found = [opens for opens in slots if abs(np.interp(opens - 1e-9, time, marks) - mark) < 0.25]
+    if len(found) != 1:
+        raise PlotError(f"{len(found)} gates marked {mark}, not one")
+    return float(found[0])
 
 
 def plot_delay(folder, out, pyplot):
@@ -136,14 +149,15 @@ def plot_delay(folder, out, pyplot):
 
 def plot_opening_edge(folder, out, pyplot, corner="tt"):
     try:
-        waves = read_waves(Path(folder, "spec", "aval", corner, "aval_150.dat"))
+        waves = read_waves(Path(folder, "spec", "aval", corner, "aval.dat"))
     except BlockError as error:
         raise PlotError(f"aval at {corner}: {error}") from None
     time = waves["time"]
-    chosen = (time > FIRST_GATE - 0.5e-9) & (time < FIRST_GATE + 4e-9)
+    opens = marked_gate(waves, 150)
+    chosen = (time > opens - 0.5e-9) & (time < opens + 4e-9)
     if not chosen.any():
         raise PlotError("the aval run holds no opening edge")
-    moment = 1e9 * (time[chosen] - FIRST_GATE)
+    moment = 1e9 * (time[chosen] - opens)
     real, dummy = 1e3 * waves["v(xafe.sense_r)"][chosen], 1e3 * waves["v(xafe.sense_d)"][chosen]
     drawing, axis = pyplot.subplots(figsize=(4.6, 3.2))
     axis.plot(moment, real, label="SENSE_R")

@@ -71,11 +71,25 @@ def test_read_curves_fail_on_garbled_rows_or_a_missing_curve(tmp_path):
 def test_edge_half_from_the_last_search(tmp_path):
     folder = tmp_path / "spec" / "edgearr" / "tt"
     folder.mkdir(parents=True)
-    write(folder, "run.log", "search_t50          =  2.507e-07\nsearch_t50          =  2.5064e-07\n")
-    assert plots.edge_half_ns(tmp_path, "tt") == pytest.approx(0.64)
-    write(folder, "run.log", "th_code = 4\n")
+    write(folder, "run.log", "edge_delay_ps = 652.1\nedge_delay_ps = 639.7\n")
+    assert plots.edge_half_ns(tmp_path, "tt") == pytest.approx(0.6397)
+    write(folder, "run.log", "search_t50          =  5.5064e-07\n")
     with pytest.raises(plots.PlotError):
         plots.edge_half_ns(tmp_path, "tt")
+    write(folder, "run.log", "edge_delay_ps = 6x9.7\n")
+    with pytest.raises(plots.PlotError):
+        plots.edge_half_ns(tmp_path, "tt")
+
+
+def test_marked_gate_finds_the_one_slot_with_the_mark():
+    time = np.linspace(0, 720e-9, 7201)
+    marks = np.select([time < 585e-9, time < 635e-9, time < 685e-9], [0, 100, 150], 200)
+    assert plots.marked_gate({"time": time, "v(mark)": marks}, 150) == pytest.approx(650e-9)
+    assert plots.marked_gate({"time": time, "v(mark)": marks}, 100) == pytest.approx(600e-9)
+    with pytest.raises(plots.PlotError):
+        plots.marked_gate({"time": time, "v(mark)": np.where(time < 585e-9, 0, 150)}, 150)
+    with pytest.raises(plots.PlotError):
+        plots.marked_gate({"time": time}, 150)
 
 
 def write_run(tmp_path, values):

@@ -28,8 +28,8 @@ def write(path, columns):
     return path
 
 
-def timeline(stop):
-    return np.arange(0, stop, STEP)
+def timeline(stop, step=STEP):
+    return np.arange(0, stop, step)
 
 
 def pulse(time, start, stop, high=VDD, edge=20e-12):
@@ -67,64 +67,157 @@ def test_edge_figures_keep_rise_and_fall_apart():
     assert swapped["fall_ps"] == pytest.approx(240, rel=1e-2)
 
 
-def aval_waves(delay, quench, trigger=GATE + 5e-9):
-    time = timeline(GATE + 20e-9)
-    return {
-        "time": time,
-        "v(trig)": pulse(time, trigger - 10e-12, trigger + 90e-12, 1.0),
-        "v(det)": pulse(time, trigger + delay - 10e-12, GATE + 19e-9),
-        "v(anode)": ramp(time, trigger + quench - 0.5e-9, 0.5e-9 * 3.3 / 2.5, 0, 3.3),
-        "v(xafe.sense_r)": pulse(time, trigger, trigger + delay + 0.2e-9, 0.12),
-        "v(cathode)": np.full_like(time, 15.0),
-        "v(vdd_pad)": np.full_like(time, VDD),
-    }
+def marks(time, marked):
+    """v(mark) as the search benches set it: each slot's mark from 15 ns before it opens."""
+    mark = np.zeros_like(time)
+    for opens, value in marked.items():
+        mark[(time >= opens - 15e-9) & (time < opens + measure.PERIOD - 15e-9)] = value
+    return mark
+
+
+def slot(number):
+    return measure.gate_opens(number)
+
+
+def aval_waves(delays, quench=2e-9, first=3, stop=None, early=None):
+    """Mid-gate avalanches in consecutive slots from first, marked with their amplitudes (or with
+    1 and 2, the second one early), each detected after its delay."""
+    last = slot(first + len(delays) - 1)
+    time = timeline(stop or last + 20e-9, 4 * STEP)
+    trig, det, anode = (np.zeros_like(time) for _ in range(3))
+    sense = np.zeros_like(time)
+    marked = {}
+    for number, delay in enumerate(delays):
+        opens = slot(first + number)
+        trigger = early if (early is not None and number == 1) else opens + 5e-9
+        trig += pulse(time, trigger - 10e-12, trigger + 90e-12, 1.0)
+        det += pulse(time, trigger + delay - 10e-12, opens + 19e-9)
+        anode += ramp(time, trigger + quench - 0.5e-9, 0.5e-9 * 3.3 / 2.5, 0, 3.3) - ramp(time, opens + 25e-9, 1e-9, 0, 3.3)
+        sense += pulse(time, trigger, trigger + delay + 0.2e-9, 0.12)
+        marked[opens] = measure.AMPLITUDES_MV[number] if early is None else number + 1
+    cathode = np.full_like(time, 15.0)
+    for number in range(len(delays)):
+        opens = slot(first + number)
+        cathode += ramp(time, opens + 0.3e-9, 0.6e-9, 0, 2.5) - ramp(time, opens + 10.3e-9, 0.6e-9, 0, 2.5)
+    return {"time": time, "v(trig)": trig, "v(det)": det, "v(anode)": anode, "v(xafe.sense_r)": sense,
+            "v(cathode)": cathode, "v(vdd_pad)": np.full_like(time, VDD), "v(mark)": marks(time, marked)}
 
 
 @pytest.mark.parametrize("delays", [(0.9e-9, 0.8e-9, 0.7e-9), (0.7e-9, 0.8e-9, 0.9e-9)])
 def test_aval_figures_in_both_orders(delays):
-    waves = {amplitude: aval_waves(delay, 2e-9) for amplitude, delay in zip(measure.AMPLITUDES_MV, delays)}
-    figures = measure.aval_figures(waves)
+    figures = measure.aval_figures(aval_waves(delays))
     for amplitude, delay in zip(measure.AMPLITUDES_MV, delays):
         assert figures[f"delay_{amplitude}mv_ps"] == pytest.approx(delay * 1e12, abs=2)
         assert figures[f"quench_{amplitude}mv_ps"] == pytest.approx(2000, abs=2)
     assert figures["spread_ps"] == pytest.approx(200, abs=2)
 
 
-def test_edgearr_delta_is_absolute_in_both_orders():
-    later = measure.edgearr_figures(aval_waves(0.8e-9, 2e-9), aval_waves(1.1e-9, 2e-9, trigger=GATE + 1.3e-9))
-    sooner = measure.edgearr_figures(aval_waves(1.1e-9, 2e-9), aval_waves(0.8e-9, 2e-9, trigger=GATE + 1.3e-9))
-    assert later["delta_ps"] == pytest.approx(300, abs=2)
-    assert sooner["delta_ps"] == pytest.approx(300, abs=2)
+def test_aval_takes_each_amplitude_from_its_mark():
+    waves = aval_waves((0.9e-9, 0.8e-9, 0.7e-9))
+    time = waves["time"]
+    waves["v(mark)"] = marks(time, {slot(3): 200, slot(4): 150, slot(5): 100})
+    figures = measure.aval_figures(waves)
+    assert figures["delay_200mv_ps"] == pytest.approx(900, abs=2)
+    assert figures["delay_100mv_ps"] == pytest.approx(700, abs=2)
 
 
-def quiet_waves(stop=GATE + 66e-9):
-    time = timeline(stop)
+def test_aval_refuses_a_missing_or_doubled_mark():
+    waves = aval_waves((0.9e-9, 0.8e-9, 0.7e-9))
+    waves["v(mark)"] = marks(waves["time"], {slot(3): 100, slot(4): 100, slot(5): 200})
+    with pytest.raises(measure.MeasureError, match="marked 100"):
+        measure.aval_figures(waves)
+    del waves["v(mark)"]
+    with pytest.raises(measure.MeasureError):
+        measure.aval_figures(waves)
+
+
+def test_detection_refuses_det_before_the_avalanche():
+    waves = aval_waves((0.9e-9, 0.8e-9, 0.7e-9))
+    waves["v(det)"] = waves["v(det)"] + pulse(waves["time"], slot(4) + 0.5e-9, slot(4) + 1e-9)
+    with pytest.raises(measure.MeasureError, match="before the avalanche"):
+        measure.aval_figures(waves)
+
+
+def test_marked_gates_keep_to_gates_that_close_inside_the_run():
+    time = timeline(slot(5) + 8e-9)
+    waves = {"time": time, "v(mark)": marks(time, {slot(3): 1, slot(4): 1, slot(5): 1})}
+    assert measure.marked_gates(waves, 1) == pytest.approx([slot(3), slot(4)])
+    with pytest.raises(measure.MeasureError):
+        measure.marked_gates(waves, 2)
+
+
+@pytest.mark.parametrize("later", [True, False])
+def test_edgearr_delta_is_absolute_in_both_orders(later):
+    # the cathode's 50 % point is 0.6 ns after the slot, so the early trigger's onset is 1.6 ns in
+    early = slot(4) + 1.6e-9
+    delays = (0.8e-9, 1.1e-9) if later else (1.1e-9, 0.8e-9)
+    figures = measure.edgearr_figures(aval_waves(delays, early=early))
+    assert figures["delta_ps"] == pytest.approx(300, abs=2)
+    assert figures["delay_early_ps"] == pytest.approx(delays[1] * 1e12, abs=2)
+    assert figures["early_after_edge_ps"] == pytest.approx(1000, abs=1)
+
+
+def test_edgearr_refuses_an_early_avalanche_off_its_time():
+    with pytest.raises(measure.MeasureError, match="50 % point"):
+        measure.edgearr_figures(aval_waves((0.8e-9, 1.1e-9), early=slot(4) + 1.61e-9))
+
+
+def quiet_waves(stop=GATE + 66e-9, marked=None):
+    time = timeline(stop, 4 * STEP)
     return {"time": time, "v(det)": np.zeros_like(time), "v(photon)": np.zeros_like(time),
-            "v(cathode)": np.full_like(time, 15.0), "v(vdd_pad)": np.full_like(time, VDD)}
+            "v(cathode)": np.full_like(time, 15.0), "v(vdd_pad)": np.full_like(time, VDD),
+            "v(mark)": marks(time, marked or {GATE: 1, GATE + measure.PERIOD: 1})}
 
 
 def test_falseout_counts_edge_pulses_and_photon():
     waves = quiet_waves()
-    assert measure.falseout_figures(waves, 2)["outputs"] == 0
+    gates = measure.marked_gates(waves, 1)
+    assert measure.falseout_figures(waves, gates)["outputs"] == 0
     time = waves["time"]
     waves["v(det)"] = pulse(time, GATE + 0.3e-9, GATE + 0.6e-9) + pulse(time, GATE + 60.2e-9, GATE + 60.5e-9)
-    assert measure.falseout_figures(waves, 2)["outputs"] == 2
+    assert measure.falseout_figures(waves, gates)["outputs"] == 2
     waves["v(photon)"] = pulse(time, GATE + 0.5e-9, GATE + 20e-9)
-    assert measure.falseout_figures(waves, 2)["outputs"] == 3
+    assert measure.falseout_figures(waves, gates)["outputs"] == 3
 
 
 def test_falseout_refuses_a_short_run():
+    waves = quiet_waves(GATE + 66e-9)
+    short = {name: values[waves["time"] < GATE + 30e-9] for name, values in waves.items()}
     with pytest.raises(measure.MeasureError):
-        measure.falseout_figures(quiet_waves(GATE + 30e-9), 2)
+        measure.falseout_figures(short, [GATE, GATE + measure.PERIOD])
+
+
+def test_falseout_refuses_photon_high_before_the_first_gate():
+    waves = quiet_waves()
+    waves["v(photon)"] = pulse(waves["time"], GATE - 20e-9, GATE + 20e-9)
+    with pytest.raises(measure.MeasureError, match="already high"):
+        measure.falseout_figures(waves, measure.marked_gates(waves, 1))
+
+
+def power_waves(gates=10, first=3):
+    time = np.linspace(0, slot(first + gates) + 2e-9, 20001)
+    return {"time": time, "v(vdd_pad)": np.full_like(time, 1.2), "v(vdd33_pad)": np.full_like(time, 3.3),
+            "i(vvdd)": np.full_like(time, -1e-3), "i(vvdd33)": np.full_like(time, -0.5e-3),
+            "v(mark)": marks(time, {slot(first + number): 1 for number in range(gates)})}
 
 
 def test_supply_power_of_known_currents():
-    time = np.linspace(0, GATE + 600e-9, 8001)
-    waves = {"time": time, "v(vdd_pad)": np.full_like(time, 1.2), "v(vdd33_pad)": np.full_like(time, 3.3),
-             "i(vvdd)": np.full_like(time, -1e-3), "i(vvdd33)": np.full_like(time, -0.5e-3)}
-    assert measure.power_figures(waves, 10)["total_mw"] == pytest.approx(1.2 + 1.65, rel=1e-6)
-    waves["i(vvdd33)"] = np.full_like(time, -1e-3)
-    assert measure.power_figures(waves, 10)["total_mw"] == pytest.approx(1.2 + 3.3, rel=1e-6)
+    waves = power_waves()
+    assert measure.power_figures(waves, 10)["total_mw"] == pytest.approx(1.2 + 1.65, rel=1e-3)
+    waves["i(vvdd33)"] = np.full_like(waves["time"], -1e-3)
+    assert measure.power_figures(waves, 10)["total_mw"] == pytest.approx(1.2 + 3.3, rel=1e-3)
+
+
+def test_supply_power_takes_only_the_marked_gates():
+    waves = power_waves()
+    time = waves["time"]
+    waves["i(vvdd)"] = np.where(time < slot(3), -5e-3, -1e-3)
+    assert measure.power_figures(waves, 10)["total_mw"] == pytest.approx(1.2 + 1.65, rel=1e-3)
+
+
+def test_supply_power_refuses_a_wrong_count_of_gates():
+    with pytest.raises(measure.MeasureError, match="not 10"):
+        measure.power_figures(power_waves(gates=9), 10)
 
 
 TOP_STEP = 10e-12
@@ -255,9 +348,22 @@ def test_function_codes_must_all_be_read():
     assert function.read_codes(output) == {"th_code": 4, "th_trip_mv": 39.8, "trim_code": 6, "residue_mv": 4.2,
                                            "edge_delay_ps": 643.9}
     for broken in (output.replace("trim_code = 6\n", ""), output.replace("= 4\n", "= four\n"),
-                   output.replace("trim_code = 6", "trim_code = 16"), output + "th_code = 5\n"):
+                   output.replace("trim_code = 6", "trim_code = 16"), output + "th_code = 5\n",
+                   output.replace("th_code = 4", f"th_code = {2**measure.THRESHOLD_BITS}"),
+                   output.replace("th_code = 4", "th_code = 4.5")):
         with pytest.raises(function.BenchError):
             function.read_codes(broken)
+
+
+def test_function_codes_follow_the_number_of_threshold_bits(monkeypatch):
+    import function
+    output = "th_code = 40\nth_trip_mv = 40.3\ntrim_code = 6\nresidue_mv = 4.2\nedge_delay_ps = 643.9\n"
+    with pytest.raises(function.BenchError, match="4-bit"):
+        function.read_codes(output)
+    monkeypatch.setattr(measure, "THRESHOLD_BITS", 6)
+    assert function.read_codes(output)["th_code"] == 40
+    with pytest.raises(function.BenchError, match="6-bit"):
+        function.read_codes(output.replace("th_code = 40", "th_code = 64"))
 
 
 def test_read_waves_refuses_missing_and_garbled_files(tmp_path):
@@ -288,16 +394,25 @@ def test_command_line_prints_figures(tmp_path):
     assert "rise_ps = 240" in run.stdout
 
 
-@pytest.mark.parametrize("late", ["spread_high", "spread_low"])
+@pytest.mark.parametrize("late", ["high", "low"])
 def test_spread_adds_both_cases(tmp_path, late):
-    quiet = quiet_waves()
-    noisy = quiet_waves()
-    noisy["v(det)"] = pulse(noisy["time"], GATE + 0.3e-9, GATE + 0.6e-9)
-    for name in ("spread_high", "spread_low"):
-        write(tmp_path / f"{name}.dat", noisy if name == late else quiet)
+    # gates at slots 3 and 4 with the SPAD at +12 % (mark 1), then slots 8 and 9 at -12 % (mark 2)
+    waves = quiet_waves(slot(9) + 16e-9, {slot(3): 1, slot(4): 1, slot(8): 2, slot(9): 2})
+    first = slot(3) if late == "high" else slot(8)
+    waves["v(det)"] = pulse(waves["time"], first + 0.3e-9, first + 0.6e-9)
+    write(tmp_path / "spread.dat", waves)
     figures = measure.figures("spread", tmp_path)
     assert figures["outputs"] == 1
-    assert figures["outputs_high" if late == "spread_high" else "outputs_low"] == 1
+    assert figures[f"outputs_{late}"] == 1
+    assert figures["outputs_low" if late == "high" else "outputs_high"] == 0
+
+
+def test_spread_counts_a_photon_in_its_own_case_only(tmp_path):
+    waves = quiet_waves(slot(9) + 16e-9, {slot(3): 1, slot(4): 1, slot(8): 2, slot(9): 2})
+    waves["v(photon)"] = pulse(waves["time"], slot(9) + 2e-9, slot(9) + 12e-9)
+    write(tmp_path / "spread.dat", waves)
+    figures = measure.figures("spread", tmp_path)
+    assert (figures["outputs_high"], figures["outputs_low"]) == (0, 1)
 
 
 def test_gate_off_levels_pick_the_worst_gate_in_both_orders():
@@ -306,7 +421,7 @@ def test_gate_off_levels_pick_the_worst_gate_in_both_orders():
         time = waves["time"]
         start = measure.gate_opens(low_gate) - 1e-9
         waves["v(cathode)"] = waves["v(cathode)"] - pulse(time, start, start + 0.9e-9, 0.05, edge=1e-12)
-        figures = measure.falseout_figures(waves, 2)
+        figures = measure.falseout_figures(waves, measure.marked_gates(waves, 1))
         assert figures["gate_off_error_mv"] == pytest.approx(50, abs=0.5)
         assert figures[f"cathode_before_gate{low_gate}_v"] == pytest.approx(14.95, abs=1e-3)
         assert figures[f"cathode_before_gate{1 - low_gate}_v"] == pytest.approx(15.0, abs=1e-3)

@@ -1,0 +1,40 @@
+* detection: spread of mid-gate detection delays at the sample's own 40 mV threshold code
+.include pixel.sp
+.control
+* lowest code tripping at 40 mV or more, as in aval
+let threshold_rule = 1
+
+* A mid-gate avalanche comes long after the opening edge's residue has decayed, so its
+* delay does not depend on the trim code, and the dummy keeps one code near the best at
+* ss_cold instead of a search. measure.py fails the sample if DET rises before the avalanche.
+set search_fixed_trim
+let trim_fixed = 3
+save v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad) v(mark)
+.endc
+.include trim_search.sp
+
+.control
+* one mid-gate avalanche a gate, marked with its amplitude in mV, as in aval
+alter vtrigenable dc = 1
+let aval_amplitudes = vector(3) * 50 + 100
+let aval_index = 0
+while aval_index < 3
+  let aval_mark = aval_amplitudes[aval_index]
+  let aval_amplitude = aval_mark / 1000
+  alter v.xspad.vamplitude dc = $&aval_amplitude
+  alter vmark dc = $&aval_mark
+  let search_until = next_gate + 35n
+  if aval_index = 2
+    let search_until = next_gate + 20n
+  end
+  delete all
+  stop when time > $&search_until
+  resume
+  let next_gate = next_gate + period
+  let aval_index = aval_index + 1
+end
+set wr_singlescale
+set wr_vecnames
+wrdata detection.dat v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad) v(mark)
+.endc
+.end
