@@ -8,7 +8,7 @@ let threshold_rule = 1
 * delay does not depend on the trim code, and the dummy keeps one code near the best at
 * ss_cold instead of a search. measure.py fails the sample if DET rises before the avalanche.
 set search_fixed_trim
-let trim_fixed = 3
+let trim_fixed = 4
 save v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(vdd_pad) v(mark)
 .endc
 .include trim_search.sp

@@ -9,8 +9,8 @@
 .func bit(code, weight) {floor(code/weight)-2*floor(code/(2*weight))}
 
 * gate slots and code widths for the control blocks
-* Gates open at first_gate + k*period. The threshold code has threshold_bits pins (TH0 up),
-* and every search loop and window follows that number.
+* Gates open at first_gate + k*period. threshold_bits is the number of TH pins, which every
+* loop of the threshold search follows.
 .control
 let first_gate = 250n
 let period = 50n
@@ -31,9 +31,12 @@ cvdd33 vdd33 0 50p
 
 * levels that a control block may alter between gates
 * Each is a DC source, so an alter moves no edge. Every edge stays in the sources below,
-* which the simulator steps to exactly.
+* which the simulator steps to exactly. The levels that reach the circuit directly settle
+* through 1 ns of RC, so that an alter makes no step in a node voltage.
 vgateenable gate_enable 0 dc 1
-varmheld arm_held 0 dc 0
+varmheld arm_held_set 0 dc 0
+rarmheld arm_held_set arm_held 1k
+carmheld arm_held 0 1p
 vtrigenable trig_enable 0 dc 0
 vmark mark 0 dc 0
 
@@ -59,6 +62,10 @@ rtrim0 trim0_src trim0_pin 1k
 rtrim1 trim1_src trim1_pin 1k
 rtrim2 trim2_src trim2_pin 1k
 rtrim3 trim3_src trim3_pin 1k
+ctrim0 trim0_pin 0 1p
+ctrim1 trim1_pin 0 1p
+ctrim2 trim2_pin 0 1p
+ctrim3 trim3_pin 0 1p
 vthcode0 thcode0 0 dc {bit(thcode,1)}
 vthcode1 thcode1 0 dc {bit(thcode,2)}
 vthcode2 thcode2 0 dc {bit(thcode,4)}
@@ -71,10 +78,14 @@ rth0 th0_src th0_pin 1k
 rth1 th1_src th1_pin 1k
 rth2 th2_src th2_pin 1k
 rth3 th3_src th3_pin 1k
+cth0 th0_pin 0 1p
+cth1 th1_pin 0 1p
+cth2 th2_pin 0 1p
+cth3 th3_pin 0 1p
 
 * SPAD, HV node and its restorer, closed from 5 ns after a gate to 5 ns before the next
-* While gate_enable is 0 the restorer stays closed, so that no level the bench sets on the anode
-* leaves the cathode off V_BD.
+* While gate_enable is 0 the restorer stays closed, so that no level that a bench sets on
+* the anode leaves the cathode off V_BD.
 vrestoretrain restore_train 0 pulse(1 0 {tgate-5n} 100p 100p 20n {period})
 brestore restore 0 v=1-(1-v(restore_train))*v(gate_enable)
 xhv gdrv cathode restore hv_node
@@ -83,13 +94,14 @@ xspad cathode anode trig spad amp={amp} cj={spad_cj}
 * triggers: trig1 and trig2 at fixed times, and one at mid-gate in every gate while trig_enable is 1
 vtrigfixed trig_fixed 0 pwl(0 0 {trig1} 0 {trig1+20p} 1 {trig1+100p} 1 {trig1+120p} 0 {trig2} 0 {trig2+20p} 1 {trig2+100p} 1 {trig2+120p} 0)
 vtrigtrain trig_train 0 pulse(0 1 {tgate+5n} 20p 20p 80p {period})
-
 btrig trig 0 v=v(trig_fixed)+v(trig_enable)*v(trig_train)
 
 * bench current into ANODE for the threshold search, in mA, mA/ns and ns
 * With ARM high the flag stays reset and MN stays on, so the current sets the sense
 * difference. It ramps at anode_slope from anode_from on.
-vanodecurrent anode_current 0 dc 0
+vanodecurrent anode_current_set 0 dc 0
+ranodecurrent anode_current_set anode_current 1k
+canodecurrent anode_current 0 1p
 vanodeslope anode_slope 0 dc 0
 vanodefrom anode_from 0 dc 0
 banode 0 anode i=1m*(v(anode_current)+v(anode_slope)*max(1e9*time-v(anode_from), 0))

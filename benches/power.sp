@@ -28,5 +28,6 @@ resume
 set wr_singlescale
 set wr_vecnames
 wrdata power.dat v(vdd_pad) v(vdd33_pad) i(vvdd) i(vvdd33) v(mark)
+echo "residue_mv = $&residue_mv"
 .endc
 .end

@@ -1,6 +1,7 @@
 * threshold code choice and dummy trim search of the pixel benches, in one transient
 
 * first gate of a search run, three slots after the threshold search starts at 250 ns
+* The last .param of a name wins, so this one holds for every deck that includes the search.
 .param tgate=400n
 
 .control
@@ -175,7 +176,12 @@ else
       quit 1
     end
     let threshold_diff = v(xafe.sense_r) - v(xafe.sense_d)
+    let threshold_level = -1
     meas tran threshold_level find threshold_diff when v(det)=$&threshold_half rise=1 from=$&search_now
+    if threshold_level < 0
+      echo "threshold: no DET edge found in the ramp of code $&threshold_ramp"
+      quit 1
+    end
     let threshold_trips[threshold_ramp] = threshold_level
     let threshold_found[threshold_ramp] = 1
     let threshold_level_mv = 1000 * threshold_level
@@ -302,7 +308,12 @@ else
     meas tran search_off find v(cathode) at=$&window_from
     meas tran search_on find v(cathode) at=$&edge_on
     let search_half = (search_off + search_on) / 2
+    let search_t50 = -1
     meas tran search_t50 when v(cathode)=$&search_half rise=1 from=$&window_from to=$&edge_on
+    if search_t50 < window_from
+      echo "trim: no opening edge found on the cathode at code $&trim_probe"
+      quit 1
+    end
     let trim_edges[trim_probe] = search_t50 - next_gate
     let next_gate = next_gate + period
 

@@ -131,6 +131,13 @@ def test_aval_refuses_a_missing_or_doubled_mark():
         measure.aval_figures(waves)
 
 
+def test_detection_bench_reads_its_own_file(tmp_path):
+    write(tmp_path / "detection.dat", aval_waves((1.2e-9, 0.9e-9, 0.75e-9)))
+    figures = measure.figures("detection", tmp_path)
+    assert figures["spread_ps"] == pytest.approx(450, abs=2)
+    assert figures["delay_150mv_ps"] == pytest.approx(900, abs=2)
+
+
 def test_detection_refuses_det_before_the_avalanche():
     waves = aval_waves((0.9e-9, 0.8e-9, 0.7e-9))
     waves["v(det)"] = waves["v(det)"] + pulse(waves["time"], slot(4) + 0.5e-9, slot(4) + 1e-9)
