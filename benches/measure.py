@@ -14,6 +14,7 @@ RECHARGED = 0.05
 FIRST_GATE = 250e-9  # tgate of benches/pixel.sp, the first gate slot
 PERIOD = 50e-9
 MARK_TOLERANCE = 0.25
+GATE_SWING = 1.0  # least cathode swing of a gate that opened
 GATE_WIDTH = 10e-9
 ARM_START, ARM_END = 20e-9, 30e-9  # after each gate's rise
 AMPLITUDES_MV = (100, 150, 200)
@@ -107,6 +108,14 @@ def one_marked_gate(waves, mark):
     return found[0]
 
 
+def check_opened(waves, opening_times):
+    """A marked slot must hold a gate, or a count of outputs in it would pass for nothing."""
+    time, cathode = wave(waves, "time"), wave(waves, "v(cathode)")
+    for opens in opening_times:
+        if value_at(time, cathode, opens + 3.5e-9) - value_at(time, cathode, opens - 0.5e-9) < GATE_SWING:
+            raise MeasureError(f"no gate opened at {opens * 1e9:.0f} ns")
+
+
 def transition_time(time, values, start, stop, low, high, rising):
     """20-80 % time of one edge between the settled levels low and high."""
     span = high - low
@@ -158,6 +167,7 @@ def detection(waves, opens):
     """Avalanche onset (the trigger's 50 % point) to DET and to the anode at 2.5 V, in seconds, for
     the avalanche in the gate that opens at opens. DET must not have risen earlier in that gate."""
     time = wave(waves, "time")
+    check_opened(waves, [opens])
     onset = first_crossing(time, wave(waves, "v(trig)"), 0.5, True, opens, opens + PERIOD)
     early = rises_between(waves, "v(det)", opens, onset)
     if early:
@@ -223,6 +233,7 @@ def falseout_figures(waves, opening_times, prefix=""):
         raise MeasureError("the run ends before the last gate's closing edge has settled")
     if value_at(time, wave(waves, "v(photon)"), opening_times[0] - 1e-9) > half:
         raise MeasureError("PHOTON is already high before the first gate measured")
+    check_opened(waves, opening_times)
     outputs = 0
     for opens in opening_times:
         for edge in (opens, opens + GATE_WIDTH):
@@ -248,6 +259,7 @@ def power_figures(waves, gates):
     opening_times = marked_gates(waves, 1)
     if len(opening_times) != gates or opening_times[-1] - opening_times[0] > (gates - 0.5) * PERIOD:
         raise MeasureError(f"{len(opening_times)} gates marked for the power, not {gates} in a row")
+    check_opened(waves, opening_times)
     start = opening_times[0]
     return {"total_mw": 1e3 * supply_power(waves, start, start + gates * PERIOD)}
 

@@ -3,7 +3,7 @@
 .control
 * code tripping nearest to 40 mV
 let threshold_rule = 0
-save v(vdd_pad) v(vdd33_pad) i(vvdd) i(vvdd33) v(mark)
+save v(vdd_pad) v(vdd33_pad) i(vvdd) i(vvdd33) v(mark) v(cathode)
 .endc
 .include trim_search.sp
 
@@ -27,7 +27,7 @@ stop when time > $&search_until
 resume
 set wr_singlescale
 set wr_vecnames
-wrdata power.dat v(vdd_pad) v(vdd33_pad) i(vvdd) i(vvdd33) v(mark)
+wrdata power.dat v(vdd_pad) v(vdd33_pad) i(vvdd) i(vvdd33) v(mark) v(cathode)
 echo "residue_mv = $&residue_mv"
 .endc
 .end

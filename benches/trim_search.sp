@@ -242,9 +242,14 @@ else
 end
 
 * gates on 10 ns before the next slot, while the restorer is still closed, and ARM high
-* ARM stays high through the trim gates, so that no residue sets the flag.
+* The next slot is at tgate or later, where the gate train has its first gate. ARM stays
+* high through the trim gates, so that no residue sets the flag.
 let search_now = time[length(time) - 1]
 let next_gate = first_gate + period * ceil((search_now + 20n - first_gate) / period)
+let search_train = @vgatetrain[pulse]
+if next_gate < search_train[2]
+  let next_gate = search_train[2]
+end
 alter varmheld dc = 1
 alter vmark dc = 0
 let trim_probe = trim_codes / 4

@@ -169,11 +169,19 @@ def test_edgearr_refuses_an_early_avalanche_off_its_time():
         measure.edgearr_figures(aval_waves((0.8e-9, 1.1e-9), early=slot(4) + 1.61e-9))
 
 
+def gated_cathode(time, opening_times):
+    cathode = np.full_like(time, 15.0)
+    for opens in opening_times:
+        cathode += ramp(time, opens + 0.3e-9, 0.6e-9, 0, 2.5) - ramp(time, opens + 10.3e-9, 0.6e-9, 0, 2.5)
+    return cathode
+
+
 def quiet_waves(stop=GATE + 66e-9, marked=None):
     time = timeline(stop, 4 * STEP)
+    marked = marked or {GATE: 1, GATE + measure.PERIOD: 1}
     return {"time": time, "v(det)": np.zeros_like(time), "v(photon)": np.zeros_like(time),
-            "v(cathode)": np.full_like(time, 15.0), "v(vdd_pad)": np.full_like(time, VDD),
-            "v(mark)": marks(time, marked or {GATE: 1, GATE + measure.PERIOD: 1})}
+            "v(cathode)": gated_cathode(time, marked), "v(vdd_pad)": np.full_like(time, VDD),
+            "v(mark)": marks(time, marked)}
 
 
 def test_falseout_counts_edge_pulses_and_photon():
@@ -194,6 +202,13 @@ def test_falseout_refuses_a_short_run():
         measure.falseout_figures(short, [GATE, GATE + measure.PERIOD])
 
 
+def test_falseout_refuses_a_marked_slot_without_a_gate():
+    waves = quiet_waves()
+    waves["v(cathode)"] = gated_cathode(waves["time"], [GATE])
+    with pytest.raises(measure.MeasureError, match="no gate opened"):
+        measure.falseout_figures(waves, measure.marked_gates(waves, 1))
+
+
 def test_falseout_refuses_photon_high_before_the_first_gate():
     waves = quiet_waves()
     waves["v(photon)"] = pulse(waves["time"], GATE - 20e-9, GATE + 20e-9)
@@ -202,10 +217,11 @@ def test_falseout_refuses_photon_high_before_the_first_gate():
 
 
 def power_waves(gates=10, first=3):
-    time = np.linspace(0, slot(first + gates) + 2e-9, 20001)
+    time = np.linspace(0, slot(first + gates) + 2e-9, 200001)
+    opening_times = [slot(first + number) for number in range(gates)]
     return {"time": time, "v(vdd_pad)": np.full_like(time, 1.2), "v(vdd33_pad)": np.full_like(time, 3.3),
             "i(vvdd)": np.full_like(time, -1e-3), "i(vvdd33)": np.full_like(time, -0.5e-3),
-            "v(mark)": marks(time, {slot(first + number): 1 for number in range(gates)})}
+            "v(mark)": marks(time, {opens: 1 for opens in opening_times}), "v(cathode)": gated_cathode(time, opening_times)}
 
 
 def test_supply_power_of_known_currents():
@@ -225,6 +241,13 @@ def test_supply_power_takes_only_the_marked_gates():
 def test_supply_power_refuses_a_wrong_count_of_gates():
     with pytest.raises(measure.MeasureError, match="not 10"):
         measure.power_figures(power_waves(gates=9), 10)
+
+
+def test_supply_power_refuses_a_marked_slot_without_a_gate():
+    waves = power_waves()
+    waves["v(cathode)"] = gated_cathode(waves["time"], [slot(3 + number) for number in range(9)])
+    with pytest.raises(measure.MeasureError, match="no gate opened"):
+        measure.power_figures(waves, 10)
 
 
 TOP_STEP = 10e-12

@@ -144,3 +144,64 @@ With MN and MP as ideal switches, the avalanche current charged the model's anod
 ## Noise shares from the per-device spectra
 
 ngspice's integrated per-device totals after .noise were implausible for the PSP devices (their sum was 1.55 mV against an output total of 0.8 mV). The jitter bench integrates the per-device spectra of the noise plot over its own band instead, and checks first that one rppd bar gives 4kTR.
+
+## Pixel benches powering up in every transient
+
+CI spent 314 CPU-minutes, most of it in the pixel benches, because every transient of a pixel bench started from zero supply and ran 250 ns before its one gate, and a bench ran six to nine of them (the trim bisection, the threshold ramps and the measuring transients). The operating point at full supply has failed on this circuit (see above), so the ramped power-up stays, but each pixel bench now powers up once and does the rest in the same transient. The control block stops the run with `stop when`, changes DC levels with `alter` between gates and resumes. Every edge comes from a source defined before the run, because a corner added by an alter gets no breakpoint. The shared search is benches/trim_search.sp on the harness benches/pixel.sp, both with `tran 1n`.
+
+| part of the run | what happens |
+|---|---|
+| 0 to 250 ns | supplies ramp over 20 ns, ARM high, no gate |
+| threshold, from 250 ns | ARM high, no gate. A bench current into ANODE holds SENSE_R - SENSE_D at 40.0 mV after one correction. Each threshold bit is kept or dropped on DET's level 8 ns after it is set, most significant first. The two codes either side of 40 mV then get their trip points on 0.4 mV/ns ramps, as before, and the bench's rule picks one. |
+| trim, from the first free slot (400 ns) | one gate a slot with ARM high and the chosen threshold code. Codes a quarter and three quarters up the range come first, then the code below the residue's zero on the line through the nearest codes either side, until two neighbours straddle the zero. The smaller peak of the two is kept. |
+| measuring gates | at the codes found, each slot marked on the node mark for benches/measure.py |
+
+The number of threshold bits is `threshold_bits` in pixel.sp's control block and THRESHOLD_BITS in benches/measure.py. The bit search covers every code, so no window has to start where 40 mV lies by design. A six-bit threshold needs the two extra pin lines in pixel.sp and top.sp and those two numbers.
+
+Two benches differ. edgearr places its early trigger before a second power-up, 10 ps ahead of the opening edge's 50 % point as the search measured it at the chosen code (the trigger's own half rise is 10 ps), and runs the early avalanche in the first gate and the mid-gate one in the next. The new detection bench, which carries detection_spread_mismatch, skips the trim search. A mid-gate avalanche comes 5 ns after the edge, when the residue has decayed, so the dummy keeps code 4, the code aval found at ss_cold. Its nominal run at ss_cold gave 1248.7, 907.2 and 784.0 ps at code 3 against 1245.3, 904.8 and 782.2 ps in aval at its searched code 4 (`signoff sim` at ss_cold, afe with the extracted core). The 2 to 3 ps include the different history of the two runs before their first measuring gate.
+
+### Failures met on the way
+
+- The held difference came out 0.09 mV off 40 mV. The bench current had lifted the cathode by 10 mV through the junction while the restorer was open, and the restorer's closing 15 ns after the slot pulled it back through the anode. The restorer now stays closed while gates are off.
+- With the threshold at its highest code during the trim gates and the chosen code set 75 ns before the first measuring gate, the 100 mV avalanche took 978.7 ps, against 972.9 ps with the chosen code set at the end of the threshold search (aval at tt). The comparator settles slowly after a code change, so the chosen code is now set once and kept, and ARM is held high through the trim gates instead, so that no residue sets the flag.
+- The pulse trains' breakpoints during the threshold search cost about 270 time points in a window without gates. A search run now opens its first gate at 400 ns.
+- `$&edge_level` in the control block read the node edge_level, not the vector of that name. No bench node shares a name with a control vector now.
+- An early trigger from two lossless lines on a copy of the cathode's edge was tried, so that the onset would follow the edge in one run. In a test deck the lines put no time point at the delayed corners and stepped over a 100 ps pulse, so edgearr uses a second power-up instead.
+- With `tran 2n` aval at tt stopped with "timestep too small" right after a trim code change at 575 ns. The benches stay at 1 ns, and every altered level now reaches the circuit through 1 ns of RC.
+- The opening edge's 50 % point moves by 3 to 4 ps a trim code (639.7 ps at code 5, 642.7 ps at code 6), so the early avalanche first came 1006.2 ps after it. The search now keeps the edge of the chosen code.
+
+### Figures before and after
+
+Before is commit 2499340 (`signoff sim` at tt in its own tree), after is this change, both on afe with the extracted core (priquench for function's second run). The runs on 2499340 marked loaded shared the machine with eight other simulations, and the reruns with two. The runs of this change shared it with one other simulation of this work and two to three of others, so CPU-seconds are comparable only roughly.
+
+| bench | figure | before | after |
+|---|---|---|---|
+| edge | rise_ps, fall_ps, swing_v | 320.60, 327.23, 2.4975 | 320.59, 327.16, 2.4975 |
+| aval | th_code, th_trip_mv, trim_code, residue_mv | 5, 44.054, 6, 4.21 | 5, 44.023, 6, 4.2077 |
+| aval | delay 100, 150, 200 mV (ps) | 969.07, 735.49, 639.60 | 972.86, 736.42, 639.94 |
+| aval | quench 100, 150, 200 mV (ps) | 1718.1, 1468.1, 1368.0 | 1722.5, 1469.5, 1367.8 |
+| aval | spread_ps | 329.47 | 332.92 |
+| falseout | th_code, th_trip_mv, trim_code, residue_mv, outputs | 4, 34.062, 6, 4.2072, 0 | 4, 34.077, 6, 4.2086, 0 |
+| edgearr | delay_mid_ps, delay_early_ps, delta_ps | 735.49, 738.16, 2.67 | 736.23, 738.56, 2.33 |
+| edgearr | onset after the edge's 50 % point | 1010 ps (by construction) | 999.2 ps |
+| spread | trim codes (+12 %, -12 %), residues (mV), outputs | 9, 3, 3.8508, 5.121, 0 | 9, 3, 3.8506, 5.1234, 0 |
+| power | total_mw | 2.5879 | 2.5876 |
+| function | ok, late_lead_ps, gate_delay_ps, arm_delay_ps, lv_max_v | 1, 614.4, 265.85, 63.886, 1.3006 | 1, 615.86, 264.10, 63.728, 1.3008 |
+| model | delta_ps, afe_delay_150mv_ps | 10.167, 735.49 | 11.096, 736.42 |
+
+| bench | CPU-seconds before | CPU-seconds after |
+|---|---|---|
+| edge | 57.1 | 16.3 |
+| aval | 522.0 (loaded), 498.7 (rerun) | 105.8, 123.0 |
+| falseout | 423.0 (loaded), 388.1 (rerun) | 76.2, 95.5 |
+| edgearr | 457.9 (loaded) | 121.1 |
+| spread | 767.2 (loaded) | 186.4 |
+| power | 528.7 (loaded) | 190.6 |
+| function | 642.8 (loaded) | 330.2 |
+| model | 494.8 (loaded) | 181.9 |
+
+The 100 mV delay of aval is 3.8 ps longer and its spread 3.5 ps wider. Most of it is the gate's place in the run: with the amplitudes in the order 200, 150, 100 mV the 100 mV avalanche took 972.9 ps in the third gate and the 200 mV one 641.5 ps in the first. function's second run now also uses `tran 1n`, which moved gate_delay_ps by 1.5 ps and left every check and lv figure as it was.
+
+The aim of about 60 CPU-seconds a pixel bench is met by edge only. A time point of the pixel takes about 4.4 Newton iterations of about 5.4 ms, 82 % of it in the device models (ngspice's statistics on aval at tt), and KLU was slower than the default solver. A power-up costs about 430 time points, the threshold search about 520, a trim gate about 450 (about 100 of them for the code change), and a gate with an avalanche, its quench and ARM's recharge about 680. aval has 4653 time points, of which four trim gates and three measuring gates are about 80 %.
+
+With the dummy's quench cell on SENSE_R (tests/faults/dummy_on_real_sense.patch) the search still ends, at trim code 15 with 229.5 mV of residue, and falseout counts 4 outputs at tt, as function_typical fails at tt (ok = 0). falseout's row runs at four corners and would cost more than function at tt, so the fault stays on function_typical.
