@@ -112,7 +112,8 @@ def check_opened(waves, opening_times):
     """A marked slot must hold a gate, or a count of outputs in it would pass for nothing."""
     time, cathode = wave(waves, "time"), wave(waves, "v(cathode)")
     for opens in opening_times:
-        if value_at(time, cathode, opens + 3.5e-9) - value_at(time, cathode, opens - 0.5e-9) < GATE_SWING:
+        rise = np.max(window(time, cathode, opens, opens + 3.5e-9)) - value_at(time, cathode, opens - 0.5e-9)
+        if rise < GATE_SWING:
             raise MeasureError(f"no gate opened at {opens * 1e9:.0f} ns")
 
 

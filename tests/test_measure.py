@@ -164,6 +164,14 @@ def test_edgearr_delta_is_absolute_in_both_orders(later):
     assert figures["early_after_edge_ps"] == pytest.approx(1000, abs=1)
 
 
+def test_edgearr_takes_a_gate_whose_cathode_droops_before_3_5_ns():
+    waves = aval_waves((0.8e-9, 1.1e-9), early=slot(4) + 1.6e-9)
+    time = waves["time"]
+    waves["v(cathode)"] = waves["v(cathode)"] - ramp(time, slot(4) + 1.7e-9, 1e-9, 0, 2.0) + \
+        ramp(time, slot(4) + 9e-9, 1e-9, 0, 2.0)
+    assert measure.edgearr_figures(waves)["delta_ps"] == pytest.approx(300, abs=2)
+
+
 def test_edgearr_refuses_an_early_avalanche_off_its_time():
     with pytest.raises(measure.MeasureError, match="50 % point"):
         measure.edgearr_figures(aval_waves((0.8e-9, 1.1e-9), early=slot(4) + 1.61e-9))

@@ -169,6 +169,7 @@ Two benches differ. edgearr places its early trigger before a second power-up, 1
 - An early trigger from two lossless lines on a copy of the cathode's edge was tried, so that the onset would follow the edge in one run. In a test deck the lines put no time point at the delayed corners and stepped over a 100 ps pulse, so edgearr uses a second power-up instead.
 - With `tran 2n` aval at tt stopped with "timestep too small" right after a trim code change at 575 ns. The benches stay at 1 ns, and every altered level now reaches the circuit through 1 ns of RC.
 - The opening edge's 50 % point moves by 3 to 4 ps a trim code (639.7 ps at code 5, 642.7 ps at code 6), so the early avalanche first came 1006.2 ps after it. The search now keeps the edge of the chosen code.
+- In the first mismatch run of the detection bench at ss_cold, five of the first fourteen samples ended their threshold search before 330 ns and took 350 ns as their first gate, where the gate train has no gate yet, so measure.py found no trigger there. The first gate after the threshold search is now never before the train's first gate (read from the gate source), and measure.py fails any marked slot whose cathode does not swing by 1 V.
 
 ### Figures before and after
 
@@ -203,5 +204,7 @@ Before is commit 2499340 (`signoff sim` at tt in its own tree), after is this ch
 The 100 mV delay of aval is 3.8 ps longer and its spread 3.5 ps wider. Most of it is the gate's place in the run: with the amplitudes in the order 200, 150, 100 mV the 100 mV avalanche took 972.9 ps in the third gate and the 200 mV one 641.5 ps in the first. function's second run now also uses `tran 1n`, which moved gate_delay_ps by 1.5 ps and left every check and lv figure as it was.
 
 The aim of about 60 CPU-seconds a pixel bench is met by edge only. A time point of the pixel takes about 4.4 Newton iterations of about 5.4 ms, 82 % of it in the device models (ngspice's statistics on aval at tt), and KLU was slower than the default solver. A power-up costs about 430 time points, the threshold search about 520, a trim gate about 450 (about 100 of them for the code change), and a gate with an avalanche, its quench and ARM's recharge about 680. aval has 4653 time points, of which four trim gates and three measuring gates are about 80 %.
+
+The new row detection_spread_mismatch ran over its 30 samples at ss_cold (`signoff sim signoff/priquench.toml detection --corner ss_cold -j 3`, 3487 CPU-seconds, 116 a sample). The spread was 333.3 to 587.9 ps and five samples exceeded 500 ps (519.6, 536.2, 539.2, 571.4 and 587.9 ps). The chosen codes (5 to 8) tripped at 40.3 to 48.1 mV, and the spread followed the trip point at about 30 ps per mV, from 333.3 ps at 40.3 mV to 587.9 ps at 48.1 mV. The row fails until the threshold step is finer, as release 4 plans.
 
 With the dummy's quench cell on SENSE_R (tests/faults/dummy_on_real_sense.patch) the search still ends, at trim code 15 with 229.5 mV of residue, and falseout counts 4 outputs at tt, as function_typical fails at tt (ok = 0). falseout's row runs at four corners and would cost more than function at tt, so the fault stays on function_typical.
