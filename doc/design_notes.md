@@ -205,6 +205,14 @@ The 100 mV delay of aval is 3.8 ps longer and its spread 3.5 ps wider. Most of i
 
 The aim of about 60 CPU-seconds a pixel bench is met by edge only. A time point of the pixel takes about 4.4 Newton iterations of about 5.4 ms, 82 % of it in the device models (ngspice's statistics on aval at tt), and KLU was slower than the default solver. A power-up costs about 430 time points, the threshold search about 520, a trim gate about 450 (about 100 of them for the code change), and a gate with an avalanche, its quench and ARM's recharge about 680. aval has 4653 time points, of which four trim gates and three measuring gates are about 80 %.
 
+At ss_hot the 100 mV delay came out longer than on 2499340: 1330.3 ps against 1311.5 ps (aval, `signoff sim` at ss_hot on both trees), with 1005.7 and 871.8 ps against 995.7 and 866.6 ps, and a spread of 458.5 ps against 444.9 ps. Static runs of pixel.sp at the same codes (trim 3, threshold 4, 100 mV) separate two causes. With the gate at 650 ns instead of 250 ns the delay grows by 32 ps at `tran 100p` (1343.6 against 1311.5 ps), so something in the pixel is still settling at 250 ns at ss_hot. A search run measures after 600 ns, where it has settled (the same delay at 600 and 700 ns). At tt the same move costs 2.3 ps. The maximum step also moves the delay at ss_hot, and does not converge within the steps tried:
+
+| maximum step | 1 ns | 500 ps | 200 ps | 150 ps | 100 ps | 50 ps |
+|---|---|---|---|---|---|---|
+| 100 mV delay, ss_hot, gate at 650 ns | 1330.3 ps | 1330.3 ps | 1330.6 ps | 1334.3 ps | 1343.6 ps | 1356.1 ps |
+
+The sense node's rise is the same at every step (10, 30 and 50 mV at 28.9, 62.6 and 111.0 ps after the onset), so the difference lies in the comparator. At tt the two steps differ by 1.5 ps (972.9 and 971.4 ps at 650 ns). The benches keep `tran 1n`, and the figures at ss_hot carry this uncertainty of at least 26 ps on the 100 mV delay.
+
 The new row detection_spread_mismatch ran over its 30 samples at ss_cold (`signoff sim signoff/priquench.toml detection --corner ss_cold -j 3`, 3487 CPU-seconds, 116 a sample). The spread was 333.3 to 587.9 ps and five samples exceeded 500 ps (519.6, 536.2, 539.2, 571.4 and 587.9 ps). The chosen codes (5 to 8) tripped at 40.3 to 48.1 mV, and the spread followed the trip point at about 30 ps per mV, from 333.3 ps at 40.3 mV to 587.9 ps at 48.1 mV. The row fails until the threshold step is finer, as release 4 plans.
 
 With the dummy's quench cell on SENSE_R (tests/faults/dummy_on_real_sense.patch) the search still ends, at trim code 15 with 229.5 mV of residue, and falseout counts 4 outputs at tt, as function_typical fails at tt (ok = 0). falseout's row runs at four corners and would cost more than function at tt, so the fault stays on function_typical.
