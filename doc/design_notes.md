@@ -193,11 +193,11 @@ Before is commit 2499340 (`signoff sim` at tt in its own tree), after is this ch
 | bench | CPU-seconds before | CPU-seconds after |
 |---|---|---|
 | edge | 57.1 | 16.3 |
-| aval | 522.0 (loaded), 498.7 (rerun) | 105.8, 123.0 |
+| aval | 522.0 (loaded), 498.7 (rerun) | 105.8, 123.0, 121.2 |
 | falseout | 423.0 (loaded), 388.1 (rerun) | 76.2, 95.5 |
 | edgearr | 457.9 (loaded) | 121.1 |
 | spread | 767.2 (loaded) | 186.4 |
-| power | 528.7 (loaded) | 190.6 |
+| power | 528.7 (loaded) | 190.6, 167.1 |
 | function | 642.8 (loaded) | 330.2 |
 | model | 494.8 (loaded) | 181.9 |
 
