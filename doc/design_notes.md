@@ -158,7 +158,7 @@ CI spent 314 CPU-minutes, most of it in the pixel benches, because every transie
 
 The number of threshold bits is `threshold_bits` in pixel.sp's control block and THRESHOLD_BITS in benches/measure.py. The bit search covers every code, so no window has to start where 40 mV lies by design. A six-bit threshold needs the two extra pin lines in pixel.sp and top.sp and those two numbers.
 
-Two benches differ. edgearr places its early trigger before a second power-up, 10 ps ahead of the opening edge's 50 % point as the search measured it at the chosen code (the trigger's own half rise is 10 ps), and runs the early avalanche in the first gate and the mid-gate one in the next. The new detection bench, which carries detection_spread_mismatch, skips the trim search. A mid-gate avalanche comes 5 ns after the edge, when the residue has decayed, so the dummy keeps code 4, the code aval found at ss_cold. Its nominal run at ss_cold gave 1248.7, 907.2 and 784.0 ps at code 3 against 1245.3, 904.8 and 782.2 ps in aval at its searched code 4 (`signoff sim` at ss_cold, afe with the extracted core). The 2 to 3 ps include the different history of the two runs before their first measuring gate.
+Two benches differ. edgearr places its early trigger before a second power-up, 10 ps ahead of the opening edge's 50 % point as the search measured it at the chosen code (the trigger's own half rise is 10 ps), and runs the early avalanche in the first gate and the mid-gate one in the next. The new detection bench, which carries detection_spread_mismatch, skips the trim search. A mid-gate avalanche comes 5 ns after the edge, when the residue has decayed, so the dummy keeps code 4, the code aval found at ss_cold. Its nominal run at ss_cold gave 1248.7, 907.2 and 784.0 ps at code 3 (a spread of 464.8 ps) against 1245.3, 904.8 and 782.2 ps in aval at its searched code 4 (463.2 ps), both with `signoff sim` at ss_cold on afe with the extracted core. A static run at code 4 gave 1244.8 ps with the gate at 400 ns and 1244.9 ps at 650 ns, so the pixel has settled at ss_cold by the detection bench's first gate, and the 3 to 4 ps of the 100 mV delay come from the code. The spread moves by 1.6 ps between the two codes, since every amplitude moves alike.
 
 ### Failures met on the way
 
@@ -201,7 +201,7 @@ Before is commit 2499340 (`signoff sim` at tt in its own tree), after is this ch
 | function | 642.8 (loaded) | 330.2 |
 | model | 494.8 (loaded) | 181.9 |
 
-The 100 mV delay of aval is 3.8 ps longer and its spread 3.5 ps wider. Most of it is the gate's place in the run: with the amplitudes in the order 200, 150, 100 mV the 100 mV avalanche took 972.9 ps in the third gate and the 200 mV one 641.5 ps in the first. function's second run now also uses `tran 1n`, which moved gate_delay_ps by 1.5 ps and left every check and lv figure as it was.
+The 100 mV delay of aval is 3.8 ps longer and its spread 3.5 ps wider. A static run with the gate at 650 ns gave 971.4 ps at `tran 100p` and 972.9 ps at `tran 1n`, so 2.3 ps come from measuring after the search rather than at 250 ns, and 1.5 ps from the step. function's second run now also uses `tran 1n`, which moved gate_delay_ps by 1.5 ps and left every check and lv figure as it was.
 
 The aim of about 60 CPU-seconds a pixel bench is met by edge only. A time point of the pixel takes about 4.4 Newton iterations of about 5.4 ms, 82 % of it in the device models (ngspice's statistics on aval at tt), and KLU was slower than the default solver. A power-up costs about 430 time points, the threshold search about 520, a trim gate about 450 (about 100 of them for the code change), and a gate with an avalanche, its quench and ARM's recharge about 680. aval has 4653 time points, of which four trim gates and three measuring gates are about 80 %.
 
