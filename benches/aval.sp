@@ -3,6 +3,13 @@
 .control
 * lowest code tripping at 40 mV or more
 let threshold_rule = 1
+
+* avalanches on the time-step grid, in fixed slots after the search
+let measure_slot = 800n
+set measure_fixed
+alterparam grid_from = $&measure_slot
+alterparam trig_from = $&measure_slot
+reset
 save v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(xafe.sense_d) v(vdd_pad) v(mark)
 .endc
 .include trim_search.sp

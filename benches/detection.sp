@@ -4,6 +4,13 @@
 * lowest code tripping at 40 mV or more, as in aval
 let threshold_rule = 1
 
+* avalanches on the time-step grid, in fixed slots after the search
+let measure_slot = 450n
+set measure_fixed
+alterparam grid_from = $&measure_slot
+alterparam trig_from = $&measure_slot
+reset
+
 * A mid-gate avalanche comes long after the opening edge's residue has decayed, so its
 * delay hardly depends on the trim code (3 to 4 ps a code at 100 mV, 1.6 ps on the spread,
 * at ss_cold), and the dummy keeps the code that aval's search finds at ss_cold instead of

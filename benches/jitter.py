@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from model.decks import BenchError, check_extracted, check_no_schematic_core, simulate, write_deck  # noqa: E402
+from model.decks import THRESHOLD_BITS, BenchError, check_extracted, check_no_schematic_core, simulate, write_deck  # noqa: E402
 from model.waves import BlockError, crossing, read_waves, wave  # noqa: E402
 
 # per-device output noise in ngspice's noise1 plot, for an rppd bar X of the core
@@ -20,7 +20,6 @@ DEVICE_NOISE = "onoise_n.xcore.{}.nr1"
 BOLTZMANN = 1.380649e-23
 BAND_HZ = (1e6, 1e11)  # sweep; the band runs from its start to the comparator's edge
 POINTS_PER_DECADE = 20
-CANDIDATE_CODES = (8, 24)  # 40 mV lies near code 12 at ss_hot and 18 at ss_cold
 THRESHOLD_V = 0.040
 FIRST_GATE_S = 250e-9  # tgate of benches/pixel.sp
 SLOPE_SPAN_S = 5e-12
@@ -55,11 +54,13 @@ def trip_points(text):
 
 
 def chosen_code(trips, target=THRESHOLD_V):
-    """The lowest code that trips at the target or above, as aval chooses."""
-    if trips[min(trips)][1] >= target:
-        raise BenchError(f"the lowest candidate code already trips at {1e3 * target:.0f} mV or more")
+    """The lowest code that trips at the target or above, as aval chooses. The code below it
+    must have been measured too, tripping under the target."""
     for code in sorted(trips):
         if trips[code][1] >= target:
+            if code - 1 not in trips or trips[code - 1][1] >= target:
+                raise BenchError(f"code {code} trips at {1e3 * target:.0f} mV or more, and code {code - 1} was not "
+                                 "measured under it")
             return code
     raise BenchError(f"no candidate code trips at {1e3 * target:.0f} mV or more")
 
@@ -145,8 +146,7 @@ def main():
         raise BenchError(f"rppd's noise in .noise is {ratio:.3g} times 4kTR")
 
     # trip points of the candidate codes, then the code aval would pick
-    deck = write_deck(ROOT, "jitter_trip.sp", folder, {**common, "FIRST_CODE": CANDIDATE_CODES[0],
-                                                       "LAST_CODE": CANDIDATE_CODES[1]})
+    deck = write_deck(ROOT, "jitter_trip.sp", folder, {**common, "BITS": THRESHOLD_BITS, "TARGET": THRESHOLD_V})
     check_no_schematic_core(ROOT, deck, skip)
     simulate(deck)
     trips = trip_points(deck.with_suffix(".log").read_text())

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.decks import THRESHOLD_BITS  # noqa: E402
+from model.decks import THRESHOLD_BITS, TRIM_BITS  # noqa: E402
 
 BREAKDOWN = 15.0  # V_BD of benches/spad.sp
 RESTORE_TOLERANCE = 0.02
@@ -21,8 +21,6 @@ GATE_SWING = 1.0  # least cathode swing of a gate that opened
 GATE_WIDTH = 10e-9
 ARM_START, ARM_END = 20e-9, 30e-9  # after each gate's rise
 AMPLITUDES_MV = (100, 150, 200)
-THRESHOLD_BITS = 4  # TH0 up, as the threshold_bits of benches/pixel.sp
-TRIM_BITS = 4
 EARLY_AFTER_EDGE = 1e-9  # edgearr's onset after the opening edge's 50 % point
 EARLY_TOLERANCE = 5e-12
 
@@ -429,7 +427,7 @@ def buffer_devices(name, cell, pin, output):
 def lv_devices(top="xtop"):
     afe = f"{top}.xafe"
     gate, arm, q = f"v({top}.gate)", f"v({top}.arm)", f"v({afe}.q)"
-    shifters = {"xgateshift": gate, **{f"xtrimshift{bit}": f"v(trim{bit}_pin)" for bit in range(4)}, "xquenchshift": q}
+    shifters = {"xgateshift": gate, **{f"xtrimshift{bit}": f"v(trim{bit}_pin)" for bit in range(TRIM_BITS)}, "xquenchshift": q}
     thresholds = [f"v(th{bit}_pin)" for bit in range(THRESHOLD_BITS)]
     outr, outd, nb, pb12 = (f"v({afe}.{net})" for net in ("xcore.outr", "xcore.outd", "nb", "pb12"))
     return {

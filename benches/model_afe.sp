@@ -5,6 +5,13 @@
 .control
 * lowest code tripping at 40 mV or more
 let threshold_rule = 1
+
+* the avalanche on the time-step grid, in a fixed slot after the search
+let measure_slot = 800n
+set measure_fixed
+alterparam grid_from = $&measure_slot
+alterparam trig_from = $&measure_slot
+reset
 save v(cathode) v(anode) v(det) v(trig) v(xafe.sense_r) v(xafe.sense_d) v(vdd_pad) v(xafe.xcore.outr) v(xafe.xcore.outd) v(xafe.xcore.xout_z)
 .endc
 .include @ROOT@/benches/trim_search.sp

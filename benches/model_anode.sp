@@ -27,7 +27,7 @@ vtrig trig 0 0
 xspad cathode anode trig spad
 
 * core and its bias, so that comp_in loads the sense nodes as in afe, dummy trimmed to the pixel bench's code
-xcore gdrv danode sense_r sense_d t0 t0b t1 t1b t2 t2b t3 t3b 0 0 0 0 core_det pb33 nb pb12 vdd vdd33 0 core
+xcore gdrv danode sense_r sense_d t0 t0b t1 t1b t2 t2b t3 t3b 0 0 0 0 0 0 core_det pb33 nb pb12 vdd vdd33 0 core
 xcoreload core_det_next core_det vdd 0 sg13g2_buf_1
 xbias pb33 nb pb12 vdd vdd33 0 bias
 vt0 t0_src 0 {vdd33*bit(trimcode,1)}

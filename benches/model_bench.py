@@ -94,7 +94,7 @@ def sensitivity(folder, common, smallest_mv, trim_code, threshold_code, skip):
         name = f"model_sense_{side}"
         deck = write_deck(ROOT, "model_sense.sp", folder, {
             **common, "AMP": f"{amplitude * 1e-3:.6g}", "TRIMCODE": trim_code, "THCODE": threshold_code,
-            "TRIGGER": f"{AFE_FIRST_GATE_S + MID_GATE_S:.6g}",
+            "TRIGGER": f"{AFE_FIRST_GATE_S + MID_GATE_S:.6g}", "GATE": f"{AFE_FIRST_GATE_S:.6g}",
             "STOP": f"{AFE_FIRST_GATE_S + GATE_WIDTH_S + SENSE_STOP_S:.6g}", "NAME": name}, f"{name}.sp")
         check_no_schematic_core(ROOT, deck, skip)
         simulate(deck)

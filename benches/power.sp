@@ -3,6 +3,12 @@
 .control
 * code tripping nearest to 40 mV
 let threshold_rule = 0
+
+* the ten gates in fixed slots after the search, the trigger train from the first
+let measure_slot = 800n
+set measure_fixed
+alterparam trig_from = $&measure_slot
+reset
 save v(vdd_pad) v(vdd33_pad) i(vvdd) i(vvdd33) v(mark) v(cathode)
 .endc
 .include trim_search.sp

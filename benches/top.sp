@@ -53,6 +53,10 @@ vth2 th2_src 0 pwl(0 0 {ramp} {vdd*bit(thcode,4)})
 rth2 th2_src th2_pin 1k
 vth3 th3_src 0 pwl(0 0 {ramp} {vdd*bit(thcode,8)})
 rth3 th3_src th3_pin 1k
+vth4 th4_src 0 pwl(0 0 {ramp} {vdd*bit(thcode,16)})
+rth4 th4_src th4_pin 1k
+vth5 th5_src 0 pwl(0 0 {ramp} {vdd*bit(thcode,32)})
+rth5 th5_src th5_pin 1k
 
 * SPAD, HV node and its restorer, closed from 5 ns after a gate to 5 ns before the next
 vrestore restore 0 pulse(1 0 {tgate-5n} 100p 100p 20n {period})
@@ -61,7 +65,7 @@ xspad cathode anode trig spad amp={amp} cj={spad_cj}
 vtrig trig 0 pwl(0 0 {trig1} 0 {trig1+20p} 1 {trig1+100p} 1 {trig1+120p} 0 {trig2} 0 {trig2+20p} 1 {trig2+100p} 1 {trig2+120p} 0)
 
 xtop gate_in clk rst_n holdoff0 holdoff1 holdoff2 holdoff3 trim0_pin trim1_pin trim2_pin trim3_pin
-+ th0_pin th1_pin th2_pin th3_pin gdrv anode det photon vdd vdd33 0 priquench
++ th0_pin th1_pin th2_pin th3_pin th4_pin th5_pin gdrv anode det photon vdd vdd33 0 priquench
 
 * next stages
 xdetload det_next det vdd 0 sg13g2_buf_1

@@ -99,7 +99,8 @@ else
   end
   let threshold_error_mv = 1000 * threshold_error
   echo "threshold_error_mv = $&threshold_error_mv"
-  if threshold_error > 0.05m
+  * reltol 1e-3 leaves up to about 0.05 mV on the held difference
+  if threshold_error > 0.2m
     echo "threshold: the bench current holds the sense difference $&threshold_error_mv mV off 40 mV"
     quit 1
   end
@@ -443,4 +444,25 @@ echo "trim_code = $&trim_code"
 * ARM falls at the end of the last trim gate's own ARM pulse; with a fixed code it falls now,
 * 10 ns before the first gate
 alter varmheld dc = 0
+
+* measuring gates from a fixed slot
+* A bench that times an avalanche sets measure_slot before its first include, and grid_from
+* to the same time, so that its gates fall on the time-step grid. The gates stay off from
+* the end of the search to that slot.
+if $?measure_fixed
+  if next_gate > measure_slot
+    let measure_slot_ns = 1e9 * measure_slot
+    echo "search: the search ran past the measuring slot at $&measure_slot_ns ns"
+    quit 1
+  end
+  if next_gate < measure_slot
+    alter vgateenable dc = 0
+    let search_until = measure_slot - 10n
+    delete all
+    stop when time > $&search_until
+    resume
+    alter vgateenable dc = 1
+    let next_gate = measure_slot
+  end
+end
 .endc

@@ -40,6 +40,8 @@ def test_code_choice_is_the_lowest_at_40_mv_or_more():
     with pytest.raises(BenchError):
         jitter.chosen_code(jitter.trip_points("trip code 4 source 40 sense 0.041\ntrip code 5 source 50 sense 0.052\n"))
     with pytest.raises(BenchError):
+        jitter.chosen_code(jitter.trip_points("trip code 3 source 30 sense 0.031\ntrip code 5 source 50 sense 0.052\n"))
+    with pytest.raises(BenchError):
         jitter.trip_points("trip code 3 source -1 sense -1\n")
     with pytest.raises(BenchError):
         jitter.trip_points("nothing here\n")

@@ -396,6 +396,7 @@ def test_function_codes_must_all_be_read():
 def test_function_codes_follow_the_number_of_threshold_bits(monkeypatch):
     import function
     output = "th_code = 40\nth_trip_mv = 40.3\ntrim_code = 6\nresidue_mv = 4.2\nedge_delay_ps = 643.9\n"
+    monkeypatch.setattr(measure, "THRESHOLD_BITS", 4)
     with pytest.raises(function.BenchError, match="4-bit"):
         function.read_codes(output)
     monkeypatch.setattr(measure, "THRESHOLD_BITS", 6)
