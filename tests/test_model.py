@@ -561,7 +561,7 @@ def test_codes_must_be_whole_and_fit_their_bits():
 
 def test_sensitivity_deck_fills_every_token(tmp_path):
     tokens = {"HEADER": "h.spice", "NETLIST": "n.spice", "ROOT": ROOT, "AMP": "0.085", "TRIMCODE": 6, "THCODE": 5,
-              "TRIGGER": "2.55e-07", "STOP": "2.605e-07", "NAME": "model_sense_above"}
+              "TRIGGER": "2.55e-07", "GATE": "2.5e-07", "STOP": "2.605e-07", "NAME": "model_sense_above"}
     deck = decks.write_deck(ROOT, "model_sense.sp", tmp_path, tokens, "model_sense_above.sp")
     text = deck.read_text()
     assert deck.name == "model_sense_above.sp" and "alterparam amp = 0.085" in text and "wrdata model_sense_above.dat" in text
