@@ -34,11 +34,13 @@ rgrid grid 0 1k
 * supplies through their pads, ramped from zero
 * The operating point is taken with every supply at zero, where it is unique, and the
 * front end then powers up in the transient. Its self-biased and latching blocks made
-* the operating point at full supply fail at some corners.
-vvdd vdd_pad 0 pwl(0 0 {ramp} {vdd})
+* the operating point at full supply fail at some corners. The ramps round off over their
+* last 10 % and 10 ns, because a sharp corner at full supply stopped one mismatch sample at
+* ss_cold with timestep too small at reltol 1e-3.
+vvdd vdd_pad 0 pwl(0 0 {0.8*ramp} {0.9*vdd} {ramp} {0.98*vdd} {1.5*ramp} {vdd})
 rvdd vdd_pad vdd 0.5
 cvdd vdd 0 50p
-vvdd33 vdd33_pad 0 pwl(0 0 {ramp} {vdd33})
+vvdd33 vdd33_pad 0 pwl(0 0 {0.8*ramp} {0.9*vdd33} {ramp} {0.98*vdd33} {1.5*ramp} {vdd33})
 rvdd33 vdd33_pad vdd33 0.5
 cvdd33 vdd33 0 50p
 
@@ -57,7 +59,7 @@ vmark mark 0 dc 0
 vgatetrain gate_train 0 pulse(0 {vdd} {tgate} 100p 100p {10n-100p} {period})
 bgate gate_src 0 v=v(gate_train)*v(gate_enable)
 xgatedrv gate gate_src vdd 0 sg13g2_buf_2
-varmpowerup arm_powerup 0 pwl(0 0 {ramp} {vdd} {tgate-5n} {vdd} {tgate-5n+100p} 0)
+varmpowerup arm_powerup 0 pwl(0 0 {0.8*ramp} {0.9*vdd} {ramp} {0.98*vdd} {1.5*ramp} {vdd} {tgate-5n} {vdd} {tgate-5n+100p} 0)
 barmstart arm_start 0 v=max(v(arm_powerup), v(vdd_pad)*v(arm_held))
 varmcycle arm_cycle 0 pulse(0 {vdd} {tgate+20n} 100p 100p {10n-100p} {period})
 xarmdrv arm arm_start arm_cycle vdd 0 sg13g2_or2_1

@@ -36,27 +36,27 @@ rholdoff1 holdoff1 0 1k
 rholdoff2 holdoff2 0 1k
 rholdoff3 holdoff3 0 1k
 
-* static codes through 1 kOhm
+* static codes from kit buffers on the chip's VDD, as from the configuration register
 vtrim0 trim0_src 0 pwl(0 0 {ramp} {vdd*bit(trimcode,1)})
-rtrim0 trim0_src trim0_pin 1k
+xtrim0drv trim0_pin trim0_src vdd 0 sg13g2_buf_1
 vtrim1 trim1_src 0 pwl(0 0 {ramp} {vdd*bit(trimcode,2)})
-rtrim1 trim1_src trim1_pin 1k
+xtrim1drv trim1_pin trim1_src vdd 0 sg13g2_buf_1
 vtrim2 trim2_src 0 pwl(0 0 {ramp} {vdd*bit(trimcode,4)})
-rtrim2 trim2_src trim2_pin 1k
+xtrim2drv trim2_pin trim2_src vdd 0 sg13g2_buf_1
 vtrim3 trim3_src 0 pwl(0 0 {ramp} {vdd*bit(trimcode,8)})
-rtrim3 trim3_src trim3_pin 1k
+xtrim3drv trim3_pin trim3_src vdd 0 sg13g2_buf_1
 vth0 th0_src 0 pwl(0 0 {ramp} {vdd*bit(thcode,1)})
-rth0 th0_src th0_pin 1k
+xth0drv th0_pin th0_src vdd 0 sg13g2_buf_1
 vth1 th1_src 0 pwl(0 0 {ramp} {vdd*bit(thcode,2)})
-rth1 th1_src th1_pin 1k
+xth1drv th1_pin th1_src vdd 0 sg13g2_buf_1
 vth2 th2_src 0 pwl(0 0 {ramp} {vdd*bit(thcode,4)})
-rth2 th2_src th2_pin 1k
+xth2drv th2_pin th2_src vdd 0 sg13g2_buf_1
 vth3 th3_src 0 pwl(0 0 {ramp} {vdd*bit(thcode,8)})
-rth3 th3_src th3_pin 1k
+xth3drv th3_pin th3_src vdd 0 sg13g2_buf_1
 vth4 th4_src 0 pwl(0 0 {ramp} {vdd*bit(thcode,16)})
-rth4 th4_src th4_pin 1k
+xth4drv th4_pin th4_src vdd 0 sg13g2_buf_1
 vth5 th5_src 0 pwl(0 0 {ramp} {vdd*bit(thcode,32)})
-rth5 th5_src th5_pin 1k
+xth5drv th5_pin th5_src vdd 0 sg13g2_buf_1
 
 * SPAD, HV node and its restorer, closed from 5 ns after a gate to 5 ns before the next
 vrestore restore 0 pulse(1 0 {tgate-5n} 100p 100p 20n {period})

@@ -106,13 +106,15 @@ else
   end
 
   * trip points on slow ramps
-  * A code that tripped at 40 mV ramps from 1.25 steps below 40 mV (a step estimated as
-  * 40 mV over that code), and one that did not from 1 mV below. Every ramp may run to 1.25
+  * A code that tripped at 40 mV ramps from 2.5 steps below 40 mV (a step estimated as
+  * 40 mV over that code), and one that did not from 1 mV below. Every ramp may run to 2.5
   * steps above. Where DET is still high once a ramp's start has settled, the start moves one
-  * span lower, twice at most.
-  let threshold_span = 1.25 * threshold_target
+  * span lower, twice at most. The estimate runs high by the threshold's pedestal, and a
+  * step at a carry into a higher bit can be twice the mean over mismatch, so the span is
+  * kept wide.
+  let threshold_span = 2.5 * threshold_target
   if threshold_code > 1
-    let threshold_span = 1.25 * threshold_target / threshold_code
+    let threshold_span = 2.5 * threshold_target / threshold_code
   end
   let threshold_low = threshold_code
   let threshold_high = threshold_code + 1
