@@ -1,5 +1,11 @@
 * spread: no output at either gate edge with the SPAD at +12 % and -12 % of its capacitance
 .include pixel.sp
+
+* The trim codes at +12 % and -12 % are the range's margin, and at ss_hot the two codes either
+* side of the -12 % zero differ by 0.2 mV in peak residue, about the error at pixel.sp's
+* reltol of 1e-3. This bench therefore runs at 1e-4.
+.options reltol=1e-4
+
 .control
 * highest code tripping at 40 mV or less
 let threshold_rule = -1

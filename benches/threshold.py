@@ -6,7 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-BITS = 6
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError, THRESHOLD_BITS as BITS  # noqa: E402
+
 BAND_MV = (20.0, 60.0)
 INTERFACE_CODE = 6  # about 20 mV at tt (the offset bench has the 40 mV code)
 STEPS_FILE = "threshold_steps.dat"
@@ -15,33 +18,13 @@ COLUMNS = ["v(det)", "v(half)", "v(sense_r)", "v(sense_d)", "v(xcore.outr)", "v(
 COLUMNS += [f"v(th{bit})" for bit in range(BITS)]
 
 
-class MeasureError(Exception):
-    """A waveform is missing or garbled, or a run does not show the trips that it should."""
-
-
 def read_waves(path):
-    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, keyed by lower-case name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path.name}: no such waveform file")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path.name}: empty")
-    names = [name.lower() for name in lines[0].split()]
-    if names[0] != "time":
-        raise MeasureError(f"{path.name}: the first line names no time column")
-    missing = [name for name in COLUMNS if name not in names]
+    """The stepped run's columns, keyed by lower-case name; each column the script reads must be there."""
+    waves = measure.read_waves(path)
+    missing = [name for name in COLUMNS if name not in waves]
     if missing:
-        raise MeasureError(f"{path.name}: no column {', '.join(missing)}")
-    try:
-        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path.name}: unreadable number ({error})") from None
-    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(names):
-        raise MeasureError(f"{path.name}: expected {len(names)} columns of data")
-    if np.any(np.diff(rows[:, 0]) <= 0):
-        raise MeasureError(f"{path.name}: time does not increase")
-    return {name: rows[:, index] for index, name in enumerate(names)}
+        raise MeasureError(f"{Path(path).name}: no column {', '.join(missing)}")
+    return waves
 
 
 def trips(waves):

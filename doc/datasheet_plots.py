@@ -12,12 +12,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from model.waves import BlockError, read_waves  # noqa: E402
+import threshold  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ss_hot": "tab:red", "ff_cold": "tab:purple"}
 AMPLITUDES_MV = [100, 150, 200]
-THRESHOLD_CODES = [1, 2, 4, 10, 15]
 FIRST_GATE = 250e-9  # the gate slots of benches/pixel.sp
 PERIOD = 50e-9
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -171,16 +172,28 @@ def plot_opening_edge(folder, out, pyplot, corner="tt"):
     save(drawing, Path(out, "opening_edge.png"))
 
 
+def threshold_trips(folder, corner):
+    """Trip points of the codes that the threshold bench tripped at a corner, in mV, by code."""
+    found = {}
+    for name in (threshold.STEPS_FILE, threshold.TOP_FILE):
+        try:
+            waves = threshold.read_waves(Path(folder, "spec", "threshold", corner, name))
+        except threshold.MeasureError as error:
+            raise PlotError(f"threshold at {corner}: {error}") from None
+        found.update({code: trip for code, trip, *_ in threshold.trips(waves)})
+    if not found:
+        raise PlotError(f"threshold at {corner}: no code tripped")
+    return found
+
+
 def plot_threshold(folder, out, pyplot):
     drawing, axis = pyplot.subplots(figsize=(4.6, 3.2))
     for corner in CORNERS:
-        trips = []
-        for code in THRESHOLD_CODES:
-            name = "trip_mv" if code == 4 else f"trip_code{code}_mv"
-            trips.append(figure(folder, ["run.log"], "offset", corner, name))
-        axis.plot(THRESHOLD_CODES, trips, "o-", color=COLOURS[corner], label=corner)
-    axis.axhline(20, color="grey", linestyle=":", linewidth=0.8)
-    axis.axhline(100, color="grey", linestyle=":", linewidth=0.8)
+        trips = threshold_trips(folder, corner)
+        codes = sorted(trips)
+        axis.plot(codes, [trips[code] for code in codes], "o-", markersize=2.5, color=COLOURS[corner], label=corner)
+    for level in (20, 40, 60, 100):
+        axis.axhline(level, color="grey", linestyle=":", linewidth=0.8)
     axis.set_xlabel("threshold code")
     axis.set_ylabel("trip point (mV)")
     axis.set_title("untrimmed, nominal devices, extracted core", fontsize=8)

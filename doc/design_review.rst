@@ -80,8 +80,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - S3
      - The 40 mV rows run at whatever threshold code 4 gives at a corner, and no row holds the 20 to 100 mV range.
      - medium
-     - Two rows of the project's own hold the span at every corner: the trip point at code 1 must be 20 mV or less and at code 15 100 mV or more. The 40 mV rows run at a code chosen from trip points measured in their own run (A1).
-     - offset bench (trip_code1_mv, trip_code15_mv, and codes 2, 4 and 10) at every corner.
+     - Two rows of the project's own hold the span at every corner: the trip point at code 1 must be 20 mV or less and at the top code (15, and 63 since the six-bit threshold of C1) 100 mV or more. The 40 mV rows run at a code chosen from trip points measured in their own run (A1).
+     - threshold bench (trip_code1_mv, trip_code63_mv, and the interface levels at codes 6 and 39) and offset bench (code 15) at every corner.
    * - S4
      - No bench runs the hold-off sequencer with the transistor front end, so a sequencer that raises ARM one clock early passes every row.
      - medium

@@ -118,3 +118,18 @@ def test_results_table_fails_on_a_missing_row_or_corner(tmp_path):
     write(run / "spec", "values.csv", "row,where,value,unit,netlist\nedge,unknown_corner,1,ps,x\nlow,tt,2,mV,x\n")
     with pytest.raises(plots.PlotError):
         plots.results_table(run, config)
+
+
+def test_threshold_trips_join_both_runs_by_code(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    from test_threshold import stepped_run, write as write_run
+    folder = tmp_path / "spec" / "threshold" / "tt"
+    folder.mkdir(parents=True)
+    write_run(folder / plots.threshold.STEPS_FILE, stepped_run([10.0, 13.0, 16.5]))
+    write_run(folder / plots.threshold.TOP_FILE, stepped_run([120.0], first_code=63))
+    trips = plots.threshold_trips(tmp_path, "tt")
+    assert sorted(trips) == [1, 2, 3, 63]
+    assert trips[3] == pytest.approx(16.5, abs=0.05) and trips[63] == pytest.approx(120.0, abs=0.05)
+    (folder / plots.threshold.TOP_FILE).unlink()
+    with pytest.raises(plots.PlotError):
+        plots.threshold_trips(tmp_path, "tt")
