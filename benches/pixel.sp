@@ -24,7 +24,9 @@ let threshold_bits = 6
 * detection. With the grid the delays at 1e-3 lie within 2 ps of those at 1e-4 with the same grid.
 * Without it the comparator's slow approach to its decision is taken in steps of up to 1 ns,
 * which made the 100 mV delay 12 ps short at tt and 30 ps short at ss_hot.
-.options reltol=1e-3
+* abstol is raised tenfold to 10 pA, since two runs at 1e-3 stopped with timestep too small
+* on the VDD node at a supply corner or a code change and ran through with it.
+.options reltol=1e-3 abstol=1e-11
 vgrid grid 0 pwl(0 0 4.90n 0 4.95n 1 5.00n 0 5.05n 1 5.10n 0 5.15n 1 5.20n 0 5.25n 1 5.30n 0
 + 5.35n 1 5.40n 0 5.45n 1 5.50n 0 5.55n 1 5.60n 0 5.65n 1 5.70n 0 5.75n 1 5.80n 0 5.85n 1 5.90n 0
 + 5.95n 1 6.00n 0 6.05n 1 6.10n 0 6.15n 1 6.20n 0 6.25n 1 6.30n 0 6.35n 1 6.40n 0 6.45n 1 6.50n 0

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who had only the specification and the plan. They worked concrete cases by hand with the kit's parameters. A second reading of the plan and the specification added the cases S1 to S4. Each finding below names the test or run that now covers it, or the release that brings that test.
+The plan was reviewed before any design work by reviewers who had no part in it and who had only the specification and the plan. They worked concrete cases by hand with the kit's parameters. A second reading of the plan and the specification added the cases S1 to S4. The plan for the releases after the specification (margin, drawn blocks, self-calibration) was reviewed in the same way against the landed project, which added R17 to R20, and the runs of release 3 gave the cases C1 to C6. Each finding below names the test or run that now covers it, or the release that brings that test.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,53 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - low
      - Both benches instantiate core with its bias.
      - offset and startup at every corner, and core_trip on the extracted core alone in signoff/core.toml.
+   * - R17
+     - A fifth, half-weight threshold bit gives about 5.2 mV at tt and 6.3 mV at ff hot, and any 5-bit code held to 4 mV at ff hot reaches only 65 to 80 mV at ss_cold. At a 3 mV step 40 mV lies near code 16, where the three-code search window and function.py's 4-bit check stop every 40 mV bench.
+     - high
+     - Six binary threshold bits (TH0 to TH5) with a pedestal of four codes, about 2.8 mV a code at tt. The benches find their code by bisection on DET at a held 40 mV over every code, so no window and no code width is assumed (threshold_bits in pixel.sp, THRESHOLD_BITS in model/decks.py).
+     - threshold_step, threshold_span_low and threshold_span_high (threshold bench) at every corner, core_threshold_span_low and _high in signoff/core.toml, and th_code printed by every searching bench.
+   * - R18
+     - Two base units out of the trim array move the codes at plus and minus 12 % to 3 to 14, not 2 to 13.
+     - medium
+     - One base unit moved to the fixed capacitor (base 25 and fixed 5 units), which keeps the array's geometry and DANODE's total.
+     - trim_code printed by spread at every corner (2 to 13 there).
+   * - R19
+     - The settled start that the CI budget relied on fails on this circuit: the operating point at full supply has failed before, and ngspice's transient operating point has no supply ramp and runs d_cosim's event queue ahead.
+     - high
+     - The 20 ns ramped power-up stays, once a run. The search steps the threshold and trim codes between the gates of one transient with stop, alter and resume, and the measuring gates follow in the same run (edgearr and function use one more run at the found codes).
+     - The CPU time that .ci/run prints, recorded in the README.
+   * - R20
+     - At the best trim code the residue is bipolar at both edges, so the edge that trips first does not give its sign, and a threshold at or below zero makes DET rest high.
+     - high
+     - Belongs to self-calibration, which comes with release 7.
+     - Release 7's function bench.
+   * - C1
+     - aval over ten mismatch samples at ss_cold gave spreads of 373 to 554 ps, following the trip point of each sample's chosen code at about 30 ps per mV, because a 7 to 12.5 mV step lets the code land anywhere within one step above 40 mV.
+     - high
+     - The six-bit threshold of R17, so the chosen code lands within about 3 mV of 40 mV, and a row of the project's own over 30 samples.
+     - detection_spread_mismatch (detection bench, 30 samples at ss_cold).
+   * - C2
+     - A 70 mV avalanche is not detected with the chosen 44 mV code at tt, yet the model's curve gave it 1.8 ns, because its comp_out law never forgot a signal that fell back under the trip.
+     - high
+     - comp_out's law has a fitted leak, the core block runs decaying pulses as well as steps, the model predicts the smallest amplitude detected within the gate and its curves start there.
+     - model_sensitivity (model bench, afe 10 mV above and below the model's amplitude at every corner), and min_amplitude_mv in the datasheet.
+   * - C3
+     - CI used 314 CPU-minutes, which cannot land within 120 minutes on a 2-core machine.
+     - high
+     - One power-up a run (R19), reltol 1e-3 with a 50 ps time-step grid over each timed avalanche in the pixel benches, the threshold measured along one ramp in its own bench, and the jitter bench's code found by bisection.
+     - The CPU and wall time that .ci/run prints, recorded in the README.
+   * - C4
+     - In a fresh clone with an empty HOME, make check stopped with "No module named pytest", because only .ci/run built the venv.
+     - medium
+     - make venv builds build/venv from requirements.txt behind a stamp file, and check, demo, layout and the benches' targets depend on it. .ci/run calls the same target.
+     - make check in .ci/run, on a fresh clone with an empty HOME.
+   * - C5
+     - lv_device_voltage counts edge kicks of tens of ps (1.419 V at ff_cold) that the kit's own standard cells make too.
+     - medium
+     - out_of_reach on lv_device_voltage with its three attempts, and lv_device_voltage_held for levels that last 200 ps. At ff_cold, where VDD is 1.32 V, that row is missed by under 1 mV and carries three attempts of its own.
+     - lv_device_voltage and lv_device_voltage_held (function bench) at every corner, and their tests in tests/test_measure.py.
+   * - C6
+     - The trim codes at plus and minus 12 % ran from 1 to 12, so the bottom of the range had one code in hand.
+     - low
+     - As R18.
+     - trim_code printed by spread at every corner.

@@ -285,3 +285,46 @@ The sense node's rise is the same at every step (10, 30 and 50 mV at 28.9, 62.6 
 The new row detection_spread_mismatch ran over its 30 samples at ss_cold (`signoff sim signoff/priquench.toml detection --corner ss_cold -j 3`, 3487 CPU-seconds, 116 a sample). The spread was 333.3 to 587.9 ps and five samples exceeded 500 ps (519.6, 536.2, 539.2, 571.4 and 587.9 ps). The chosen codes (5 to 8) tripped at 40.3 to 48.1 mV, and the spread followed the trip point at about 30 ps per mV, from 333.3 ps at 40.3 mV to 587.9 ps at 48.1 mV. The row fails until the threshold step is finer, as release 4 plans.
 
 With the dummy's quench cell on SENSE_R (tests/faults/dummy_on_real_sense.patch) the search still ends, at trim code 15 with 229.5 mV of residue, and falseout counts 4 outputs at tt, as function_typical fails at tt (ok = 0). falseout's row runs at four corners and would cost more than function at tt, so the fault stays on function_typical.
+
+## Detection delays short by 12 to 30 ps at a 1 ns step
+
+With the benches at `tran 1n` the 100 mV delay at ss_hot moved with the maximum step (1330 ps at 1 ns, 1356 ps at 50 ps, table above), while the sense node did not. The comparator's approach to its decision is slow and smooth, so the step control took steps of up to the maximum there, and the decision came early. Tightening the tolerance alone did not settle it (1351 ps at reltol 1e-5 with 1 ns steps). A time point every 50 ps over the decision did: every gate slot from grid_from on now carries a PWL grid of corners 4.9 to 6.8 ns after it opens, which covers a mid-gate avalanche from its onset to its detection, and edgearr puts the same grid over its early avalanche. With the grid the delays no longer depend on the tolerance, so the pixel benches now run at reltol 1e-3, which roughly halves their time points away from the timed avalanches. All runs below are `signoff sim` on afe with the extracted core, six-bit threshold, on copies of one bench's deck.
+
+| run | aval ss_hot, 100, 150, 200 mV (ps) | aval tt (ps) | detection ss_cold (ps) |
+|---|---|---|---|
+| reltol 1e-4, 1 ns step | 1330.1, 1005.1, 876.0 | 933.6, 722.5, 634.2 | |
+| reltol 1e-5, 1 ns step | 1350.8, 1021.7, 887.9 | | |
+| reltol 1e-3, 1 ns step | | 929.7, 710.0, 628.1 | 1227.7, 859.2, 737.7 |
+| reltol 1e-4, grid of 50 ps | 1360.8, 1024.0, 889.4 | 945.8, 729.7, 639.2 | 1170.9, 884.8, 771.9 |
+| reltol 1e-4, grid of 20 ps | 1360.4, 1023.9, 888.9 | | |
+| reltol 1e-3, grid of 50 ps (kept) | 1362.5, 1025.8, 890.9 | 947.6, 731.3, 640.8 | 1172.9, 886.4, 773.6 |
+| reltol 1e-3, grid of 100 ps | 1361.4, 1024.3, 891.0 | | |
+
+At reltol 1e-3 without the grid the 100 mV delay at ss_cold came out 55 ps long and the spread 490 ps against 399 ps, so the grid is what makes the looser tolerance usable. The searches do not need it. At 1e-3 the threshold trips moved by under 0.02 mV and the trim residues by up to 0.2 mV, which decides a near tie in one case: spread at ss_hot with the SPAD at -12 % has peak residues of 5.0 and 5.2 mV at codes 1 and 2, and picked code 1 at 1e-3 and code 2 at 1e-4. Its codes are the trim range's margin, so spread runs at 1e-4. The measured quench times moved by up to 4 ps with the grid.
+
+### Failures met on the way
+
+- One mismatch sample of the detection bench at ss_cold stopped with "timestep too small" at 19.5 ns, the corner of the 20 ns supply ramp, at reltol 1e-3 (it passed at 1e-4 and 2e-3). The pixel bench's supplies and its ARM now round off over the last 10 % of the ramp and 10 ns more, and the sample ran.
+- Two samples stopped in the threshold search: the code above 40 mV did not trip within 1.25 estimated steps of 40 mV. The step is estimated as 40 mV over the code, which runs high by the four codes of the threshold's pedestal, and the step at a carry into a higher bit can be twice the mean. The ramps now span 2.5 estimated steps either side.
+- The held 40 mV came out up to 0.05 mV off at reltol 1e-3, against the search's own 0.05 mV check. The check is now 0.2 mV; the trip points that decide the code come from the ramps.
+
+## Spread over mismatch with the six-bit threshold
+
+detection_spread_mismatch ran over its 30 samples at ss_cold (`signoff sim signoff/priquench.toml detection --corner ss_cold`, afe with the extracted core, reltol 1e-3 with the grid). Every sample chose a code tripping at 40.1 to 43.1 mV (codes 14 to 23), against 40.3 to 48.1 mV with four bits, and the spread was 353 to 464 ps, against 333 to 588 ps. The nominal run at ss_cold gave 399 ps. The row is met in every sample.
+
+## Trim codes at plus and minus 12 %
+
+With base 25 and fixed 5 units the spread bench found codes 4 and 10 at tt, 2 and 7 at ss_cold, 2 and 7 at ss_hot (at reltol 1e-4; see the entry on the step grid) and 6 and 13 at ff_cold, for the SPAD at -12 % and +12 % (`signoff sim` on afe with the extracted core). The residue's zero lies at code 1.4 at ss_hot and 1.5 at ss_cold for -12 %, and at 12.8 at ff_cold for +12 %, so half a unit more would centre the codes better, but the array is made of equal units.
+
+## lv device voltage held for 200 ps at ff_cold
+
+lv_device_voltage_held is missed at ff_cold by under 1 mV, where VDD itself is 1.32 V. The worst 200 ps came first from the bias start-up: while the comp_in tail is still off, the pedestal's unit draws its current out of OUTD through its switch, so OUTD and OUTR sit about 0.9 mV under VSS at 31.6 ns, while the threshold pins are at 1.3200 V. Later the flag gives the worst level. When DET falls again after a detection, its edge couples into QB, which sits 3 mV under VSS, and QB into Q, 3 mV over VDD, for about 200 ps. Three attempts were made, each run with `signoff sim signoff/priquench.toml function --corner ff_cold` on priquench with the extracted core.
+
+| attempt | held figure | set by |
+|---|---|---|
+| before | 1.32092 V | OUTR and OUTD at start-up, 31.6 ns |
+| 1, static TH and TRIM pins from kit buffers on the chip's VDD | 1.32092 V | the same |
+| 2, as 1 with VDD ramped 30 ns after VDD33 | 1.32038 V | the flag's Q and QB as DET falls |
+| 3, as 2 with the flag's set NOR at x1 drive | 1.32019 V | the same |
+
+Attempt 1 is kept, because configuration pins come from logic on the same supply. Attempt 2 starts the bias before the threshold switches conduct, which removes the start-up dip, but ARM is then low until VDD is up, and the bench's check that ARM is high from 30 ns refuses it (arm_ok = 0). Attempt 3 halves the flag's kick and raises the instantaneous figure from 1.418 to 1.476 V. No attempt brought the held figure to 1.32 V, and a level that the supply itself sets leaves only the 0.4 mV of the supply's own drop as margin. The row carries out_of_reach with these three records and stays printed as unmet. At tt, ss_cold and ss_hot it reads 1.20, 1.09 and 1.09 V.
