@@ -26,7 +26,13 @@ let threshold_bits = 6
 * which made the 100 mV delay 12 ps short at tt and 30 ps short at ss_hot.
 * abstol is raised tenfold to 10 pA, since two runs at 1e-3 stopped with timestep too small
 * on the VDD node at a supply corner or a code change and ran through with it.
-.options reltol=1e-3 abstol=1e-11
+* trtol is 1 instead of 7, which holds the truncation error to about what reltol 1e-4 allows
+* while Newton keeps its 1e-3. With trtol 7, about one power-up in 16 at ff_cold and one in
+* 120 elsewhere stopped with timestep too small: as VDD33 passes 2 to 2.9 V, the level shifters'
+* latches resolve inside one long step, a Newton iterate turns to nan and every shorter step
+* starts from it. No run of 320 with trtol 1 stopped (doc/design_notes.md, power-up stops at
+* reltol 1e-3). It costs about 45 % more time than trtol 7 and moves no delay by more than 2 ps.
+.options reltol=1e-3 abstol=1e-11 trtol=1
 vgrid grid 0 pwl(0 0 4.90n 0 4.95n 1 5.00n 0 5.05n 1 5.10n 0 5.15n 1 5.20n 0 5.25n 1 5.30n 0
 + 5.35n 1 5.40n 0 5.45n 1 5.50n 0 5.55n 1 5.60n 0 5.65n 1 5.70n 0 5.75n 1 5.80n 0 5.85n 1 5.90n 0
 + 5.95n 1 6.00n 0 6.05n 1 6.10n 0 6.15n 1 6.20n 0 6.25n 1 6.30n 0 6.35n 1 6.40n 0 6.45n 1 6.50n 0

@@ -3,8 +3,9 @@
 
 * The trim codes at +12 % and -12 % are the range's margin, and at ss_hot the two codes either
 * side of the -12 % zero differ by 0.2 mV in peak residue, about the error at pixel.sp's
-* reltol of 1e-3. This bench therefore runs at 1e-4.
-.options reltol=1e-4
+* reltol of 1e-3. This bench therefore runs at 1e-4, with the default trtol of 7, which at
+* 1e-4 has not stopped a power-up in any run.
+.options reltol=1e-4 trtol=7
 
 .control
 * highest code tripping at 40 mV or less

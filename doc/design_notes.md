@@ -310,7 +310,7 @@ At reltol 1e-3 without the grid the 100 mV delay at ss_cold came out 55 ps long 
 
 ## Spread over mismatch with the six-bit threshold
 
-detection_spread_mismatch ran over its 30 samples at ss_cold (`signoff sim signoff/priquench.toml detection --corner ss_cold`, afe with the extracted core, reltol 1e-3 with the grid). Every sample chose a code tripping at 40.1 to 43.1 mV (codes 14 to 23), against 40.3 to 48.1 mV with four bits, and the spread was 353 to 464 ps, against 333 to 588 ps. The nominal run at ss_cold gave 399 ps. The row is met in every sample.
+detection_spread_mismatch ran over its 30 samples at ss_cold (`signoff sim signoff/priquench.toml detection --corner ss_cold`, afe with the extracted core, reltol 1e-3 with the grid). Every sample chose a code tripping at 40.1 to 43.1 mV (codes 14 to 23), against 40.3 to 48.1 mV with four bits, and the spread was 353 to 464 ps, against 333 to 588 ps. The nominal run at ss_cold gave 399 ps. The row is met in every sample. The row in CI runs the first ten of these samples (the same seeds), because with trtol 1 (see the entry on power-up stops) 30 samples would take about 40 CPU-minutes of CI's 150.
 
 ## Trim codes at plus and minus 12 %
 
@@ -328,3 +328,39 @@ lv_device_voltage_held is missed at ff_cold by under 1 mV, where VDD itself is 1
 | 3, as 2 with the flag's set NOR at x1 drive | 1.32019 V | the same |
 
 Attempt 1 is kept, because configuration pins come from logic on the same supply. Attempt 2 starts the bias before the threshold switches conduct, which removes the start-up dip, but ARM is then low until VDD is up, and the bench's check that ARM is high from 30 ns refuses it (arm_ok = 0). Attempt 3 halves the flag's kick and raises the instantaneous figure from 1.418 to 1.476 V. No attempt brought the held figure to 1.32 V, and a level that the supply itself sets leaves only the 0.4 mV of the supply's own drop as margin. The row carries out_of_reach with these three records and stays printed as unmet. At tt, ss_cold and ss_hot it reads 1.20, 1.09 and 1.09 V.
+
+## Power-up stops at reltol 1e-3
+
+A fresh-clone CI run of f8fa3b6 failed: three pixel runs stopped with "timestep too small, trouble with node vdd" during the supply ramp, edge at ff_cold at 12.0 ns, and edgearr's second power-up and model's model_sense_above.sp at tt, both at 14.7 ns. Each stop repeats exactly on the same deck. With ngspice's `set ngdebug` the stop shows as "non-convergence, node vdd is nan": one Newton iterate turned to nan, and every shorter step then starts from it, down to 1.25e-21 s.
+
+To see how often it happens, copies of the edge bench's deck from that CI run, cut to the first 45 ns, were run with plain ngspice on the kit's start-up file, with the supply ramp (20 ns) moved in small steps from 18 to 22 ns, so that each run takes its own path through the power-up. The stops all fall in the window where VDD33 passes about 2 to 2.9 V, whichever supply ramps first, which is where the level shifters' latches resolve.
+
+| deck, options | corner | runs | stopped |
+|---|---|---|---|
+| reltol 1e-3, abstol 1e-11 (as committed) | ff_cold | 160 | 10 |
+| reltol 1e-3, abstol 1e-11 | tt, ss_hot, ss_cold | 80 each | 0, 0, 2 |
+| as committed, method gear | ff_cold | 128 | 8 |
+| reltol 5e-4 | ff_cold | 128 | 11 |
+| reltol 3e-4 | four corners | 128 | 1 |
+| reltol 1e-4 | four corners | 88 | 0 |
+| rshunt 10 GOhm / 1 GOhm, cshunt 0.1 fF | ff_cold | 128 each | 2, 8, 7 |
+| trtol 4, 3 | ff_cold | 128 each | 5, 8 |
+| trtol 2 | ff_cold; tt, ss_hot, ss_cold | 256; 64 each | 0; 1, 1, 0 |
+| trtol 1 (kept) | ff_cold; tt, ss_hot, ss_cold | 128; 64 each | 0; 0, 0, 0 |
+| as committed, VDD33 ramped after VDD | four corners | 128 | 10 |
+| as committed, VDD ramped after VDD33 | ff_cold | 128 | 22 |
+| as committed, level shifters as ideal sources (test only) | ff_cold | 128 | 0 |
+| as committed, shifters without their keepers (test only) | ff_cold | 128 | 58 |
+| as committed, shifters' pull-up enables tied on (test only) | ff_cold | 128 | 1 |
+| as committed, every rppd as an ideal resistor (test only) | ff_cold | 128 | 13 |
+
+The level shifters are the part that stops: as ideal sources no run stopped, and without their keepers more than a third did. A run stops when a latch resolves inside one long step, and what helps is a shorter step there, not a tighter Newton tolerance (reltol 5e-4 stopped as often as 1e-3). trtol sets the truncation error that the step control allows, as a multiple of reltol, so trtol 1 at reltol 1e-3 holds the steps to about what reltol 1e-4 allows with the default trtol of 7, while each step still converges to 1e-3. pixel.sp now runs at reltol 1e-3 with trtol 1.
+
+On aval at tt (one run each, on a shared machine, so the times are rough) trtol 7, 3, 2 and 1 took 54.9, 60.8, 65.3 and 80.0 CPU-seconds, and reltol 1e-4 101.4. The delays at 100, 150 and 200 mV were 947.7, 731.3 and 640.8 ps at trtol 7, 946.1, 729.9 and 639.2 ps at trtol 1 and 945.8, 729.7 and 638.9 ps at reltol 1e-4, all with the 50 ps grid. Without the grid trtol 2 gave 919.8 ps at 100 mV, so the grid stays. spread keeps reltol 1e-4 with trtol 7.
+
+The shifters' own circuit was left as it is. A run with them as ideal sources stopped nowhere and took half the time of a power-up, so they are where a later look at the power-up belongs, but the cause inside them was not found: neither ideal bias resistors nor tied-on enables alone removed every stop.
+
+### Failures met on the way
+
+- A bench that repeated its power-up at reltol 1e-4 after such a stop gave its figures, but signoff refuses a run whose log holds the stop, rightly, since the first transient failed. The repeat was taken out.
+- Mid-run `option reltol=...` after a `stop` leaves the running transient's tolerance as it was: a run switched from 1e-4 to 1e-3 at 40 ns took 850 time points after 40 ns, against 848 at 1e-4 throughout and 558 at 1e-3.
