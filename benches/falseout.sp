@@ -8,9 +8,11 @@ save v(cathode) v(det) v(photon) v(vdd_pad) v(mark)
 .include trim_search.sp
 
 .control
-* two gates at the codes found, each 10 ns, with no avalanche
+* one gate at the codes found, 10 ns, with no avalanche; both of its edges are counted
+* A second gate at the same codes followed until release 4. Nothing is altered between the two,
+* and it cost about a tenth of the bench's time, which CI's CPU budget needed.
 alter vmark dc = 1
-let search_until = next_gate + period + 16n
+let search_until = next_gate + 16n
 delete all
 stop when time > $&search_until
 resume

@@ -2,10 +2,10 @@
 .include pixel.sp
 
 * The trim codes at +12 % and -12 % are the range's margin, and at ss_hot the two codes either
-* side of the -12 % zero differ by 0.2 mV in peak residue, about the error at pixel.sp's
-* reltol of 1e-3. This bench therefore runs at 1e-4, with the default trtol of 7, which at
-* 1e-4 has not stopped a power-up in any run.
-.options reltol=1e-4 trtol=7
+* side of the -12 % zero differ by 0.2 mV in peak residue. At reltol 1e-3 with the default
+* trtol of 7 the search picked code 1 there, and at reltol 1e-4 code 2, as it does with
+* pixel.sp's trtol of 1 (residues 5.07 and 3.58 mV at codes 2 and 7), so this bench now runs
+* at pixel.sp's options.
 
 .control
 * highest code tripping at 40 mV or less

@@ -106,7 +106,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A slip in comp_out slows detection, and the model's block simulations slow with it, so model_agreement cannot catch it.
      - medium
      - Rows of the project's own on the model's curves at every corner: model_delay (1.5 ns over 100 to 200 mV), model_spread (500 ps) and model_arrival (400 ps from the opening edge's 50 % point plus 1 ns to mid-gate).
-     - Those rows, and the planted fault comp_out_reference_one_unit (comp_out's tail reference at one unit instead of three), which model_delay catches while model_agreement still passes.
+     - Those rows, and the planted fault comp_out_reference_one_unit (comp_out's tail reference at one unit instead of three). model_delay caught it at ss_hot (1728 ps) while model_agreement passed; since release 4 the fault is aimed at detection_delay_100mv, which aval runs in about half the model bench's time (1794 ps at ss_hot).
    * - R16
      - A misplaced input-pair finger leaves DRC, LVS and every figure unchanged, so it is no catchable layout fault.
      - medium
@@ -165,7 +165,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - C3
      - CI used 314 CPU-minutes, which cannot land within 120 minutes on a 2-core machine.
      - high
-     - One power-up a run (R19), reltol 1e-3 with a 50 ps time-step grid over each timed avalanche in the pixel benches, the threshold measured along one ramp in its own bench, and the jitter bench's code found by bisection.
+     - One power-up a run (R19), reltol 1e-3 with trtol 1 and a 50 ps time-step grid over each timed avalanche in the pixel benches (trtol 1 because at the default of 7 about one power-up in 16 stopped at ff_cold, doc/design_notes.md), the threshold measured along one ramp in its own bench, and the jitter bench's code found by bisection.
      - The CPU and wall time that .ci/run prints, recorded in the README.
    * - C4
      - In a fresh clone with an empty HOME, make check stopped with "No module named pytest", because only .ci/run built the venv.

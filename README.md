@@ -2,7 +2,9 @@
 
 priquench is a fast-gated active quenching front end for one SPAD pixel of a time-gated single-photon sensor (ranging, fluorescence lifetime) on IHP SG13G2. The gate edge drives the SPAD cathode and, from the same driver node, a dummy anode made of a trimmed cap_cmim. Both anodes return to ground through equal 90 Ohm sense resistors, so the edge feedthrough reaches the comparator as common mode and only the avalanche is differential. The comparator therefore runs at a 40 mV threshold with no masking at either gate edge, and a photon that arrives while the gate opens is detected as fast as one in mid-gate.
 
-This is the third release, which completes the specification. The comparator core is drawn by one klayout.db script (layout/core.py), passes DRC and LVS in its own configuration (signoff/core.toml), and is simulated from its extracted netlist in every bench of the front end. The top, priquench, puts a hold-off sequencer in SystemVerilog in front of the front end, and runs it inside ngspice through d_cosim in the function bench at every corner. A Python model of the detection delay takes its parameters from block runs of the extracted core at each corner, and the datasheet (doc/datasheet.md) gives the results per corner with their curves.
+This is the fourth release. It goes beyond the specification on the margin of the main figure and on how the benches run. The threshold has six binary bits over an always-on pedestal unit, about 2.8 mV a code at typical instead of 10 mV, so each pixel bench now lands within one small step above 40 mV, and the detection spread over mismatch follows the trip point less. The trim array is centred (base 25, fixed 5 units), so the codes at plus and minus 12 % of the SPAD capacitance sit inside the range with codes in hand at both ends. Each pixel bench powers up once per ngspice run and does its threshold search, trim search and measuring gates in the same transient, at reltol 1e-3 with trtol 1 and a 50 ps step grid over the detection window. New rows hold the threshold step (4 mV at most), the spread over ten mismatch samples at ss_cold, the model's agreement with the transistors near the threshold, and the lv device voltage that lasts 200 ps. `make check` and `make demo` build the project's venv themselves, and `.ci/run` prints its CPU time.
+
+The comparator core is drawn by one klayout.db script (layout/core.py), passes DRC and LVS in its own configuration (signoff/core.toml), and is simulated from its extracted netlist in every bench of the front end. The top, priquench, puts a hold-off sequencer in SystemVerilog in front of the front end, and runs it inside ngspice through d_cosim in the function bench at every corner. A Python model of the detection delay takes its parameters from block runs of the extracted core at each corner, and the datasheet (doc/datasheet.md) gives the results per corner with their curves.
 
 ## Block diagram
 
@@ -16,7 +18,7 @@ TRIM0..3 -[lvlshift x 4]- T0..T3B   |                                    |
 +=== core, drawn by layout/core.py ===========================================================+
 |                            +------+-[trim_cap: base + 4-bit trim]-------+                   |
 |  SENSE_R, SENSE_D -[sense_res x 2]- VSS                                                     |
-|  SENSE_R, SENSE_D -[comp_in: hv PMOS pair, rppd loads, TH offset]- OUTR, OUTD -[comp_out]- DET
+|  SENSE_R, SENSE_D -[comp_in: hv PMOS pair, rppd loads, TH0..5 offset]- OUTR, OUTD -[comp_out]- DET
 +=============================================================================================+
 DET -[flag]- PHOTON, reset by ARM          Q -[lvlshift]- both quench cells
 [bias] -> comp_in tail and threshold units, comp_out tail
@@ -44,9 +46,9 @@ In ngspice the sequencer runs in Icarus through d_cosim (build/rtl/holdoff_cosim
 layout/core.py places the kit's PCells and writes build/gds/core.gds (`make layout`). The real and dummy paths are drawn in common centroid:
 
 - the two sense networks as four interleaved bars (R D D R), with SENSE_R and SENSE_D strapped on Metal3 and leaving to opposite sides,
-- comp_in's input pair as one row of 32 fingers in units of two (R D D R D R R D ...) with a dummy at each end, the tail row beside it, the two loads as interleaved segments, the threshold units in one array around the NB line, and off twins of the threshold switches on OUTR so that both outputs carry the same capacitance,
+- comp_in's input pair as one row of 32 fingers in units of two (R D D R D R R D ...) with a dummy at each end, the tail row beside it, the two loads as interleaved segments, the 18 threshold devices (bits 0 to 5 and the pedestal) in two rows of nine around the NB strap, each bit point-symmetric about the array's centre, and off twins of the threshold switches on OUTR so that both outputs carry the same capacitance,
 - comp_out's pair as one interleaved device with dummy ends, its loads and mirrors in interleaved pairs,
-- the trim array as one grid of 45 equal 1.72 um units (base 26, fixed 4, bits 1, 2, 4, 8, all on one centroid) inside a ring of 32 dummy units, with the bit switches in a row below.
+- the trim array as one grid of 45 equal 1.72 um units (base 25, fixed 5, bits 1, 2, 4, 8, the base and the bits on one centroid) inside a ring of 32 dummy units, with the bit switches in a row below.
 
 SENSE_R and SENSE_D, and OUTR and OUTD, run as mirrored pairs of equal length. Every port and every net that a bench probes (OUTR, OUTD) is labelled in the top cell.
 
@@ -60,7 +62,7 @@ doc/plots/core_layout.png is drawn from the GDS by layout/plot.py (`make plots`)
 | GATE | in | 1.2 V | gate window, 10 ns high every 50 ns |
 | ARM | in | 1.2 V | clears the flag and recharges both anodes, 20 to 30 ns after GATE rises |
 | TRIM0..3 | in, static | 1.2 V | dummy code, binary, 4.7 fF a step |
-| TH0..3 | in, static | 1.2 V | threshold, about 10 mV a step at typical |
+| TH0..5 | in, static | 1.2 V | threshold, binary, about 2.8 mV a step at typical; 40 mV lies near code 15 at tt, 18 at ss_cold, 12 at ss_hot |
 | GDRV | out | 0 to VDD33 | to the HV coupling capacitor |
 | ANODE | inout | 0 to VDD33 | SPAD anode |
 | DET | out | 1.2 V | comparator output |

@@ -14,7 +14,7 @@ The gate edge drives the SPAD cathode and, from the same node, a dummy anode mad
 | RST_N | in | 1.2 V | asynchronous reset of the sequencer, active low |
 | HOLDOFF0..3 | in | 1.2 V | gates withheld after a detection, 0 to 15 |
 | TRIM0..3 | in, static | 1.2 V | dummy capacitance code, 4.7 fF a step |
-| TH0..3 | in, static | 1.2 V | threshold code, about 10 mV a step |
+| TH0..5 | in, static | 1.2 V | threshold code, binary, about 2.8 mV a step at typical |
 | GDRV | out | 0 to VDD33 | to the SPAD cathode's coupling capacitor |
 | ANODE | inout | 0 to VDD33 | SPAD anode |
 | DET | out | 1.2 V | comparator output, rises on detection |
@@ -49,7 +49,7 @@ A gate period starts when GATE_IN rises. The sequencer passes it to GATE unless 
 
 With HOLDOFF = N and PHOTON high at a decision edge, the next N gates are withheld, the flag stays set, and ARM comes in the last withheld period, so the first released gate finds both anodes recharged. After RST_N the first gate period is withheld and its ARM clears the flag, whose state at power-up is unknown. HOLDOFF = 0 gives ARM after every gate.
 
-The threshold code sets an offset current in comp_in. A 40 mV threshold is code 4 or 5 depending on the corner, and each bench picks its code from trip points measured in its own run (threshold against code below). The trim code sets the dummy's driven capacitance. Its best value depends on the SPAD and on the cmim corner, and the benches find it by bisection on the sign of the opening-edge residue.
+The threshold code sets an offset current in comp_in: six binary units over an always-on pedestal unit, so code 0 already trips a few mV above zero. A 40 mV threshold is near code 15 at tt, 18 at ss_cold, 12 at ss_hot and 15 at ff_cold, and each bench picks its code from trip points measured in its own run (threshold against code below). The trim code sets the dummy's driven capacitance. Its best value depends on the SPAD and on the cmim corner, and the benches find it by bisection on the sign of the opening-edge residue.
 
 ## Results
 

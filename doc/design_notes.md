@@ -356,7 +356,7 @@ To see how often it happens, copies of the edge bench's deck from that CI run, c
 
 The level shifters are the part that stops: as ideal sources no run stopped, and without their keepers more than a third did. A run stops when a latch resolves inside one long step, and what helps is a shorter step there, not a tighter Newton tolerance (reltol 5e-4 stopped as often as 1e-3). trtol sets the truncation error that the step control allows, as a multiple of reltol, so trtol 1 at reltol 1e-3 holds the steps to about what reltol 1e-4 allows with the default trtol of 7, while each step still converges to 1e-3. pixel.sp now runs at reltol 1e-3 with trtol 1.
 
-On aval at tt (one run each, on a shared machine, so the times are rough) trtol 7, 3, 2 and 1 took 54.9, 60.8, 65.3 and 80.0 CPU-seconds, and reltol 1e-4 101.4. The delays at 100, 150 and 200 mV were 947.7, 731.3 and 640.8 ps at trtol 7, 946.1, 729.9 and 639.2 ps at trtol 1 and 945.8, 729.7 and 638.9 ps at reltol 1e-4, all with the 50 ps grid. Without the grid trtol 2 gave 919.8 ps at 100 mV, so the grid stays. spread keeps reltol 1e-4 with trtol 7.
+On aval at tt (one run each, on a shared machine, so the times are rough) trtol 7, 3, 2 and 1 took 54.9, 60.8, 65.3 and 80.0 CPU-seconds, and reltol 1e-4 101.4. The delays at 100, 150 and 200 mV were 947.7, 731.3 and 640.8 ps at trtol 7, 946.1, 729.9 and 639.2 ps at trtol 1 and 945.8, 729.7 and 638.9 ps at reltol 1e-4, all with the 50 ps grid. Without the grid trtol 2 gave 919.8 ps at 100 mV, so the grid stays. spread, which ran at reltol 1e-4 for a near tie of trim codes at ss_hot (see the entry on the step grid), picks the same codes with trtol 1 (2 and 7 at ss_hot, `signoff sim` at ss_hot) and now runs at pixel.sp's options.
 
 The shifters' own circuit was left as it is. A run with them as ideal sources stopped nowhere and took half the time of a power-up, so they are where a later look at the power-up belongs, but the cause inside them was not found: neither ideal bias resistors nor tied-on enables alone removed every stop.
 
