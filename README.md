@@ -70,60 +70,64 @@ doc/plots/core_layout.png is drawn from the GDS by layout/plot.py (`make plots`)
 
 ## Results
 
-The figures below come from `signoff run` in the `.ci/run` of 2026-12-21 on commit 02d7ab9 in a clean clone (signoff/priquench.toml ended SIGNOFF OPEN on the one pending row, signoff/core.toml SIGNOFF PASS), at the corners tt, ss_cold, ss_hot and ff_cold (slow corners with wcs passives, fast with bcs). In every analog bench the core is the netlist extracted from layout/core.py's GDS and the blocks around it are schematics, so those figures are marked extracted. The model's figures are marked model, and the sequencer's come from Icarus and the OpenROAD flow. doc/datasheet.md has every row at every corner.
+The figures below come from `signoff run` in the `.ci/run` of 2026-12-21 on commit fd849af in a clean clone with an empty HOME (signoff/priquench.toml ended SIGNOFF OPEN on the two lv rows, which carry out_of_reach, and signoff/core.toml SIGNOFF PASS), at the corners tt, ss_cold, ss_hot and ff_cold (slow corners with wcs passives, fast with bcs). In every analog bench the core is the netlist extracted from layout/core.py's GDS and the blocks around it are schematics, so those figures are marked extracted. The model's figures are marked model, and the sequencer's come from Icarus and the OpenROAD flow. doc/datasheet.md has every row at every corner.
 
 | row | limit | worst value | at | source |
 |---|---|---|---|---|
-| cathode gate edge, rise 20-80 % | 500 ps | 436 ps (247 ps at ff_cold) | ss_hot | extracted |
-| cathode gate edge, fall 80-20 % | 500 ps | 430 ps (262 ps at ff_cold) | ss_hot | extracted |
-| detection delay, 100 mV | 1.5 ns | 1311 ps | ss_hot | extracted |
-| detection delay, 150 mV | 1.5 ns | 996 ps | ss_hot | extracted |
-| detection delay, 200 mV | 1.5 ns | 867 ps | ss_hot | extracted |
-| detection spread, 100 to 200 mV | 500 ps | 474 ps | ss_cold | extracted |
-| quench time, 100 mV | 3 ns (stretch 2 ns) | 2482 ps, stretch missed | ss_hot | extracted |
-| quench time, 150 mV | 3 ns (stretch 2 ns) | 2147 ps, stretch missed | ss_hot | extracted |
-| quench time, 200 mV | 3 ns (stretch 2 ns) | 2012 ps, stretch missed | ss_hot | extracted |
+| cathode gate edge, rise 20-80 % | 500 ps | 433 ps (247 ps at ff_cold) | ss_hot | extracted |
+| cathode gate edge, fall 80-20 % | 500 ps | 428 ps (261 ps at ff_cold) | ss_hot | extracted |
+| detection delay, 100 mV | 1.5 ns | 1361 ps | ss_hot | extracted |
+| detection delay, 150 mV | 1.5 ns | 1024 ps | ss_hot | extracted |
+| detection delay, 200 mV | 1.5 ns | 890 ps | ss_hot | extracted |
+| detection spread, 100 to 200 mV | 500 ps | 472 ps | ss_hot | extracted |
+| the same over 10 mismatch samples, each at its own 40 mV code (project row) | 500 ps | 453 ps | ss_cold | extracted |
+| quench time, 100 mV | 3 ns (stretch 2 ns) | 2534 ps, stretch missed | ss_hot | extracted |
+| quench time, 150 mV | 3 ns (stretch 2 ns) | 2173 ps, stretch missed | ss_hot | extracted |
+| quench time, 200 mV | 3 ns (stretch 2 ns) | 2030 ps, stretch missed | ss_hot | extracted |
 | outputs at either gate edge, trimmed | 0 | 0 at every corner | | extracted |
 | the same over 30 mismatch samples (SPAD +-10 %) | 0 | 0 in every sample | tt | extracted |
 | the same with the SPAD at +12 % and -12 % (project row) | 0 | 0 at every corner | | extracted |
-| 150 mV avalanche 1 ns after the opening edge against mid-gate | 400 ps | 6.0 ps | ss_cold | extracted |
-| threshold offset sigma, untrimmed, 30 samples | 8 mV | 3.83 mV | tt | extracted |
-| supply power, 20 MHz gate, one detection in ten | 3 mW | 2.59 mW | tt | extracted |
+| 150 mV avalanche 1 ns after the opening edge against mid-gate | 400 ps | 4.5 ps | ss_hot | extracted |
+| threshold offset sigma, untrimmed, 30 samples | 8 mV | 4.49 mV | tt | extracted |
+| supply power, 20 MHz gate, one detection in ten | 3 mW | 2.62 mW | tt | extracted |
 | function of priquench with its sequencer | ok = 1 | 1 at every corner | | extracted |
-| bias start-up | 1000 ns | 87 ns | ss_hot | extracted |
-| threshold at code 1 (project row) | 20 mV or less | 7.8 mV | ss_hot | extracted |
-| threshold at code 15 (project row) | 100 mV or more | 106.4 mV | ss_cold | extracted |
-| highest voltage across an lv device (project row) | 1.32 V | 1.419 V, out of reach and listed | ff_cold | extracted |
-| model against the transistors, 150 mV mid-gate | 100 ps | 19.0 ps | ss_hot | model and extracted |
-| model delay over 100 to 200 mV (project row) | 1.5 ns | 1362 ps | ss_hot | model |
-| model spread over 100 to 200 mV (project row) | 500 ps | 490 ps | ss_cold | model |
-| model arrival-time delta (project row) | 400 ps | 5.8 ps | ss_cold | model |
-| circuit jitter, estimate from .noise (stretch) | 20 ps | 0.25 ps rms | ss_hot | .noise, extracted |
+| bias start-up | 1000 ns | 86 ns | ss_hot | extracted |
+| threshold at the lowest nonzero code (project row) | 20 mV or less | 10.5 mV | ss_hot | extracted |
+| threshold at the top code, 63 (project row) | 100 mV or more | 115 mV | ss_cold | extracted |
+| largest threshold step, 20 to 60 mV (project row) | 4 mV | 3.24 mV | ss_hot | extracted |
+| highest voltage across an lv device (project row) | 1.32 V | 1.418 V, out of reach and listed | ff_cold | extracted |
+| the same, held for 200 ps (project row) | 1.32 V | 1.32092 V, out of reach and listed | ff_cold | extracted |
+| model against the transistors, 150 mV mid-gate | 100 ps | 16.7 ps | ss_cold | model and extracted |
+| model delay over 100 to 200 mV (project row) | 1.5 ns | 1354 ps | ss_hot | model |
+| model spread over 100 to 200 mV (project row) | 500 ps | 446 ps | ss_hot | model |
+| model arrival-time delta (project row) | 400 ps | 5.4 ps | ss_hot | model |
+| model's smallest detected amplitude against the transistors, 10 mV either side (project row) | 0 disagreements | 0 at every corner | | model and extracted |
+| circuit jitter, estimate from .noise (stretch) | 20 ps | 0.24 ps rms | ss_hot | .noise, extracted |
 | sequencer testbench failures | 0 | 0 | | Icarus |
 | unknown outputs after reset | 0 | 0 | | Icarus |
 | flow violations | 0 | 0 | | OpenROAD flow |
 | setup slack, slow corner, 5 % derate | 0 ns or more | 1.90 ns | | OpenROAD flow |
 | hold slack, fast corner, 5 % derate | 0 ns or more | 0.112 ns | | OpenROAD flow |
 
-The function bench runs in two steps at each corner. The trim and threshold code search runs on afe, then one 490 ns transient of priquench at those codes, with the sequencer in Icarus. It resets the sequencer, lets the post-reset gate be withheld, and then runs a mid-gate photon and a dark gate at HOLDOFF = 0, a photon in the last nanosecond of a gate at HOLDOFF = 1, the withheld gate after it, and a dark gate. ok was 1 at every corner: PHOTON rose in exactly the lit gates, GDRV stayed low in the withheld ones, both anodes were recharged before each released gate, DET stayed quiet outside ARM, and each avalanche was quenched within 3 ns and stayed below breakdown. Both circuit faults, the layout fault and the logic fault were caught: the dummy quench cell on the real sense node by function_typical, comp_out's tail reference at one unit instead of three by model_delay (model_agreement still passes with it), the dummy sense bar strapped to SENSE_R by LVS, and ARM decided one clock early by logic_bench.
+The function bench runs in two steps at each corner. The trim and threshold code search runs on afe, then one 490 ns transient of priquench at those codes, with the sequencer in Icarus. It resets the sequencer, lets the post-reset gate be withheld, and then runs a mid-gate photon and a dark gate at HOLDOFF = 0, a photon in the last nanosecond of a gate at HOLDOFF = 1, the withheld gate after it, and a dark gate. ok was 1 at every corner: PHOTON rose in exactly the lit gates, GDRV stayed low in the withheld ones, both anodes were recharged before each released gate, DET stayed quiet outside ARM, and each avalanche was quenched within 3 ns and stayed below breakdown. Both circuit faults, the layout fault and the logic fault were caught: the dummy quench cell on the real sense node by function_typical (ok = 0), comp_out's tail reference at one unit instead of three by detection_delay_100mv (aval put the 100 mV detection past 1.7 ns at ss_cold and ss_hot), the dummy sense bar strapped to SENSE_R by LVS, and ARM decided one clock early by logic_bench.
 
-The model (model/) computes the detection delay from a lumped anode network driven by the SPAD's avalanche, comp_in as a limited gain with a pole and a right-half-plane zero, and comp_out as an integrator with a latency. The model bench fits these to block runs of the extracted core, the anode network and the quench path at the corner, and compares the model with the transistors on the 150 mV mid-gate case: 10.2, 5.1, 19.0 and 11.2 ps at tt, ss_cold, ss_hot and ff_cold. Its spread is within about 15 ps of the transistors' at the slow corners, so model_spread has little margin there, as detection_spread has.
+The threshold has six binary bits over an always-on pedestal unit, so the 40 mV benches choose among codes about 2.8 mV apart: aval ran at 41.3, 41.2, 41.7 and 40.2 mV at tt, ss_cold, ss_hot and ff_cold, where the four-bit threshold of the third release ran at 42.4 to 45.6 mV. The spread follows the chosen code's trip point at about 30 ps per mV, and over ten mismatch samples at ss_cold it stayed at 364 to 453 ps (trips of 40.1 to 41.9 mV). The trim codes at -12 % and +12 % of the SPAD capacitance were 4 and 10 at tt, 2 and 7 at ss_cold and ss_hot, and 6 and 13 at ff_cold.
 
-The jitter is an estimate from .noise, since ngspice has no periodic noise analysis and its devices make no noise in a transient. The jitter bench runs .noise on the core at its trip point (default solver), integrates the input-referred noise up to the comparator's band edge (520 to 685 MHz), and divides by the sense node's slope at the threshold crossing of a 150 mV avalanche (1.06 to 1.21 mV/ps). comp_in's rppd loads give 16 to 18 % of the noise and the sense resistors 3.3 to 3.7 %. The SPAD's own timing spread is not counted.
+The model (model/) computes the detection delay from a lumped anode network driven by the SPAD's avalanche, comp_in as a limited gain with a pole and a right-half-plane zero, and comp_out as an integrator with a fitted leak and a latency. The model bench fits these to block runs of the extracted core, the anode network and the quench path at the corner, and compares the model with the transistors on the 150 mV mid-gate case: 15.0, 16.7, 1.5 and 11.5 ps at tt, ss_cold, ss_hot and ff_cold. The smallest avalanche that the model detects within the gate is 67.5, 73.7, 80.3 and 62.1 mV, and at each corner afe detected an avalanche 10 mV above it and missed one 10 mV below it.
+
+The jitter is an estimate from .noise, since ngspice has no periodic noise analysis and its devices make no noise in a transient. The jitter bench runs .noise on the core at its trip point (default solver), integrates the input-referred noise up to the comparator's band edge (473 to 665 MHz), and divides by the sense node's slope at the threshold crossing of a 150 mV avalanche (1.06 to 1.24 mV/ps). comp_in's rppd loads give 16 to 18 % of the noise and the sense resistors 3.3 to 3.8 %. The SPAD's own timing spread is not counted.
 
 The flow's violation count adds the router's DRC errors, antenna nets, Liberty's slew, capacitance and fanout limits, and KLayout's DRC of the final GDS. The KLayout count leaves out the density and coverage rules, which hold for a filled chip and not for a bare block; that exclusion is written in flow/flow.py. Setup and hold slack come from OpenSTA on the routed block with one corner's Liberty loaded at a time.
 
-The drawn core alone (signoff/core.toml, the same run) passes DRC and LVS, covers 10325 um2 (its bounding box) and carries 603 fF of extracted wiring capacitance. On bench bias references its offset sigma is 2.69 mV over 30 samples at tt, and its trip point is 9.4 mV or less at code 1 and 130 mV or more at code 15 over the four corners.
+The drawn core alone (signoff/core.toml, the same run) passes DRC and LVS and covers 10908 um2 (its bounding box). On bench bias references its offset sigma is 3.46 mV over 30 samples at tt, and it trips at 12.3 mV or less at code 1 and 140 mV or more at code 63 over the four corners.
 
-The detection rows name their avalanches by the amplitude A of the SPAD model, defined with no droop of the cathode. Because the cathode node droops during the build-up, the peaks on SENSE_R were 65 to 70 mV for the "100 mV" avalanche, 92 to 101 mV for 150 mV and 116 to 129 mV for 200 mV (aval's peak figures in the same run), so the rows are met with less signal than they name. Every bench behind a 40 mV row measures the trip points of three codes at its own corner in its first trim-search transient and runs on the conservative side: falseout and spread at the highest code tripping at 40 mV or less, aval, edgearr and the model bench at the lowest code tripping at 40 mV or more, function and power at the nearest. aval ran at 44.1, 45.6, 42.4 and 45.4 mV at tt, ss_cold, ss_hot and ff_cold.
+The detection rows name their avalanches by the amplitude A of the SPAD model, defined with no droop of the cathode. Because the cathode node droops during the build-up, the peaks on SENSE_R were 65 to 70 mV for the "100 mV" avalanche, 91 to 100 mV for 150 mV and 116 to 128 mV for 200 mV (aval's peak figures in the same run), so the rows are met with less signal than they name. Every bench behind a 40 mV row measures the trip points of the codes either side of 40 mV at its own corner after its power-up and runs on the conservative side: falseout and spread at the highest code tripping at 40 mV or less, aval, edgearr, detection and the model bench at the lowest code tripping at 40 mV or more, function and power at the nearest.
 
-The lv device voltage row is missed where VDD is 1.32 V. The drains under the level shifters' hv cascodes stay at 1.26 V or less, but the flag's nets and the shifters' inputs overshoot a rail by 0.07 to 0.1 V for tens of ps at their own edges, which the row counts, and the kit's own standard cells do the same. Three attempts on the flag are recorded in doc/design_notes.md, and the row stands in signoff/pending as out of reach with its figure. The 2 ns quench stretch is missed at ss_hot after three recorded attempts on the quench path.
-
-The crossing runs (doc/crossings.md, `make crossings`) were made again for this release with the extracted core, on commit dffbb27 with the edit of benches/crossings.py that 5d3203f commits, whose circuits and pixel benches are those of the CI run. They ran with five workers instead of the script's three, part of the time beside the CI run. Every block's bench passed at the six crossings and falseout's 30 samples at ss_hot and ff_cold had no output, except the lv device voltage at the two crossings with VDD at 1.32 V (1.417 V at ff_wcs_cold and 1.392 V at ff_hot_high).
+The lv device voltage row is missed where VDD is 1.32 V. The drains under the level shifters' hv cascodes stayed at 1.26 V or less in the third release's analysis, but the flag's nets and the shifters' inputs overshoot a rail by 0.07 to 0.1 V for tens of ps at their own edges, which the row counts, and the kit's own standard cells do the same. The held row, which counts only levels that last 200 ps, is missed at ff_cold by 0.92 mV, with VDD itself at 1.32 V there. Both rows carry out_of_reach with three recorded attempts each (doc/attempts/ and doc/design_notes.md) and stand in signoff/pending with their figures. The 2 ns quench stretch is missed at ss_hot after three recorded attempts on the quench path.
 
 ## Running it
 
-The tools are ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow when unset), KLayout, Python 3 with numpy, scipy, pytest, klayout with psutil for the kit's PCells, and matplotlib for the datasheet's plots, and `signoff`, the project's sign-off command, which this project requires and does not contain. The main job, the function bench of priquench at typical on a fresh machine, draws the core and compiles the sequencer first:
+The tools are ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow when unset), KLayout, Python 3, and `signoff`, the project's sign-off command, which this project requires and does not contain. The Python packages (numpy, scipy, pytest, klayout with psutil for the kit's PCells, matplotlib for the datasheet's plots) are listed in requirements.txt, and `make venv` installs them into build/venv behind a stamp file. Every target that runs Python depends on it, so both commands below work in a fresh clone with an empty HOME. The main job, the function bench of priquench at typical, draws the core and compiles the sequencer first:
 
     make demo
 
@@ -133,9 +137,9 @@ The tests:
 
 Sign-off is `make signoff`, which draws the core, compiles the sequencer and runs `signoff run` on signoff/priquench.toml and signoff/core.toml. Only SIGNOFF PASS on a run's last line is signed off. While signoff/pending lists a row, priquench ends in SIGNOFF OPEN, and `.ci/run` prints that list. One bench at one corner runs with `make bench BENCH=model CORNER=ss_hot`. `make logic` runs the sequencer's Icarus benches and `make flow` its OpenROAD flow outside signoff. `make datasheet` redraws the datasheet's plots from a sign-off run (RUN=build/signoff/priquench by default), and `python3 doc/datasheet_plots.py --table RUN` prints its results table.
 
-The crossing runs are outside CI. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (the corners are in benches/crossings.toml), plus falseout's 30 mismatch samples at ss_hot and ff_cold, and writes doc/crossings.md.
+The crossing runs are outside CI. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (the corners are in benches/crossings.toml), plus falseout's 30 mismatch samples at ss_hot and ff_cold, and writes doc/crossings.md. They were last run for the third release (commit dffbb27) and were not run again for this one, so doc/crossings.md describes the four-bit threshold.
 
-A whole `.ci/run` (tests, the layout, the core configuration with its 30 mismatch samples and the layout fault, then the front end with 30 mismatch samples for two rows, the model, jitter, logic and flow benches, and three faults) took 2722 s on 8 cores, over the 30 minutes aimed at. The crossing runs used two of the cores for most of that time. Most of it is the pixel benches: every transient powers up for 250 ns, the first search transient adds the 261 ns threshold ramp, and falseout runs its trim search in each of 30 samples.
+A whole `.ci/run` of fd849af (build, tests, the layout, the core configuration with its 30 mismatch samples and the layout fault, then the front end with 30 mismatch samples for two rows and ten for a third, the model, jitter, logic and flow benches, and three faults) took 1410 s on 8 cores and 143.3 CPU-minutes (user 8534 s, system 63 s), as `.ci/run` prints them; on two cores that is at least 72 minutes. The third release's run took 314 CPU-minutes. Most of the time is in the pixel benches, which power up once each and run at reltol 1e-3 with trtol 1 (doc/design_notes.md, power-up stops at reltol 1e-3), and in falseout's 30 samples.
 
 ## Layout of the project
 
@@ -144,9 +148,10 @@ A whole `.ci/run` (tests, the layout, the core configuration with its 30 mismatc
 | cells/ | leaf blocks, then core.sp, afe.sp and priquench.sp |
 | rtl/ | the hold-off sequencer and its d_cosim wrapper |
 | layout/ | core.py, which draws the core, and plot.py, which renders its GDS |
-| benches/ | ngspice decks, the SPAD and HV node models (spad.sp, hv_node.sp), the shared harnesses (pixel.sp for afe, top.sp for priquench) and trim search with the threshold code choice (trim_search.sp), measure.py, which turns their waveforms into figures, the command benches (function.py, model_bench.py, jitter.py, logic.py) with their deck templates, the sequencer's testbenches (logic/) and the crossing runs (crossings.toml, crossings.py) |
+| benches/ | ngspice decks, the SPAD and HV node models (spad.sp, hv_node.sp), the shared harnesses (pixel.sp for afe, top.sp for priquench), the threshold and trim search that each pixel bench runs once after its power-up (trim_search.sp), the threshold bench (threshold.sp with threshold.py), the core's own decks (core_trip.sp, core_span.sp, core_references.sp), measure.py, which turns the waveforms into figures, the command benches (function.py, model_bench.py, jitter.py, logic.py) with their deck templates, the sequencer's testbenches (logic/) and the crossing runs (crossings.toml, crossings.py) |
 | model/ | the delay model, its fits to block runs and its deck handling |
 | flow/ | the OpenROAD flow script for the sequencer, its configuration and constraints |
 | signoff/ | priquench.toml with its locked limits, core.toml for the drawn core, and pending |
 | tests/ | pytest cases of the measurements, the model and the readers; faults/ holds the planted faults |
-| doc/ | datasheet.md, design_review.rst, design_notes.md, crossings.md, datasheet_plots.py and plots/ |
+| doc/ | datasheet.md, design_review.rst, design_notes.md, crossings.md, datasheet_plots.py, plots/, and attempts/ with the records of the three attempts on each row that carries out_of_reach |
+| requirements.txt | the Python packages that make venv installs |

@@ -53,52 +53,58 @@ The threshold code sets an offset current in comp_in: six binary units over an a
 
 ## Results
 
-The table below was printed by `doc/datasheet_plots.py --table` from the sign-off run of signoff/priquench.toml in `.ci/run` on commit 02d7ab9 (2026-12-21, a clean clone). Every afe figure is simulated with the comparator core extracted from its layout (Magic, capacitance only) and the other blocks as schematics, which signoff's own table calls "schematic" because those blocks are not drawn. Model rows come from the model bench, whose parameters are fitted to block runs of the extracted core at the same corner. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. The logic rows come from Icarus and the flow rows from the stock OpenROAD flow, which reports its own slow and fast corners, so these stand under tt. Sampled rows ran 30 fixed-seed mismatch samples at tt with the SPAD capacitance spread over plus and minus 10 %.
+The table below was printed by `doc/datasheet_plots.py --table` from the sign-off run of signoff/priquench.toml in `.ci/run` on commit fd849af (2026-12-21, a clean clone with an empty HOME). Every afe figure is simulated with the comparator core extracted from its layout (Magic, capacitance only) and the other blocks as schematics, which signoff's own table calls "schematic" because those blocks are not drawn. Model rows come from the model bench, whose parameters are fitted to block runs of the extracted core at the same corner. The jitter is an estimate from .noise, because ngspice has no periodic noise analysis. The logic rows come from Icarus and the flow rows from the stock OpenROAD flow, which reports its own slow and fast corners, so these stand under tt. no_output_at_edges_mismatch and threshold_offset_sigma ran 30 fixed-seed mismatch samples at tt (with the SPAD capacitance spread over plus and minus 10 % in the first), and detection_spread_mismatch ten at ss_cold.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| gate_edge_rise | <= 500 ps | 320.6 | 382.7 | 435.5 | 247.3 | extracted core |
-| gate_edge_fall | <= 500 ps | 327.2 | 355.2 | 430.1 | 261.6 | extracted core |
-| detection_delay_100mv | <= 1500 ps | 969.1 | 1256 | 1311 | 850.9 | extracted core |
-| detection_delay_150mv | <= 1500 ps | 735.5 | 904.9 | 995.7 | 643.9 | extracted core |
-| detection_delay_200mv | <= 1500 ps | 639.6 | 782.3 | 866.6 | 560.8 | extracted core |
-| detection_spread | <= 500 ps | 329.5 | 474.1 | 444.9 | 290.1 | extracted core |
-| quench_time_100mv | <= 3000 ps | 1718 | 2304 | 2482 | 1365 | extracted core |
-| quench_time_150mv | <= 3000 ps | 1468 | 1929 | 2147 | 1150 | extracted core |
-| quench_time_200mv | <= 3000 ps | 1368 | 1800 | 2012 | 1063 | extracted core |
-| quench_time_100mv_stretch | <= 2000 ps (stretch) | 1718 | 2304 | 2482 | 1365 | extracted core |
-| quench_time_150mv_stretch | <= 2000 ps (stretch) | 1468 | 1929 | 2147 | 1150 | extracted core |
-| quench_time_200mv_stretch | <= 2000 ps (stretch) | 1368 | 1800 | 2012 | 1063 | extracted core |
+| gate_edge_rise | <= 500 ps | 319.5 | 380.7 | 432.8 | 247.2 | extracted core |
+| gate_edge_fall | <= 500 ps | 326.5 | 354.3 | 427.8 | 261.1 | extracted core |
+| detection_delay_100mv | <= 1500 ps | 946.1 | 1171 | 1361 | 786.8 | extracted core |
+| detection_delay_150mv | <= 1500 ps | 729.9 | 885 | 1024 | 617.8 | extracted core |
+| detection_delay_200mv | <= 1500 ps | 639.2 | 772.1 | 889.5 | 544.1 | extracted core |
+| detection_spread | <= 500 ps | 306.9 | 399.2 | 471.5 | 242.7 | extracted core |
+| quench_time_100mv | <= 3000 ps | 1694 | 2208 | 2534 | 1299 | extracted core |
+| quench_time_150mv | <= 3000 ps | 1462 | 1900 | 2173 | 1123 | extracted core |
+| quench_time_200mv | <= 3000 ps | 1366 | 1786 | 2030 | 1045 | extracted core |
+| quench_time_100mv_stretch | <= 2000 ps (stretch) | 1694 | 2208 | 2534 | 1299 | extracted core |
+| quench_time_150mv_stretch | <= 2000 ps (stretch) | 1462 | 1900 | 2173 | 1123 | extracted core |
+| quench_time_200mv_stretch | <= 2000 ps (stretch) | 1366 | 1786 | 2030 | 1045 | extracted core |
 | no_output_at_edges | <= 0 | 0 | 0 | 0 | 0 | extracted core |
 | no_output_at_edges_mismatch | <= 0 | 0 (worst of 30 samples) |  |  |  | extracted core |
-| edge_arrival | <= 400 ps | 2.673 | 6.026 | 5.96 | 1.22 | extracted core |
-| threshold_offset_sigma | <= 8 mV | 3.831 (sigma of the samples) |  |  |  | extracted core |
-| supply_power | <= 3 mW | 2.588 |  |  |  | extracted core |
+| edge_arrival | <= 400 ps | 3.083 | 4.203 | 4.535 | 1.545 | extracted core |
+| threshold_offset_sigma | <= 8 mV | 4.486 (sigma of the samples) |  |  |  | extracted core |
+| supply_power | <= 3 mW | 2.623 |  |  |  | extracted core |
 | function_typical | >= 1 | 1 |  |  |  | extracted core |
 | function | >= 1 | 1 | 1 | 1 | 1 | extracted core |
-| bias_startup | <= 1000 ns | 78.88 | 82.92 | 86.56 | 47.17 | extracted core |
-| model_agreement | <= 100 ps | 10.17 | 5.092 | 18.97 | 11.19 | model |
-| jitter_stretch | <= 20 ps (stretch) | 0.1849 | 0.1872 | 0.2482 | 0.1686 | .noise, extracted core |
+| bias_startup | <= 1000 ns | 77.67 | 81.96 | 85.8 | 44.79 | extracted core |
+| model_agreement | <= 100 ps | 14.98 | 16.69 | 1.471 | 11.48 | model |
+| jitter_stretch | <= 20 ps (stretch) | 0.1755 | 0.1719 | 0.2401 | 0.1611 | .noise, extracted core |
 | logic_bench | <= 0 | 0 |  |  |  | Icarus |
 | logic_reset | <= 0 | 0 |  |  |  | Icarus |
 | flow_violations | <= 0 | 0 |  |  |  | OpenROAD flow |
 | flow_setup_slack | >= 0 ns | 1.903 |  |  |  | OpenROAD flow |
 | flow_hold_slack | >= 0 ns | 0.1124 |  |  |  | OpenROAD flow |
+| detection_spread_mismatch | <= 500 ps |  | 452.9 (worst of 10 samples) |  |  | extracted core |
 | no_output_at_edges_spad_spread | <= 0 | 0 | 0 | 0 | 0 | extracted core |
-| threshold_span_low | <= 20 mV | 2.764 | 3.573 | 7.81 | 3.456 | extracted core |
-| threshold_span_high | >= 100 mV | 125.9 | 106.4 | 128.7 | 137.2 | extracted core |
-| lv_device_voltage | <= 1.32 V | 1.301 | 1.247 | 1.198 | 1.419 | extracted core |
-| model_delay | <= 1500 ps | 966.8 | 1264 | 1362 | 840.6 | model |
-| model_spread | <= 500 ps | 335.3 | 490 | 487.6 | 287.6 | model |
-| model_arrival | <= 400 ps | 2.69 | 5.824 | 5.393 | 1.398 | model |
+| threshold_span_low | <= 20 mV | 5.263 | 5.318 | 10.47 | 6.078 | extracted core |
+| threshold_span_high | >= 100 mV | 136 | 115 | 136.7 | 149.3 | extracted core |
+| threshold_step | <= 4 mV | 2.771 | 2.621 | 3.236 | 2.664 | extracted core |
+| lv_device_voltage | <= 1.32 V | 1.302 | 1.247 | 1.198 | 1.418 | extracted core |
+| lv_device_voltage_held | <= 1.32 V | 1.202 | 1.089 | 1.088 | 1.321 | extracted core |
+| model_delay | <= 1500 ps | 933 | 1162 | 1354 | 774.4 | model |
+| model_spread | <= 500 ps | 307.6 | 406.1 | 446.3 | 240.7 | model |
+| model_arrival | <= 400 ps | 2.977 | 3.837 | 5.418 | 1.402 | model |
+| model_sensitivity | <= 0 | 0 | 0 | 0 | 0 | model |
 
-Every row is met except lv_device_voltage at ff_cold (1.419 V against 1.32 V) and the three 2 ns quench stretch rows at ss_hot. The lv device figure is the highest instantaneous voltage between any two terminals of an lv device over the function run. The devices' static levels stay below 1.32 V, but at VDD = 1.32 V the flag's nets and the level shifters' inputs overshoot a rail by 0.07 to 0.1 V for some tens of ps at their own edges, as the kit's standard cells do on their own (an sg13g2_buf_2 output reaches 1.3675 V). Three attempts on the flag are recorded in doc/design_notes.md, and the row stands in signoff/pending as out of reach with this figure.
+Every row is met except the two lv device rows at ff_cold and the three 2 ns quench stretch rows at ss_hot. lv_device_voltage is the highest instantaneous voltage between any two terminals of an lv device over the function run, 1.418 V at ff_cold. The devices' static levels stay below 1.32 V, but at VDD = 1.32 V the flag's nets and the level shifters' inputs overshoot a rail by 0.07 to 0.1 V for some tens of ps at their own edges, as the kit's standard cells do on their own (an sg13g2_buf_2 output reaches 1.3675 V). lv_device_voltage_held counts only levels that last 200 ps: 1.32092 V at ff_cold, where VDD itself is 1.32 V, from nodes that sit 0.4 to 3 mV outside the rails. Both rows carry out_of_reach with the records of three attempts each (doc/attempts/, doc/design_notes.md) and stand in signoff/pending with these figures.
 
-The detection rows name the avalanche by its amplitude A with no cathode droop. The peaks on SENSE_R were 65 to 70 mV for A = 100 mV, 92 to 101 mV for 150 mV and 116 to 129 mV for 200 mV in the same run, so the rows are met with less signal than they name. The 40 mV rows ran at the code whose trip point they measured at their own corner: aval at 44.1, 45.6, 42.4 and 45.4 mV at tt, ss_cold, ss_hot and ff_cold.
+The threshold has six binary bits over an always-on pedestal unit. Its largest step between neighbouring codes from 20 to 60 mV is 2.77, 2.62, 3.24 and 2.66 mV at tt, ss_cold, ss_hot and ff_cold (threshold_step, threshold bench on the extracted core with afe's bias, untrimmed), and the lowest nonzero code trips at 10.5 mV or less and the top code (63) at 115 mV or more. The 40 mV rows ran at the code whose trip point they measured at their own corner: aval at codes 15, 18, 12 and 14, tripping at 41.3, 41.2, 41.7 and 40.2 mV at tt, ss_cold, ss_hot and ff_cold. The trim codes that spread found for the SPAD at -12 % and +12 % of its capacitance were 4 and 10 at tt, 2 and 7 at ss_cold and ss_hot, and 6 and 13 at ff_cold.
 
-The model agrees with the 150 mV mid-gate transistor case within 19 ps at every corner (model_agreement). Its spread over 100 to 200 mV is 490 ps at ss_cold and 488 ps at ss_hot, close to the 500 ps limit, as the transistors' 474 and 445 ps are. The jitter estimate is 0.17 to 0.25 ps rms, from 200 to 260 uV of input-referred noise over a band up to 520 to 685 MHz and a sense-node slope of 1.06 to 1.21 mV/ps at the threshold. The rppd loads of comp_in give 16 to 18 % of that noise and the sense resistors 3.3 to 3.7 %. It counts the comparator only, not the SPAD's own timing spread.
+The detection rows name the avalanche by its amplitude A with no cathode droop. The peaks on SENSE_R were 65 to 70 mV for A = 100 mV, 91 to 100 mV for 150 mV and 116 to 128 mV for 200 mV in the same run, so the rows are met with less signal than they name. Over the ten mismatch samples at ss_cold, each at its own 40 mV code (trips of 40.1 to 41.9 mV), the spread was 364 to 453 ps, against 399 ps for nominal devices.
 
-The drawn core alone (signoff/core.toml, same run) passes DRC and LVS, covers 10325 um2 and carries 603 fF of extracted wiring capacitance. Its offset sigma on bench bias references is 2.69 mV over 30 samples.
+The smallest avalanche that the model detects within the gate is 67.5, 73.7, 80.3 and 62.1 mV at tt, ss_cold, ss_hot and ff_cold (A, at the code aval chose). At each corner the transistors (afe with the extracted core) detected an avalanche 10 mV above that amplitude and missed one 10 mV below it, as the model says (model_sensitivity). The model agrees with the 150 mV mid-gate transistor case within 17 ps at every corner (model_agreement). Its spread over 100 to 200 mV is 406 ps at ss_cold and 446 ps at ss_hot, against the transistors' 399 and 472 ps. The jitter estimate is 0.16 to 0.24 ps rms, from 192 to 255 uV of input-referred noise over a band up to 473 to 665 MHz and a sense-node slope of 1.06 to 1.24 mV/ps at the threshold. The rppd loads of comp_in give 16 to 18 % of that noise and the sense resistors 3.3 to 3.8 %. It counts the comparator only, not the SPAD's own timing spread.
+
+The drawn core alone (signoff/core.toml, same run) passes DRC and LVS and covers 10908 um2. On bench bias references its offset sigma at code 15 is 3.46 mV over 30 samples, and it trips at 12.3 mV or less at code 1 and 140 mV or more at code 63 over the four corners.
 
 ## Curves
 
@@ -106,11 +112,11 @@ Each plot is drawn by doc/datasheet_plots.py (`make datasheet`) from the wavefor
 
 ![delay against amplitude](plots/delay_amplitude.png)
 
-Detection delay at mid-gate against avalanche amplitude. The lines are the model and the points the extracted transistor runs of the aval bench at 100, 150 and 200 mV. Below 100 mV the delay climbs steeply as the peak on SENSE_R nears the threshold, and at ss_cold, where the 40 mV code trips at 45.6 mV, the model does not detect a 70 mV avalanche at all.
+Detection delay at mid-gate against avalanche amplitude. The lines are the model and the points the extracted transistor runs of the aval bench at 100, 150 and 200 mV. Each line starts at the smallest amplitude that the model detects within the gate (62 to 80 mV over the corners), and below about 100 mV the delay climbs steeply as the peak on SENSE_R nears the threshold.
 
 ![delay against arrival time](plots/delay_arrival.png)
 
-Detection delay of a 150 mV avalanche against its onset after GATE, from the opening edge's 50 % point plus 1 ns to mid-gate. The points are the edgearr bench's two transistor runs. The delay moves by about 6 ps at most over that range at every corner, because the edge feedthrough is common mode.
+Detection delay of a 150 mV avalanche against its onset after GATE, from the opening edge's 50 % point plus 1 ns to mid-gate. The points are the edgearr bench's two transistor runs. The delay moves by 4.5 ps at most over that range at every corner, because the edge feedthrough is common mode.
 
 ![opening edge](plots/opening_edge.png)
 
@@ -118,11 +124,11 @@ The opening edge at tt on the real and dummy sense nodes, trimmed, with their di
 
 ![threshold against code](plots/threshold_code.png)
 
-Trip point against threshold code at each corner (offset bench, untrimmed, nominal devices, codes 1, 2, 4, 10 and 15). Code 1 trips at 8 mV or less and code 15 at 106 mV or more at every corner.
+Trip point against threshold code at each corner (threshold bench, untrimmed, nominal devices, extracted core with afe's bias): every code from the last below 20 mV to the first above 60 mV on slow ramps, then codes 39 and 63. The step between neighbours is 3.24 mV at most.
 
 ![trim residue against code](plots/trim_residue.png)
 
-The opening-edge residue (positive and negative peaks of SENSE_R minus SENSE_D, summed) at the trim codes that falseout's bisection visited at each corner. It falls steadily with the code, and the search keeps the code with the smaller peak on either side of the sign change. The cmim corners shift the best code from 3 or 4 at ss to 9 at ff_cold.
+The opening-edge residue (positive and negative peaks of SENSE_R minus SENSE_D, summed) at the trim codes that falseout's search visited at each corner. It falls steadily with the code, so the search probes two codes, goes to the code below the zero on the line through them, and checks the neighbours. The cmim corners move the zero from between codes 4 and 5 at ss to near 10 at ff_cold.
 
 ![core layout](plots/core_layout.png)
 

@@ -364,3 +364,16 @@ The shifters' own circuit was left as it is. A run with them as ideal sources st
 
 - A bench that repeated its power-up at reltol 1e-4 after such a stop gave its figures, but signoff refuses a run whose log holds the stop, rightly, since the first transient failed. The repeat was taken out.
 - Mid-run `option reltol=...` after a `stop` leaves the running transient's tolerance as it was: a run switched from 1e-4 to 1e-3 at 40 ns took 850 time points after 40 ns, against 848 at 1e-4 throughout and 558 at 1e-3.
+
+## CI over 150 CPU-minutes at trtol 1
+
+With trtol 1 in the pixel benches the fresh-clone `.ci/run` of 7b630b0 was green but took 159.4 CPU-minutes and 1669 s, against 150 and 1500. falseout's 30 samples took about a quarter of the time, function's four top-level runs at reltol 1e-4 about a tenth, and the comp_out fault reran the model bench at four corners after the sign-off run. Four changes brought the run of fd849af to 143.3 CPU-minutes and 1410 s, with the same verdicts.
+
+| change | checked with |
+|---|---|
+| comp_out_reference_one_unit aimed at detection_delay_100mv (aval at four corners) instead of model_delay (model at four corners) | `signoff sim` of aval at ss_hot on a patched copy: 100 mV delay past 1.7 ns, against 1361 ps; in CI the fault was caught at ss_cold and ss_hot |
+| spread at pixel.sp's options instead of reltol 1e-4 with trtol 7 | `signoff sim` at ss_hot: trim codes 2 and 7, as at 1e-4 |
+| jitter's slope run at `tran 1n` with a time point every 10 ps from 20 ps before the onset to 220 ps after it, instead of `tran 100p` | `signoff sim` at tt: 1.174 mV/ps and 0.176 ps rms, against 1.156 mV/ps and 0.178 ps rms |
+| falseout on one measuring gate instead of two at the same codes | `signoff sim` at tt, nominal and 30 samples: no output |
+
+detection_spread_mismatch had already gone from 30 to 10 samples for the same budget (see the entry on the spread over mismatch). The function bench's top-level run stays at reltol 1e-4, because lv_device_voltage_held is decided within 1 mV there. dummy_on_real_sense stays on function_typical: falseout also catches it (4 outputs at tt and in every one of its 30 samples, `signoff sim` on a patched copy before the one-gate change), but its row runs at four corners for about the same time.
