@@ -155,8 +155,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - C1
      - aval over ten mismatch samples at ss_cold gave spreads of 373 to 554 ps, following the trip point of each sample's chosen code at about 30 ps per mV, because a 7 to 12.5 mV step lets the code land anywhere within one step above 40 mV.
      - high
-     - The six-bit threshold of R17, so the chosen code lands within about 3 mV of 40 mV, and a row of the project's own over 30 samples.
-     - detection_spread_mismatch (detection bench, 30 samples at ss_cold).
+     - The six-bit threshold of R17, so the chosen code lands within about 3 mV of 40 mV, and a row of the project's own over mismatch samples. It ran once over 30 samples (353 to 464 ps); CI runs the first ten seeds, which is what its CPU budget leaves room for.
+     - detection_spread_mismatch (detection bench, 10 samples at ss_cold in CI, 364 to 453 ps in the run of fd849af).
    * - C2
      - A 70 mV avalanche is not detected with the chosen 44 mV code at tt, yet the model's curve gave it 1.8 ns, because its comp_out law never forgot a signal that fell back under the trip.
      - high
