@@ -1,7 +1,6 @@
 """Function bench: trim and threshold search on afe, then one run of priquench with its sequencer."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -17,15 +16,10 @@ CODES = ("th_code", "th_trip_mv", "trim_code", "residue_mv", "edge_delay_ps")
 
 
 def read_codes(output):
-    codes = {}
-    for name in CODES:
-        found = re.findall(rf"(?m)^{name} = (\S+)\s*$", output)
-        if len(found) != 1:
-            raise BenchError(f"the search printed {name} {len(found)} times, not once")
-        try:
-            codes[name] = float(found[0])
-        except ValueError:
-            raise BenchError(f"the search printed {name} = {found[0]}") from None
+    try:
+        codes = measure.echoed_once(output, CODES)
+    except measure.MeasureError as error:
+        raise BenchError(f"the search: {error}") from None
     for name, bits in (("th_code", measure.THRESHOLD_BITS), ("trim_code", measure.TRIM_BITS)):
         if not (codes[name].is_integer() and 0 <= codes[name] < 2**bits):
             raise BenchError(f"{name} = {codes[name]} is not a {bits}-bit code")

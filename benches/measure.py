@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.decks import THRESHOLD_BITS, TRIM_BITS  # noqa: E402
+from model.decks import ECHO, THRESHOLD_BITS, TRIM_BITS  # noqa: E402
 
 BREAKDOWN = 15.0  # V_BD of benches/spad.sp
 RESTORE_TOLERANCE = 0.02
@@ -21,6 +21,7 @@ GATE_SWING = 1.0  # least cathode swing of a gate that opened
 GATE_WIDTH = 10e-9
 ARM_START, ARM_END = 20e-9, 30e-9  # after each gate's rise
 AMPLITUDES_MV = (100, 150, 200)
+NEXT_CODE_MARK = 1100  # aval's 100 mV avalanche once more, at the next threshold code up
 EARLY_AFTER_EDGE = 1e-9  # edgearr's onset after the opening edge's 50 % point
 EARLY_TOLERANCE = 5e-12
 
@@ -47,6 +48,28 @@ def read_waves(path):
     if np.any(np.diff(rows[:, 0]) < 0):
         raise MeasureError(f"{path.name}: time runs backwards")
     return {name.lower(): rows[:, index] for index, name in enumerate(names)}
+
+
+def echoed_once(text, names):
+    """Numbers that a deck echoed as 'name = value' lines, each exactly once."""
+    lines = text.split("\n")
+    found = {}
+    for name in names:
+        values = [match[2] for match in map(ECHO.match, lines) if match and match[1] == name]
+        if len(values) != 1:
+            raise MeasureError(f"the log printed {name} {len(values)} times, not once")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise MeasureError(f"the log printed {name} = {values[0]}") from None
+    return found
+
+
+def read_log(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: no such log")
+    return path.read_text()
 
 
 def wave(waves, name):
@@ -189,10 +212,23 @@ def aval_figures(waves):
         delays.append(delay)
         figures[f"delay_{amplitude}mv_ps"] = 1e12 * delay
         figures[f"quench_{amplitude}mv_ps"] = 1e12 * quench
+        figures[f"det_to_quench_{amplitude}mv_ps"] = 1e12 * (quench - delay)
         figures[f"peak_{amplitude}mv_mv"] = 1e3 * peak
         figures[f"gate_off_error_{amplitude}mv_mv"] = 1e3 * gate_off_error(waves, [opens])
     figures["spread_ps"] = 1e12 * (max(delays) - min(delays))
     return figures
+
+
+def threshold_slope(waves, trips):
+    """The 100 mV delay at the next threshold code up against the chosen code's, per mV between the
+    two codes' trip points (th_trip_mv and th_next_trip_mv, as the search measured them)."""
+    _, delay, _, _ = detection(waves, one_marked_gate(waves, 100))
+    _, delay_next, _, _ = detection(waves, one_marked_gate(waves, NEXT_CODE_MARK))
+    step = trips["th_next_trip_mv"] - trips["th_trip_mv"]
+    if step <= 0:
+        raise MeasureError(f"the next code up trips {-step:.3g} mV below the chosen code")
+    return {"delay_100mv_next_code_ps": 1e12 * delay_next, "next_code_step_mv": step,
+            "threshold_slope_ps_per_mv": 1e12 * (delay_next - delay) / step}
 
 
 def edge_half_level(waves, opens):
@@ -316,6 +352,15 @@ def rise_after(time, values, level, start, stop, reference):
         return []
 
 
+def rail_excursions(waves):
+    """How far GDRV goes above VDD33 or below VSS, and the lower anode below VSS, over the run, in volts."""
+    gdrv = wave(waves, "v(gdrv)")
+    anodes = np.minimum(wave(waves, "v(anode)"), wave(waves, DUMMY))
+    above = float(np.max(gdrv - wave(waves, "v(vdd33)")))
+    return {"gdrv_beyond_rails_v": max(0.0, above, float(-np.min(gdrv))),
+            "anode_below_vss_v": max(0.0, float(-np.min(anodes)))}
+
+
 def function_figures(waves, periods=TOP_PERIODS):
     """The verdict of the top run and its parts. Every period runs to the next GATE_IN rise."""
     time = wave(waves, "time")
@@ -405,7 +450,7 @@ def function_figures(waves, periods=TOP_PERIODS):
     return {**parts, "ok": int(all(parts.values())), **figures, "det_during_arm": int(in_arm > 0),
             "outr_peak_v": float(np.max(wave(waves, "v(xtop.xafe.xcore.outr)"))),
             "outd_peak_v": float(np.max(wave(waves, "v(xtop.xafe.xcore.outd)"))),
-            "gate_off_error_mv": 1e3 * error,
+            "gate_off_error_mv": 1e3 * error, **rail_excursions(waves),
             **{f"cathode_before_gate{number}_v": level for number, level in enumerate(levels)}}
 
 
@@ -512,7 +557,7 @@ def lv_figures(waves):
 
 
 # every net that the top run must write
-TOP_NETS = sorted({"v(gate_in)", "v(gdrv)", "v(trig)", "v(cathode)", "v(anode)", "v(det)", "v(photon)", "v(vdd_pad)",
+TOP_NETS = sorted({"v(gate_in)", "v(gdrv)", "v(vdd33)", "v(trig)", "v(cathode)", "v(anode)", "v(det)", "v(photon)", "v(vdd_pad)",
                    GATE, ARM, DUMMY, EXTRACTED_ONLY, "v(xtop.xafe.xcore.outr)", "v(xtop.xafe.xcore.outd)",
                    *(net for nets in LV_DEVICES.values() for net in nets if net is not None)})
 
@@ -522,7 +567,9 @@ def figures(bench, folder):
     if bench == "edge":
         return edge_figures(load("edge"))
     if bench == "aval":
-        return aval_figures(load("aval"))
+        waves = load("aval")
+        trips = echoed_once(read_log(Path(folder, "run.log")), ("th_trip_mv", "th_next_trip_mv"))
+        return {**aval_figures(waves), **threshold_slope(waves, trips)}
     if bench == "detection":
         return aval_figures(load("detection"))
     if bench == "edgearr":

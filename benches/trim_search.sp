@@ -124,10 +124,14 @@ else
   end
   let threshold_ramp = threshold_low
   let threshold_ramps = 0
+  let threshold_ramp_limit = 4
+  if $?search_trip_above
+    let threshold_ramp_limit = 5
+  end
   while threshold_ramp >= 0
     let threshold_ramps = threshold_ramps + 1
-    if threshold_ramps > 4
-      echo "threshold: no two neighbouring codes straddle 40 mV after four ramps"
+    if threshold_ramps > threshold_ramp_limit
+      echo "threshold: no two neighbouring codes straddle 40 mV after $&threshold_ramp_limit ramps"
       quit 1
     end
     let code_rest = threshold_ramp
@@ -212,6 +216,19 @@ else
           let threshold_low = threshold_high
           let threshold_high = threshold_high + 1
           let threshold_ramp = threshold_high
+        end
+      end
+    end
+
+    * the code above the straddling pair as well, for a bench that measures there later
+    if threshold_ramp < 0
+      if $?search_trip_above
+        if threshold_high > threshold_codes - 2
+          echo "threshold: no code above the highest code for search_trip_above"
+          quit 1
+        end
+        if threshold_found[threshold_high + 1] = 0
+          let threshold_ramp = threshold_high + 1
         end
       end
     end

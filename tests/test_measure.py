@@ -79,8 +79,8 @@ def slot(number):
     return measure.gate_opens(number)
 
 
-def aval_waves(delays, quench=2e-9, first=3, stop=None, early=None):
-    """Mid-gate avalanches in consecutive slots from first, marked with their amplitudes (or with
+def aval_waves(delays, quench=2e-9, first=3, stop=None, early=None, labels=measure.AMPLITUDES_MV):
+    """Mid-gate avalanches in consecutive slots from first, marked with their labels (or with
     1 and 2, the second one early), each detected after its delay."""
     last = slot(first + len(delays) - 1)
     time = timeline(stop or last + 20e-9, 4 * STEP)
@@ -94,7 +94,7 @@ def aval_waves(delays, quench=2e-9, first=3, stop=None, early=None):
         det += pulse(time, trigger + delay - 10e-12, opens + 19e-9)
         anode += ramp(time, trigger + quench - 0.5e-9, 0.5e-9 * 3.3 / 2.5, 0, 3.3) - ramp(time, opens + 25e-9, 1e-9, 0, 3.3)
         sense += pulse(time, trigger, trigger + delay + 0.2e-9, 0.12)
-        marked[opens] = measure.AMPLITUDES_MV[number] if early is None else number + 1
+        marked[opens] = labels[number] if early is None else number + 1
     cathode = np.full_like(time, 15.0)
     for number in range(len(delays)):
         opens = slot(first + number)
@@ -109,6 +109,48 @@ def test_aval_figures_in_both_orders(delays):
     for amplitude, delay in zip(measure.AMPLITUDES_MV, delays):
         assert figures[f"delay_{amplitude}mv_ps"] == pytest.approx(delay * 1e12, abs=2)
         assert figures[f"quench_{amplitude}mv_ps"] == pytest.approx(2000, abs=2)
+        assert figures[f"det_to_quench_{amplitude}mv_ps"] == pytest.approx(2000 - delay * 1e12, abs=2)
+    assert figures["spread_ps"] == pytest.approx(200, abs=2)
+
+
+NEXT_LABELS = (*measure.AMPLITUDES_MV, measure.NEXT_CODE_MARK)
+
+
+@pytest.mark.parametrize("next_delay, slope", [(1.0e-9, 40.0), (0.85e-9, -20.0)])
+def test_threshold_slope_of_a_known_step(next_delay, slope):
+    # 100 mV at 0.9 ns on the chosen code (41.0 mV) and at next_delay on the next one (43.5 mV)
+    waves = aval_waves((0.9e-9, 0.8e-9, 0.7e-9, next_delay), labels=NEXT_LABELS)
+    figures = measure.threshold_slope(waves, {"th_trip_mv": 41.0, "th_next_trip_mv": 43.5})
+    assert figures["delay_100mv_next_code_ps"] == pytest.approx(next_delay * 1e12, abs=2)
+    assert figures["next_code_step_mv"] == pytest.approx(2.5)
+    assert figures["threshold_slope_ps_per_mv"] == pytest.approx(slope, abs=1)
+
+
+def test_threshold_slope_refuses_a_step_down_and_a_missing_gate():
+    waves = aval_waves((0.9e-9, 0.8e-9, 0.7e-9, 1.0e-9), labels=NEXT_LABELS)
+    with pytest.raises(measure.MeasureError, match="below the chosen code"):
+        measure.threshold_slope(waves, {"th_trip_mv": 43.5, "th_next_trip_mv": 41.0})
+    with pytest.raises(measure.MeasureError, match="marked 1100"):
+        measure.threshold_slope(aval_waves((0.9e-9, 0.8e-9, 0.7e-9)), {"th_trip_mv": 41.0, "th_next_trip_mv": 43.5})
+
+
+def test_echoed_once_reads_each_name_once():
+    log = "threshold_level     =  3.9e-02\nth_code = 12\nth_trip_mv = 41.7112\nth_next_trip_mv = 44.95\n"
+    assert measure.echoed_once(log, ("th_trip_mv", "th_next_trip_mv")) == {"th_trip_mv": 41.7112,
+                                                                           "th_next_trip_mv": 44.95}
+    for broken in (log.replace("th_next_trip_mv = 44.95\n", ""), log + "th_trip_mv = 41.8\n",
+                   log.replace("44.95", "nan-ish")):
+        with pytest.raises(measure.MeasureError):
+            measure.echoed_once(broken, ("th_trip_mv", "th_next_trip_mv"))
+
+
+def test_aval_bench_reads_its_waves_and_log(tmp_path):
+    write(tmp_path / "aval.dat", aval_waves((0.9e-9, 0.8e-9, 0.7e-9, 1.0e-9), labels=NEXT_LABELS))
+    with pytest.raises(measure.MeasureError, match="no such log"):
+        measure.figures("aval", tmp_path)
+    (tmp_path / "run.log").write_text("th_code = 12\nth_trip_mv = 41.0\nth_next_trip_mv = 43.5\n")
+    figures = measure.figures("aval", tmp_path)
+    assert figures["threshold_slope_ps_per_mv"] == pytest.approx(40, abs=1)
     assert figures["spread_ps"] == pytest.approx(200, abs=2)
 
 
@@ -266,7 +308,8 @@ def top_waves(extra_photons=(), lit_gdrv=(), held_anode=None):
     """A clean record of benches/top.sp's plan, with faults added on request."""
     time = np.arange(0, 490e-9, TOP_STEP)
     flat = lambda level: np.full_like(time, level)
-    waves = {"time": time, "v(vdd_pad)": flat(VDD), "v(xtop.xafe.xcore.outr)": flat(0.4), "v(xtop.xafe.xcore.outd)": flat(0.3)}
+    waves = {"time": time, "v(vdd_pad)": flat(VDD), "v(vdd33)": flat(3.3), "v(xtop.xafe.xcore.outr)": flat(0.4),
+             "v(xtop.xafe.xcore.outd)": flat(0.3)}
     gate_in, gate, gdrv, arm = (np.zeros_like(time) for _ in range(4))
     arm += pulse(time, -1e-9, measure.TOP_RELEASE + 5e-9)
     for period in measure.TOP_PERIODS:
@@ -300,6 +343,46 @@ def test_function_passes_a_good_record():
     assert figures["gate_delay_ps"] == pytest.approx(300, abs=5)
     assert figures["arm_delay_ps"] == pytest.approx(200, abs=5)
     assert figures["outr_peak_v"] == pytest.approx(0.4)
+
+
+def test_function_rails_of_a_clean_record_are_zero():
+    figures = measure.function_figures(top_waves())
+    assert figures["gdrv_beyond_rails_v"] == 0
+    assert figures["anode_below_vss_v"] == 0
+
+
+@pytest.mark.parametrize("over, under", [(0.45, 0.2), (0.2, 0.45)])
+def test_function_rails_take_the_worst_side_of_gdrv(over, under):
+    waves = top_waves()
+    time = waves["time"]
+    waves["v(gdrv)"] = waves["v(gdrv)"] + pulse(time, 256e-9, 256.3e-9, over, edge=50e-12) - \
+        pulse(time, 262e-9, 262.3e-9, under, edge=50e-12)
+    assert measure.function_figures(waves)["gdrv_beyond_rails_v"] == pytest.approx(max(over, under), abs=1e-3)
+
+
+def test_function_rails_follow_the_supply():
+    # GDRV at 3.5 V is within its rail while VDD33 is 3.63 V, and 0.2 V over it at 3.3 V
+    waves = top_waves()
+    waves["v(gdrv)"] = waves["v(gdrv)"] * 3.5 / 3.3
+    assert measure.function_figures(waves)["gdrv_beyond_rails_v"] == pytest.approx(0.2, abs=1e-3)
+    waves["v(vdd33)"] = np.full_like(waves["time"], 3.63)
+    assert measure.function_figures(waves)["gdrv_beyond_rails_v"] == 0
+
+
+@pytest.mark.parametrize("real, dummy", [(0.43, 0.2), (0.2, 0.43)])
+def test_function_anode_dip_takes_the_lower_anode(real, dummy):
+    waves = top_waves()
+    time = waves["time"]
+    waves["v(anode)"] = waves["v(anode)"] - pulse(time, 290.5e-9, 290.7e-9, real, edge=30e-12)
+    waves["v(xtop.xafe.danode)"] = waves["v(xtop.xafe.danode)"] - pulse(time, 290.5e-9, 290.7e-9, dummy, edge=30e-12)
+    assert measure.function_figures(waves)["anode_below_vss_v"] == pytest.approx(0.43, abs=1e-3)
+
+
+def test_function_rails_need_the_supply():
+    waves = top_waves()
+    del waves["v(vdd33)"]
+    with pytest.raises(measure.MeasureError, match="vdd33"):
+        measure.function_figures(waves)
 
 
 def test_function_fails_a_photon_in_a_dark_gate():
