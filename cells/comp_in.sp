@@ -9,8 +9,8 @@ xmr OUTR INR CS VDD33 sg13_hv_pmos w=80u l=0.75u ng=16 $ 60 um2 for offset, gm a
 xmd OUTD IND CS VDD33 sg13_hv_pmos w=80u l=0.75u ng=16 $ 60 um2 for offset, gm about 0.9 mS
 
 * loads
-xrr OUTR VSS VSS rppd w=4u l=37u $ about 2.4 kOhm, full switch below 1 V
-xrd OUTD VSS VSS rppd w=4u l=37u $ wide for matching
+xrr OUTR VSS VSS rppd w=4u l=32u $ about 2.1 kOhm, low enough that comp_out keeps its current at 1.08 V
+xrd OUTD VSS VSS rppd w=4u l=32u $ wide for matching
 
 * threshold units on NB, about 2.6 mV a code at tt
 * The pedestal and bits 2 to 5 are 2/4 um units like the NB reference. Bits 0 and 1 are one

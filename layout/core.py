@@ -523,7 +523,7 @@ def draw_pmos(cell, pads):
 def draw_loads(cell, pads, bottom):
     """Both loads as four series bars each, R D D R D R R D."""
     owners = "RDDRDRRD"
-    length = 9.25
+    length = 8.0
     top_head = bottom + length + 0.28
     low_head = bottom - 0.28
     first = CENTRE - (7 * BAR_PITCH + 4.0) / 2
@@ -784,14 +784,14 @@ def draw_comp_out():
     # The load and mirror pairs share their gate, so each pair is one interleaved device:
     # B C C B and A Z Z A on the nmos side, C Z Z C on the pmos side.
     nmos_row = [
-        ("ystage", "nmos", 1.5, 0.35, 1, ["VSS", "Y"], "B", "left"),
-        ("loadb", "nmos", 1.5, 0.35, 4, ["B", "VSS", "C", "VSS", "B"], "B", "left"),
-        ("loada", "nmos", 1.5, 0.35, 4, ["A", "VSS", "Z", "VSS", "A"], "A", "right"),
+        ("ystage", "nmos", 1.5, 0.25, 2, ["VSS", "Y", "VSS"], "B", "left"),
+        ("loadb", "nmos", 1.5, 0.25, 4, ["B", "VSS", "C", "VSS", "B"], "B", "left"),
+        ("loada", "nmos", 1.5, 0.25, 4, ["A", "VSS", "Z", "VSS", "A"], "A", "right"),
         ("inv", "nmos", 1.0, 0.13, 1, ["DET", "VSS"], "Y", "right"),
     ]
     pmos_row = [
-        ("pull", "pmos", 1.5, 0.35, 1, ["VDD", "Y"], "Z", "left"),
-        ("mirror", "pmos", 3.0, 0.35, 4, ["C", "VDD", "Z", "VDD", "C"], "C", "left"),
+        ("pull", "pmos", 1.1, 0.15, 2, ["VDD", "Y", "VDD"], "Z", "left"),
+        ("mirror", "pmos", 1.25, 0.15, 4, ["C", "VDD", "Z", "VDD", "C"], "C", "left"),
         ("tail", "pmos", 4.0, 0.5, 10, ["VDD", "TAIL"] * 5 + ["VDD"], "PB12", "left"),
         ("inv", "pmos", 2.0, 0.13, 1, ["VDD", "DET"], "Y", "left"),
     ]
