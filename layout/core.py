@@ -1002,7 +1002,7 @@ def draw_core():
     for net, ((x_from, y_from), (metal, area)) in routes.items():
         x_to, y_to = centre(area)
         extra = max(lengths.values()) - lengths[net]
-        x_jog, y_low = (x_from + x_to) / 2, y_to - extra / 2
+        x_jog, y_low = round((x_from + x_to) / 2, 2), round(y_to - extra / 2, 2)
         vbar(top, "Metal3", x_from, y_low - 0.25, y_from, WIDE)
         hbar(top, "Metal3", min(x_from, x_jog), max(x_from, x_jog), y_low, WIDE)
         vbar(top, "Metal3", x_jog, y_low - 0.25, y_to + 0.25, WIDE)
