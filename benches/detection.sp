@@ -13,7 +13,7 @@ reset
 
 * A mid-gate avalanche comes long after the opening edge's residue has decayed, so its
 * delay hardly depends on the trim code (3 to 4 ps a code at 100 mV, 1.6 ps on the spread,
-* at ss_cold), and the dummy keeps the code that aval's search finds at ss_cold instead of
+* at ss_cold), and the dummy keeps the code that aval's search finds at ss_hot instead of
 * a search of its own. measure.py fails the sample if DET rises before the avalanche.
 set search_fixed_trim
 let trim_fixed = 4
