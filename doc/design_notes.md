@@ -377,3 +377,25 @@ With trtol 1 in the pixel benches the fresh-clone `.ci/run` of 7b630b0 was green
 | falseout on one measuring gate instead of two at the same codes | `signoff sim` at tt, nominal and 30 samples: no output |
 
 detection_spread_mismatch had already gone from 30 to 10 samples for the same budget (see the entry on the spread over mismatch). The function bench's top-level run stays at reltol 1e-4, because lv_device_voltage_held is decided within 1 mV there. dummy_on_real_sense stays on function_typical: falseout also catches it (4 outputs at tt and in every one of its 30 samples, `signoff sim` on a patched copy before the one-gate change), but its row runs at four corners for about the same time.
+
+## Detection in 0.97 ns at ss_hot
+
+A probe of the 100 mV avalanche at ss_hot (release 4, extracted core) showed comp_in's outputs reaching comp_out's own trip about 410 ps after onset and DET rising 950 ps after that. The comparison node Z climbed at 0.3 to 0.4 V/ns and Y followed it, so the time went into charging comp_out's inner nodes with the small difference current of a 20 to 30 mV overdrive. The extracted core was 370 ps slower than its schematic, and taking the wiring capacitors off comp_out's inner nets in the extracted netlist gave back 410 ps. The pmos mirror (two 6/0.35 um devices on C) put about 60 fF of gate on C against 0.28 mS, a pole near 200 ps in Z's pull-up path.
+
+comp_out's mirrors are now short. The pmos mirror is 2.5/0.15 um, the nmos diodes and mirrors 3/0.25 um, and the Y pull-up 2.2/0.15 um (7/8 of xpc) against a full copy of the B current. The pmos mirror carries most of the gain. Short nmos devices alone changed nothing (1442 ps in the harness), and their length sets comp_out's systematic offset through Z's output conductance: at 0.18 um code 63 fell to 75 mV at ss_cold. comp_in's loads went from 37 to 32 um. That lowers OUTR and OUTD, which gives comp_out's pair more source-gate voltage at 1.08 V, where its tail runs in triode, and it shortens comp_in's output time constant. The tail, the pair and the output inverter are unchanged, and so are the node names (A, B, C, Z, Y, CS).
+
+| aval (`signoff sim` on afe with the extracted core) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 100 mV delay, release 4 | 946 ps | 1171 ps | 1361 ps | 787 ps |
+| 100 mV delay, now | 745 ps | 894 ps | 968 ps | 662 ps |
+| spread, release 4 | 307 ps | 399 ps | 471 ps | 243 ps |
+| spread, now | 232 ps | 290 ps | 316 ps | 205 ps |
+| quench time, 100 mV, now | 1478 ps | 1913 ps | 2116 ps | 1168 ps |
+
+Over ten mismatch samples at ss_hot (detection bench) the spread runs from 289 to 343 ps and the 100 mV delay from 938 to 1013 ps.
+
+The speed has three costs. Supply power at tt rose from 2.62 to 2.77 mW, mostly the Y stage (about 120 uA) and the higher currents that the lower common mode allows. The threshold offset sigma is 4.38 mV on afe and 4.57 mV on the core alone (4.49 and 3.46 mV before), because the kit gives every device 2 nm of length mismatch, which counts for more on 0.15 um devices. The drawn fingers each take their own draw and average it. The schematic of the same circuit gives 5.77 mV. DET rises faster (50 to 66 ps from 20 to 80 % at ff_cold against 69 to 93 ps), so the flag's nets overshoot further and the instantaneous lv figure at ff_cold went from 1.418 to 1.432 V. That row was out of reach already.
+
+The layout keeps its placement and tracks with the new finger sizes. comp_out is 0.47 um narrower, which put the midpoint jog of the OUTR and OUTD routes off the 5 nm grid, so the jog is now rounded. A tighter comp_out, with the inverters beside the Y stage so that Y and DET no longer cross the cell, was estimated in the harness (wiring on Y, DET, Z and C halved) at 20 to 45 ps and left for later.
+
+The comp_out fault, a PB12 reference of one NB unit instead of three, no longer fails the 1.5 ns row: it gave 1238 ps at ss_hot and 1375 ps at ss_cold. The fault is now the PB12 diode drawn at the tail's ten units, so the tail copies its reference one to one, which gives 2265 ps at ss_hot and 2813 ps at ss_cold.
