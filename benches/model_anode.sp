@@ -58,23 +58,18 @@ xquenchshift q quench_high quench_low vdd vdd33 0 lvlshift
 xquenchreal quench_high quench_low anode sense_r vdd33 0 quench
 xquenchdummy quench_high quench_low danode sense_d vdd33 0 quench
 
-* wiring outside the core, as estimated in afe
-cwire_gdrv gdrv 0 @CWIRE_GDRV@
-cwire_anode anode 0 @CWIRE_ANODE@
-cwire_danode danode 0 @CWIRE_DANODE@
-cwire_sense_r sense_r 0 @CWIRE_SENSE_R@
-cwire_sense_d sense_d 0 @CWIRE_SENSE_D@
-cwire_q q 0 @CWIRE_Q@
+* wiring outside the core, copied from afe by the bench
+@WIRING@
 
-* bench steps: 1.5 mA into ANODE, then 1 mA out of GDRV
+* bench steps in the second gate: 1.5 mA into ANODE, then 1 mA out of GDRV
 ianode 0 anode pwl(@ANODE_STEPS@)
 igdrv gdrv 0 pwl(@GDRV_STEPS@)
 
 .control
-save v(gdrv) v(cathode) v(anode) v(sense_r) v(sense_d) v(det) v(xquenchreal.gn) v(xquenchreal.gp) v(vdd33) v(vdd)
+save v(gdrv) v(cathode) v(anode) v(sense_r) v(sense_d) v(det) v(vdd33) v(vdd)
 tran 50p @STOP@
 set wr_singlescale
 set wr_vecnames
-wrdata model_anode.dat v(gdrv) v(cathode) v(anode) v(sense_r) v(sense_d) v(det) v(xquenchreal.gn) v(xquenchreal.gp) v(vdd33) v(vdd)
+wrdata model_anode.dat v(gdrv) v(cathode) v(anode) v(sense_r) v(sense_d) v(det) v(vdd33) v(vdd)
 .endc
 .end

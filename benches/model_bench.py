@@ -14,7 +14,7 @@ from model import fit  # noqa: E402
 from model.equations import GATE_WIDTH_S, ModelError, STEP_S, detected_within_gate  # noqa: E402
 from model.pixel import Pixel, figures  # noqa: E402
 from model.decks import (THRESHOLD_BITS, TRIM_BITS, BenchError, check_extracted, check_no_schematic_core,  # noqa: E402
-                         echoed_code, echoed_number, pwl, simulate, write_deck)
+                         check_wiring, echoed_code, echoed_number, pwl, simulate, wiring_lines, write_deck)
 from model.waves import BlockError, crossing, read_waves, value_at, wave, window  # noqa: E402
 
 MID_GATE_S = 5e-9
@@ -22,30 +22,45 @@ AFE_FIRST_GATE_S = 250e-9  # tgate of benches/pixel.sp
 INNER_NET = "v(xafe.xcore.xout_z)"
 SENSITIVITY_STEP_MV = 10
 SENSE_STOP_S = 0.5e-9  # past the closing edge
-INNER_SWING_V = 0.2
-NEAR_TRIP_SWING_V = 0.05  # an avalanche near the smallest detected moves the inner net by about 0.1 V
+# The cases beside the smallest detected amplitude come once the pixel has settled, after one
+# plain gate, and the amplitude changes while the SPAD is restored.
+SENSE_GATES_S = (500e-9, 550e-9)
+SENSE_ENABLE_AHEAD_S = 60e-9
+SENSE_SWITCH_AFTER_S = 40e-9
+INNER_SHARE = 0.5  # of the swing of the core block's inner net on its smallest pulse
 
 
 # the transistor case
 
-def check_inner_net(time, waves, start, stop, least_v=INNER_SWING_V):
+def check_inner_net(time, waves, start, stop, least_v):
+    """The extracted core's comparison node must move after the avalanche, by least_v or more."""
     inner = window(time, wave(waves, INNER_NET), start, stop)
     swing = float(np.max(inner) - np.min(inner))
     if swing < least_v:
-        raise BenchError(f"{INNER_NET} moved by only {swing:.3f} V after the avalanche")
+        raise BenchError(f"{INNER_NET} moved by only {swing:.3g} V after the avalanche, against {least_v:.3g} V")
 
 
-def afe_delay_s(waves):
+def afe_onset_s(waves):
+    return crossing(wave(waves, "time"), wave(waves, "v(trig)"), 0.5, True, AFE_FIRST_GATE_S)
+
+
+def afe_delay_s(waves, least_v):
     """Onset of the mid-gate avalanche to DET at half swing, after checking that the extracted core's inner net moved."""
     time = wave(waves, "time")
-    onset = crossing(time, wave(waves, "v(trig)"), 0.5, True, AFE_FIRST_GATE_S)
+    onset = afe_onset_s(waves)
     half = float(np.median(wave(waves, "v(vdd_pad)"))) / 2
     detected = crossing(time, wave(waves, "v(det)"), half, True, onset)
-    check_inner_net(time, waves, onset, detected + 0.5e-9)
+    check_inner_net(time, waves, onset, detected + 0.5e-9, least_v)
     return detected - onset
 
 
-def afe_case(waves, gate_s=AFE_FIRST_GATE_S):
+def afe_det_rise_s(waves):
+    """10-90 % rise of DET after the mid-gate avalanche's onset, in seconds."""
+    time = wave(waves, "time")
+    return fit.det_rise_s(time, wave(waves, "v(det)"), float(np.median(wave(waves, "v(vdd_pad)"))), afe_onset_s(waves))
+
+
+def afe_case(waves, gate_s, least_v):
     """One avalanche in one gate: its delay where it was detected within the gate (else None), and
     the sense pair's peak difference from its onset to the gate's closing edge, in volts."""
     time = wave(waves, "time")
@@ -63,7 +78,7 @@ def afe_case(waves, gate_s=AFE_FIRST_GATE_S):
     except BlockError:
         rise = None
     peak = float(np.max(window(time, wave(waves, "v(xafe.sense_r)") - wave(waves, "v(xafe.sense_d)"), onset, closing)))
-    check_inner_net(time, waves, onset, closing, NEAR_TRIP_SWING_V)
+    check_inner_net(time, waves, onset, closing, least_v)
     if not detected_within_gate(onset, rise, gate_s):
         return None, peak
     return rise - onset, peak
@@ -85,20 +100,24 @@ def sensitivity_figures(cases):
     return found
 
 
-def sensitivity(folder, common, smallest_mv, trim_code, threshold_code, skip):
+def sensitivity(folder, common, smallest_mv, trim_code, threshold_code, skip, least_v):
     """The transistors SENSITIVITY_STEP_MV above and below the model's smallest detected amplitude,
-    each in its own run from power-up, at static codes."""
-    cases = {}
-    for side, sign in (("above", 1), ("below", -1)):
-        amplitude = smallest_mv + sign * SENSITIVITY_STEP_MV
-        name = f"model_sense_{side}"
-        deck = write_deck(ROOT, "model_sense.sp", folder, {
-            **common, "AMP": f"{amplitude * 1e-3:.6g}", "TRIMCODE": trim_code, "THCODE": threshold_code,
-            "TRIGGER": f"{AFE_FIRST_GATE_S + MID_GATE_S:.6g}", "GATE": f"{AFE_FIRST_GATE_S:.6g}",
-            "STOP": f"{AFE_FIRST_GATE_S + GATE_WIDTH_S + SENSE_STOP_S:.6g}", "NAME": name}, f"{name}.sp")
-        check_no_schematic_core(ROOT, deck, skip)
-        simulate(deck)
-        cases[side] = (amplitude, *afe_case(read_waves(folder / f"{name}.dat")))
+    in two gates of one run from power-up, at static codes."""
+    amplitudes = {"above": smallest_mv + SENSITIVITY_STEP_MV, "below": smallest_mv - SENSITIVITY_STEP_MV}
+    first, second = SENSE_GATES_S
+    name = "model_sense"
+    deck = write_deck(ROOT, "model_sense.sp", folder, {
+        **common, "TRIMCODE": trim_code, "THCODE": threshold_code,
+        "AMP_FIRST": f"{amplitudes['above'] * 1e-3:.6g}", "AMP_SECOND": f"{amplitudes['below'] * 1e-3:.6g}",
+        "TRIGGER_FIRST": f"{first + MID_GATE_S:.6g}", "TRIGGER_SECOND": f"{second + MID_GATE_S:.6g}",
+        "GRID": f"{first:.6g}", "ENABLE": f"{first - SENSE_ENABLE_AHEAD_S:.6g}",
+        "SWITCH": f"{first + SENSE_SWITCH_AFTER_S:.6g}", "STOP": f"{second + GATE_WIDTH_S + SENSE_STOP_S:.6g}",
+        "NAME": name})
+    check_no_schematic_core(ROOT, deck, skip)
+    simulate(deck)
+    waves = read_waves(folder / f"{name}.dat")
+    cases = {side: (amplitudes[side], *afe_case(waves, gate, least_v))
+             for side, gate in zip(("above", "below"), SENSE_GATES_S)}
     return sensitivity_figures(cases)
 
 
@@ -116,29 +135,19 @@ def main():
     threshold_code = echoed_code(echoed, "th_code", deck.name, THRESHOLD_BITS)
     trim_code = echoed_code(echoed, "trim_code", deck.name, TRIM_BITS)
     afe_trip_mv = echoed_number(echoed, "th_trip_mv", deck.name)
-    afe_delay = afe_delay_s(read_waves(folder / "model_afe.dat"))
+    afe_waves = read_waves(folder / "model_afe.dat")
+    det_rise = afe_det_rise_s(afe_waves)
 
-    # comparator core with its bias
-    deck = write_deck(ROOT, "model_core.sp", folder, {**common, "THCODE": threshold_code,
-                                                         "STEPS": pwl(fit.core_current_pwl()),
-                                                         "STOP": f"{fit.core_stop_s():.6g}"})
-    check_no_schematic_core(ROOT, deck, skip)
-    simulate(deck)
-    waves = read_waves(folder / "model_core.dat")
-    comparator, comparator_fit = fit.fit_comparator(waves)
-    det_rise = fit.det_rise_s(waves)
-
-    # anode networks, gate path and quench path
-    afe = ROOT / "cells/afe.sp"
-    wiring = {f"CWIRE_{node.upper()}": fit.element_value(afe, f"cwire_{node}")
-              for node in ("gdrv", "anode", "danode", "sense_r", "sense_d", "q")}
+    # anode networks, gate path and quench path, with afe's own wiring and DET edge
+    wiring = wiring_lines(ROOT / "cells/afe.sp")
     deck = write_deck(ROOT, "model_anode.sp", folder, {
-        **common, **{key: f"{value:.6g}" for key, value in wiring.items()}, "TRIMCODE": trim_code,
+        **common, "WIRING": "\n".join(wiring), "TRIMCODE": trim_code,
         "TGATE": f"{fit.ANODE_GATE_S:.6g}", "DET": f"{fit.DET_S:.6g}", "DET_TOP": f"{fit.DET_S + det_rise / 0.8:.6g}",
         "ANODE_STEPS": pwl([(0, 0)] + fit.step_pwl(fit.ANODE_STEP_S, fit.ANODE_STEP_A)),
         "GDRV_STEPS": pwl([(0, 0)] + fit.step_pwl(fit.GDRV_STEP_S, fit.STEP_CURRENT_A)),
         "STOP": f"{fit.ANODE_STOP_S:.6g}"})
     check_no_schematic_core(ROOT, deck, skip)
+    check_wiring(deck, wiring)
     simulate(deck)
     waves = read_waves(folder / "model_anode.dat")
     spad = fit.bench_spad(ROOT)
@@ -148,13 +157,25 @@ def main():
                                            fit.element_value(ROOT / "benches/spad.sp", "cathode_sub"), excess[mid])
     path = fit.quench_path(waves)
 
+    # comparator core with its bias, driven with the network's own avalanches
+    pulses = fit.avalanche_pulses_v(spad, network, excess[mid:])
+    deck = write_deck(ROOT, "model_core.sp", folder, {**common, "THCODE": threshold_code,
+                                                         "STEPS": pwl(fit.core_current_pwl(pulses, network.sense_ohm)),
+                                                         "STOP": f"{fit.core_stop_s():.6g}"})
+    check_no_schematic_core(ROOT, deck, skip)
+    simulate(deck)
+    waves = read_waves(folder / "model_core.dat")
+    comparator, comparator_fit = fit.fit_comparator(waves)
+    inner_least = INNER_SHARE * fit.inner_swing_v(waves)
+    afe_delay = afe_delay_s(afe_waves, inner_least)
+
     # the model
     pixel = Pixel(spad, network, comparator, path, excess, residue, edge_half, MID_GATE_S)
     found, rows = figures(pixel)
     model_delay = found["delay_150mv_ps"]
 
     # the transistors either side of the smallest amplitude detected
-    beside = sensitivity(folder, common, found["min_amplitude_mv"], trim_code, threshold_code, skip)
+    beside = sensitivity(folder, common, found["min_amplitude_mv"], trim_code, threshold_code, skip, inner_least)
 
     results = {
         "delta_ps": abs(model_delay - 1e12 * afe_delay),
@@ -189,8 +210,7 @@ def main():
         "edge_half_ps": 1e12 * edge_half,
         "residue_peak_mv": 1e3 * float(np.max(np.abs(residue))),
         "det_rise_ps": 1e12 * det_rise,
-        "quench_mn_off_ps": 1e12 * path.off_s,
-        "quench_mp_on_ps": 1e12 * path.on_s,
+        "inner_least_v": inner_least,
         "quench_det_to_anode_ps": 1e12 * path.anode_s,
     }
     with open(folder / "model_curves.csv", "w", newline="") as output:

@@ -1,4 +1,4 @@
-* model: comparator core with its bias, trip point, step responses and avalanche-like pulses
+* model: comparator core with its bias, trip point, step responses and avalanches
 .include @HEADER@
 .include @NETLIST@
 .param thcode=@THCODE@
@@ -54,14 +54,14 @@ rth5 th5_src th5 1k
 varm arm_src 0 {vdd}
 rarm arm_src arm 1k
 
-* bench current into SENSE_R: a slow ramp for the trip point, then steps
+* bench current into SENSE_R: a slow ramp for the trip point, then steps and avalanches
 isense 0 sense_r pwl(@STEPS@)
 
 .control
-save v(sense_r) v(sense_d) v(xcore.outr) v(xcore.outd) v(det) v(vdd)
+save v(sense_r) v(sense_d) v(xcore.outr) v(xcore.outd) v(det) v(vdd) v(xcore.xout_z)
 tran 50p @STOP@
 set wr_singlescale
 set wr_vecnames
-wrdata model_core.dat v(sense_r) v(sense_d) v(xcore.outr) v(xcore.outd) v(det) v(vdd)
+wrdata model_core.dat v(sense_r) v(sense_d) v(xcore.outr) v(xcore.outd) v(det) v(vdd) v(xcore.xout_z)
 .endc
 .end

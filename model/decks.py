@@ -66,6 +66,37 @@ def write_deck(root, template, folder, tokens, name=None):
     return path
 
 
+def wiring_lines(netlist, prefix="cwire_"):
+    """The estimated wiring capacitors of a cell file (elements named prefix...), as lines for a
+    deck, with VSS as ground. Every one must have two nodes and a value."""
+    lines = []
+    for line in Path(netlist).read_text().split("\n"):
+        words = line.split()
+        if words and words[0].lower().startswith(prefix):
+            if len(words) != 4:
+                raise BenchError(f"{Path(netlist).name}: unreadable wiring line '{line.strip()}'")
+            lines.append(" ".join([words[0], *("0" if word.upper() == "VSS" else word for word in words[1:3]), words[3]]))
+    if not lines:
+        raise BenchError(f"{Path(netlist).name}: no wiring capacitors ({prefix}...)")
+    return lines
+
+
+def check_wiring(deck, wiring):
+    """Each wiring capacitor must land on a net that another element of the deck uses, since a
+    capacitor on a net of its own would float."""
+    text = Path(deck).read_text().split("\n")
+    own = {line.strip().lower() for line in wiring}
+    nets = set()
+    for line in text:
+        words = line.lower().split()
+        if words and words[0][0].isalpha() and line.strip().lower() not in own:
+            nets.update(words[1:])
+    for line in wiring:
+        for net in line.lower().split()[1:3]:
+            if net != "0" and net not in nets:
+                raise BenchError(f"{Path(deck).name}: wiring '{line}' lands on {net}, which no other element uses")
+
+
 def pwl(points):
     return " ".join(f"{moment:.6g} {value:.6g}" for moment, value in points)
 

@@ -59,9 +59,7 @@ class Comparator:
 
 @dataclass
 class QuenchPath:
-    """DET at half swing to MN's gate below 0.5 V, to MP's gate at half swing and to the anode at 2.5 V, in seconds."""
-    off_s: float
-    on_s: float
+    """DET at half swing to the anode at 2.5 V, in seconds."""
     anode_s: float
 
 
@@ -192,26 +190,40 @@ def first_stage_v(input_v, comparator):
 def integrated_overdrive_vs(overdrive_v, lead_v, leak_s=np.inf):
     """comp_out's charge from its input above lead_v below the DC trip, in volt-seconds, leaking
     with leak_s. Its comparison node starts to climb before the DC trip, which includes the offset
-    of the stage after it, and it forgets a signal that has dropped back below the trip."""
+    of the stage after it, and it forgets a signal that has dropped back below the trip. The
+    charge starts settled at the first input, so a node that rests above its rail starts there."""
     drive = np.maximum(np.asarray(overdrive_v, dtype=float) + lead_v, 0.0) * STEP_S
     if np.isinf(leak_s):
         return np.cumsum(drive)
-    # backward Euler, q[n] = (q[n-1] + drive[n]) / (1 + STEP_S / leak_s)
+    # backward Euler, q[n] = (q[n-1] + drive[n]) / (1 + STEP_S / leak_s), from q = leak_s drive[0] / STEP_S
     keep = 1 / (1 + STEP_S / leak_s)
-    return lfilter([keep], [1, -keep], drive)
+    charge, _ = lfilter([keep], [1, -keep], drive, zi=[keep * drive[0] * leak_s / STEP_S])
+    return charge
+
+
+def first_reached(charge_vs, levels_vs):
+    """Fractional step at which charge_vs first reaches each of levels_vs: NaN where it never
+    does, 0 where it starts there."""
+    highest = np.maximum.accumulate(charge_vs)
+    levels = np.atleast_1d(np.asarray(levels_vs, dtype=float))
+    index = np.searchsorted(highest, levels)
+    found = np.full(levels.shape, np.nan)
+    inside = (index > 0) & (index < len(charge_vs))
+    before, after = charge_vs[index[inside] - 1], charge_vs[index[inside]]
+    found[inside] = index[inside] - 1 + (levels[inside] - before) / (after - before)
+    found[index == 0] = 0.0
+    return found
 
 
 def decision_s(overdrive_v, comparator):
     """Time at which comp_out's charge reaches its decision level, plus its latency, in seconds from step 0."""
     integral = integrated_overdrive_vs(overdrive_v, comparator.lead_v, comparator.leak_s)
-    reached = np.flatnonzero(integral >= comparator.charge_vs)
-    if reached.size == 0:
+    reached = first_reached(integral, comparator.charge_vs)[0]
+    if np.isnan(reached):
         raise NoDecision("the comparator never decides")
-    index = reached[0]
-    if index == 0:
+    if reached == 0:
         raise ModelError("the comparator has decided before the input moved")
-    fraction = (comparator.charge_vs - integral[index - 1]) / (integral[index] - integral[index - 1])
-    return (index - 1 + fraction) * STEP_S + comparator.latency_s
+    return reached * STEP_S + comparator.latency_s
 
 
 def detection_delay_s(amplitude_v, spad, net, comparator, excess_v, residue_v, arrival, window_s=4e-9):

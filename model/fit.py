@@ -7,9 +7,9 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from model.equations import (ANODE, GATE, GATE_WIDTH_S, SENSE, STEP_S, Comparator, ModelError, Network, NoDecision,
-                             QuenchPath, Spad, decision_s, first_stage_v, graded_junction_f, integrated_overdrive_vs,
-                             simulate_network)
-from model.waves import BlockError, crossing, resample, value_at, wave
+                             QuenchPath, Spad, decision_s, differential_input_v, first_reached, first_stage_v,
+                             graded_junction_f, integrated_overdrive_vs, series_resistance_ohm, simulate_network)
+from model.waves import BlockError, crossing, resample, value_at, wave, window
 
 # core block: a slow ramp for the trip point, then steps of SENSE_R, as bench currents
 CORE_RAMP_S = (10e-9, 90e-9)
@@ -17,16 +17,19 @@ CORE_RAMP_A = (0.3e-3, 0.75e-3)
 CORE_FIRST_STEP_S = 110e-9
 CORE_STEP_PERIOD_S = 26e-9
 CORE_STEP_HOLD_S = 14e-9
-CORE_STEPS_MV = (60, 66, 75, 90, 110, 140, 180)
-# Avalanche-like pulses after the steps, which rise at once and then fall below the trip as the
-# sense node does while the cathode droops. The steps alone leave comp_out's memory of a signal
-# that has dropped back below the trip unfitted.
-CORE_PULSES_MV = (46, 49, 52, 55, 58, 62, 68, 76)
-CORE_PULSE_DECAY_S = 4e-9
+CORE_STEPS_MV = (60, 75, 90, 110, 140, 180)
+# Avalanches after the steps: the sense difference that the fitted anode network gives for each
+# amplitude at mid-gate, from just under the smallest one detected to 200 mV. The steps alone
+# leave comp_out's memory of a signal that has dropped back below the trip unfitted, and a law
+# fitted to steps and to plain exponential pulses came out 12 ps fast on a 150 mV avalanche.
+CORE_PULSES_MV = (50, 55, 60, 64, 68, 72, 76, 80, 90, 110, 150, 200)
 CORE_PULSE_LENGTH_S = 8e-9
-CORE_PULSE_POINTS = 40
-CORE_SENSE_NOMINAL_OHM = 90
+CORE_PULSE_MOMENTS_S = 1e-12 * np.array([0, 10, 20, 30, 40, 50, 60, 70, 80, 100, 120, 140, 170, 200, 240, 280, 330,
+                                         400, 500, 600, 750, 900, 1100, 1300, 1600, 2000, 2500, 3000, 3500, 4000,
+                                         5000, 6000, 7000, 8000])
 BENCH_EDGE_S = 30e-12
+CORE_SENSE_NOMINAL_OHM = 90
+CORE_INNER_NET = "v(xcore.xout_z)"  # comp_out's comparison node, a net of the extraction
 
 # anode block: gate 1 for the edge, gate 2 for the network steps, gate 3 for the quench
 ANODE_GATE_S = 40e-9
@@ -34,18 +37,46 @@ ANODE_PERIOD_S = 50e-9
 MID_GATE_S = 5e-9
 STEP_CURRENT_A = 1e-3
 ANODE_STEP_A = 1.5e-3  # near the avalanche current, since MN's resistance rises with its current
-ANODE_STEP_S = ANODE_GATE_S + ANODE_PERIOD_S + 2e-9
-GDRV_STEP_S = ANODE_GATE_S + ANODE_PERIOD_S + 5e-9
+# The network steps come once the opening edge has settled on the sense nodes. Taken 2 ns after
+# the gate opened, the anode step read SENSE_R against an edge residue of 2.3 mV that was still
+# decaying at ss_hot, and the sense resistance came out 1.6 % low.
+ANODE_STEP_S = ANODE_GATE_S + ANODE_PERIOD_S + 4e-9
+GDRV_STEP_S = ANODE_GATE_S + ANODE_PERIOD_S + 7e-9
 STEP_LENGTH_S = 2e-9
+QUIET_FRACTION = 0.01  # of the step on SENSE_R, which SENSE_D may move during it
 DET_S = ANODE_GATE_S + 2 * ANODE_PERIOD_S + 3e-9
 ANODE_STOP_S = ANODE_GATE_S + 2 * ANODE_PERIOD_S + 6e-9
-SWITCH_OFF_V = 0.5
-MAX_EVALUATIONS = 300
 PULSE_SCALE_PS = 1000  # a pulse's peak charge one decision level away costs as much as 1 ns
 
+# comp_out's law: a coarse search, then a least-squares polish from its best few points
+LEAD_POINTS = 33
+LEAK_RANGE_S = (0.05e-9, 30e-9)
+LEAK_POINTS = 24
+LAW_LEVELS = 40
+POLISH_STARTS = 2
+POLISH_EVALUATIONS = 100
+LATENCY_MAX_S = 2e-9
+DECISION_TAIL_S = 2e-9
 
-def core_current_pwl():
-    """Bench current into SENSE_R for the core block, as PWL pairs of seconds and amperes."""
+
+def avalanche_pulses_v(spad, network, excess_v, amplitudes_mv=CORE_PULSES_MV):
+    """The sense difference of each avalanche at CORE_PULSE_MOMENTS_S after its onset, in volts,
+    for a cathode at excess_v from the onset on (held at its last value past its end)."""
+    count = int(round(CORE_PULSE_MOMENTS_S[-1] / STEP_S)) + 1
+    excess = np.r_[excess_v, np.full(max(count - len(excess_v), 0), excess_v[-1])][:count]
+    pulses = []
+    for millivolts in amplitudes_mv:
+        voltages, _ = simulate_network(network, count, excess, series_resistance_ohm(millivolts * 1e-3, spad),
+                                       spad.buildup_s)
+        pulses.append(differential_input_v(voltages)[np.round(CORE_PULSE_MOMENTS_S / STEP_S).astype(int)])
+    return pulses
+
+
+def core_current_pwl(pulses_v, sense_ohm):
+    """Bench current into SENSE_R for the core block, as PWL pairs of seconds and amperes: the ramp,
+    the steps, and each pulse (sense difference at CORE_PULSE_MOMENTS_S) through sense_ohm."""
+    if len(pulses_v) != len(CORE_PULSES_MV):
+        raise BlockError(f"{len(pulses_v)} pulses for the core block, which has room for {len(CORE_PULSES_MV)}")
     points = [(0, 0), (CORE_RAMP_S[0] - 5e-9, 0), (CORE_RAMP_S[0], CORE_RAMP_A[0]),
               (CORE_RAMP_S[1], CORE_RAMP_A[1]), (CORE_RAMP_S[1] + 1e-9, 0)]
     for number, millivolts in enumerate(CORE_STEPS_MV):
@@ -53,12 +84,10 @@ def core_current_pwl():
         current = millivolts * 1e-3 / CORE_SENSE_NOMINAL_OHM
         points += [(start, 0), (start + BENCH_EDGE_S, current), (start + CORE_STEP_HOLD_S, current),
                    (start + CORE_STEP_HOLD_S + BENCH_EDGE_S, 0)]
-    decay = np.linspace(0, CORE_PULSE_LENGTH_S, CORE_PULSE_POINTS + 1)
-    for number, millivolts in enumerate(CORE_PULSES_MV, len(CORE_STEPS_MV)):
+    for number, pulse in enumerate(pulses_v, len(CORE_STEPS_MV)):
         start = core_segment_start_s(number)
-        current = millivolts * 1e-3 / CORE_SENSE_NOMINAL_OHM * np.exp(-decay / CORE_PULSE_DECAY_S)
-        points += [(start, 0)] + [(start + BENCH_EDGE_S + moment, float(value)) for moment, value in zip(decay, current)]
-        points += [(start + 2 * BENCH_EDGE_S + CORE_PULSE_LENGTH_S, 0)]
+        points += [(start + moment, float(value) / sense_ohm) for moment, value in zip(CORE_PULSE_MOMENTS_S, pulse)]
+        points += [(start + CORE_PULSE_LENGTH_S + BENCH_EDGE_S, 0)]
     return points
 
 
@@ -198,58 +227,118 @@ def core_pulses(waves, before_s=0.2e-9, length_s=CORE_STEP_PERIOD_S - 2e-9):
     return pulses
 
 
-def pulse_residual_ps(law, input_v, delay):
-    """How far the law lies from a pulse's DET delay (None where DET stayed low), in ps. Where one
-    of the two does not decide, the law's peak charge stands in for its decision, so that the
-    residual moves smoothly as the law starts or stops deciding."""
-    overdrive = first_stage_v(input_v, law)
-    charge = integrated_overdrive_vs(overdrive, law.lead_v, law.leak_s)
+def pulse_residual_ps(law, overdrive_v, delay):
+    """How far the law lies from a pulse's DET delay (None where DET stayed low), in ps, for comp_in's
+    overdrive on the pulse. Where one of the two does not decide, the law's peak charge stands in
+    for its decision, so that the residual moves smoothly as the law starts or stops deciding."""
+    charge = integrated_overdrive_vs(overdrive_v, law.lead_v, law.leak_s)
     peak = int(np.argmax(charge))
     ratio = charge[peak] / law.charge_vs
     if delay is None:
         return PULSE_SCALE_PS * max(ratio - 1, 0.0)
     if ratio >= 1:
-        return 1e12 * (decision_s(overdrive, law) - delay)
+        return 1e12 * (decision_s(overdrive_v, law) - delay)
     return 1e12 * (peak * STEP_S + law.latency_s - delay) + PULSE_SCALE_PS * (1 - ratio)
+
+
+def second_stage_residuals_ps(law, steps, pulses):
+    """The law's DET delays less the core block's, in ps, for the steps (comp_in's overdrive and
+    the delay) and then the pulses (the same, with None where DET stayed low). A law that never
+    decides on a step is scored at the step's end, so that the search can move away from it."""
+    found = []
+    for overdrive, delay in steps:
+        try:
+            decided = decision_s(overdrive, law)
+        except NoDecision:
+            decided = len(overdrive) * STEP_S + law.latency_s
+        found.append(1e12 * (decided - delay))
+    return np.array(found + [pulse_residual_ps(law, overdrive, delay) for overdrive, delay in pulses])
+
+
+def coarse_second_stage(steps, pulses, leads_v, leaks_s, levels=LAW_LEVELS):
+    """Starting points for comp_out's law, best first, as (cost, charge, latency, lead, leak) in
+    volt-seconds, seconds, volts and seconds. For each lead and leak the decision level runs over
+    a range below the weakest step's peak charge, and the latency is the mean that the steps leave."""
+    delays = np.array([delay for _, delay in steps])
+    found = []
+    for lead in leads_v:
+        for leak in leaks_s:
+            charges = [integrated_overdrive_vs(overdrive, lead, leak) for overdrive, _ in steps]
+            weakest = min(float(charge.max()) for charge in charges)
+            if weakest <= 0:
+                continue
+            candidates = weakest * np.geomspace(0.02, 0.999, levels)
+            reached = np.array([first_reached(charge, candidates) for charge in charges]) * STEP_S
+            usable = np.all(reached > 0, axis=0)
+            if not np.any(usable):
+                continue
+            candidates, reached = candidates[usable], reached[:, usable]
+            latency = np.clip(np.mean(delays[:, None] - reached, axis=0), 0, LATENCY_MAX_S)
+            residual = reached + latency - delays[:, None]
+            cost = np.sum((1e12 * residual) ** 2, axis=0)
+            for overdrive, delay in pulses:
+                charge = integrated_overdrive_vs(overdrive, lead, leak)
+                ratio = charge.max() / candidates
+                if delay is None:
+                    cost += (PULSE_SCALE_PS * np.maximum(ratio - 1, 0)) ** 2
+                    continue
+                moment = first_reached(charge, candidates) * STEP_S
+                late = np.where(np.isnan(moment), np.argmax(charge) * STEP_S, moment) + latency - delay
+                cost += (1e12 * late + PULSE_SCALE_PS * np.maximum(1 - ratio, 0)) ** 2
+            best = int(np.argmin(cost))
+            found.append((float(cost[best]), float(candidates[best]), float(latency[best]), lead, leak))
+    if not found:
+        raise BlockError("no decision level of comp_out's law reaches every step")
+    return sorted(found)
 
 
 def fit_second_stage(segments, pulses, trip_v, gain, pole_s, swing_v, zero_s):
     """comp_out's law (charge, latency, lead and leak) from the DET delays of the steps and the
     pulses, with the worst error on the steps and on the detected pulses (s) and the number of
-    pulses whose detection the law gets wrong."""
+    pulses whose detection the law gets wrong. A coarse search over lead and leak comes first,
+    because a least-squares fit from one fixed start stopped far from the best law at ss_hot."""
+    first = Comparator(trip_v, gain, pole_s, 1.0, 0.0, 0.0, swing_v, zero_s)
+
+    def until_decided(input_v, delay):
+        # a law that has not decided within DECISION_TAIL_S of the block's DET is wrong anyway
+        overdrive = first_stage_v(input_v, first)
+        return overdrive if delay is None else overdrive[:int(round((delay + DECISION_TAIL_S) / STEP_S))]
+
+    steps = [(until_decided(input_v, delay), delay) for input_v, _, delay in segments]
+    pulses = [(until_decided(input_v, delay), delay) for input_v, delay in pulses]
+    # At a lead of depth the comparison node leaves its rail with the input at rest, so the
+    # search goes on to twice that, for a node that rests above its rail.
+    depth = max(-float(np.min(overdrive)) for overdrive, _ in steps + pulses)
+    if depth <= 0:
+        raise BlockError("comp_in's output never lies below its trip in the core block")
+    leads = np.linspace(0, 2 * depth, LEAD_POINTS)
+    leaks = np.geomspace(*LEAK_RANGE_S, LEAK_POINTS)
+
     def stage(values):
         charge, latency_ps, lead_mv, leak_ns = values
         return Comparator(trip_v, gain, pole_s, charge * 1e-12, latency_ps * 1e-12, lead_mv * 1e-3, swing_v, zero_s,
                           leak_ns * 1e-9)
 
-    def decided(law, input_v, strict=False):
-        # A law that never decides is scored at the segment's end, so that the search can move
-        # away from it. The fitted law must decide on every step.
-        try:
-            return decision_s(first_stage_v(input_v, law), law)
-        except NoDecision:
-            if strict:
-                raise
-            return len(input_v) * STEP_S
-
-    def residuals(values):
-        law = stage(values)
-        found = [1e12 * (decided(law, input_v) - delay) for input_v, _, delay in segments]
-        return np.array(found + [pulse_residual_ps(law, input_v, delay) for input_v, delay in pulses])
-
+    best = None
     try:
-        result = least_squares(residuals, [20.0, 300.0, 10.0, 1.0], x_scale=[10.0, 100.0, 10.0, 1.0], diff_step=1e-3,
-                               bounds=([0.1, 0, 0, 0.05], [1e3, 2e3, 400, 100]), max_nfev=MAX_EVALUATIONS)
-        law = stage(result.x)
-        step_errors = [decided(law, input_v, strict=True) - delay for input_v, _, delay in segments]
+        for _, charge, latency, lead, leak in coarse_second_stage(steps, pulses, leads, leaks)[:POLISH_STARTS]:
+            start = [1e12 * charge, 1e12 * latency, 1e3 * lead, 1e9 * leak]
+            upper = [1e3, 1e12 * LATENCY_MAX_S, 3e3 * depth, 1e9 * LEAK_RANGE_S[1]]
+            result = least_squares(lambda values: second_stage_residuals_ps(stage(values), steps, pulses), start,
+                                   x_scale=[10.0, 100.0, 10.0, 1.0], diff_step=1e-3,
+                                   bounds=([0.01, 0, 0, 1e9 * LEAK_RANGE_S[0]], upper), max_nfev=POLISH_EVALUATIONS)
+            if result.status < 0:
+                raise BlockError(f"comp_out's law does not fit the core block ({result.message})")
+            if best is None or result.cost < best.cost:
+                best = result
+        law = stage(best.x)
+        step_errors = [decision_s(overdrive, law) - delay for overdrive, delay in steps]
     except ModelError as error:
         raise BlockError(f"comp_out's law does not fit the core block ({error})") from None
-    if result.status < 0:
-        raise BlockError(f"comp_out's charge, latency, lead and leak do not fit the core block ({result.message})")
     pulse_errors, misses = [], 0
-    for input_v, delay in pulses:
+    for overdrive, delay in pulses:
         try:
-            found = decision_s(first_stage_v(input_v, law), law)
+            found = decision_s(overdrive, law)
         except NoDecision:
             found = None
         if (found is None) != (delay is None):
@@ -261,16 +350,17 @@ def fit_second_stage(segments, pulses, trip_v, gain, pole_s, swing_v, zero_s):
                  "pulse_misses": misses}
 
 
-def det_rise_s(waves):
-    """Median 10-90 % rise of DET over the steps, in seconds."""
-    time, _, _, det = core_inputs(waves)
-    supply = float(np.median(wave(waves, "v(vdd)")))
-    rises = []
-    for number in range(len(CORE_STEPS_MV)):
-        start = core_segment_start_s(number)
-        low = crossing(time, det, 0.1 * supply, True, start, start + CORE_STEP_HOLD_S)
-        rises.append(crossing(time, det, 0.9 * supply, True, low, start + CORE_STEP_HOLD_S) - low)
-    return float(np.median(rises))
+def det_rise_s(time, det, supply_v, start_s):
+    """10-90 % rise of DET's first edge after start_s, in seconds."""
+    low = crossing(time, det, 0.1 * supply_v, True, start_s)
+    return crossing(time, det, 0.9 * supply_v, True, low) - low
+
+
+def inner_swing_v(waves, name=CORE_INNER_NET):
+    """How far comp_out's comparison node moves over the core block's smallest pulse, in volts."""
+    time = wave(waves, "time")
+    start = core_segment_start_s(len(CORE_STEPS_MV))
+    return float(np.ptp(window(time, wave(waves, name), start, start + CORE_PULSE_LENGTH_S)))
 
 
 def fit_comparator(waves):
@@ -311,6 +401,12 @@ def fit_network(waves, spad, coupling_f, cathode_f, excess_v):
     sense_before, sense_during = step_levels(waves, "v(sense_r)", ANODE_STEP_S)
     anode_before, anode_during = step_levels(waves, "v(anode)", ANODE_STEP_S)
     gate_before, gate_during = step_levels(waves, "v(gdrv)", GDRV_STEP_S)
+    dummy_before, dummy_during = step_levels(waves, "v(sense_d)", ANODE_STEP_S)
+    # SENSE_D carries the same edge residue as SENSE_R and no step, so it shows whether the
+    # residue had settled
+    if abs(dummy_during - dummy_before) > QUIET_FRACTION * abs(sense_during - sense_before):
+        raise BlockError(f"SENSE_D moved by {1e3 * (dummy_during - dummy_before):.3g} mV during the anode step,"
+                         " so the opening edge had not settled")
     sense_ohm = (sense_during - sense_before) / ANODE_STEP_A
     switch_ohm = (anode_during - anode_before) / ANODE_STEP_A - sense_ohm
     gate_ohm = (gate_before - gate_during) / STEP_CURRENT_A
@@ -354,11 +450,9 @@ def fit_network(waves, spad, coupling_f, cathode_f, excess_v):
 
 
 def quench_path(waves):
-    """DET at half swing to MN's gate below 0.5 V and to MP's gate below half of VDD33, and to the anode at 2.5 V."""
+    """DET at half swing to the anode at 2.5 V. Only DET and ANODE are read, so the path between
+    them may change."""
     time = wave(waves, "time")
     det = crossing(time, wave(waves, "v(det)"), logic_half(waves), True, DET_S - 1e-9, DET_S + 2e-9)
-    supply = value_at(time, wave(waves, "v(vdd33)"), DET_S)
-    switch_off = crossing(time, wave(waves, "v(xquenchreal.gn)"), SWITCH_OFF_V, False, det)
-    pullup_on = crossing(time, wave(waves, "v(xquenchreal.gp)"), supply / 2, False, det)
     anode_high = crossing(time, wave(waves, "v(anode)"), 2.5, True, det)
-    return QuenchPath(off_s=switch_off - det, on_s=pullup_on - det, anode_s=anode_high - det)
+    return QuenchPath(anode_s=anode_high - det)

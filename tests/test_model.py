@@ -1,3 +1,4 @@
+import functools
 import importlib.util
 import math
 from pathlib import Path
@@ -8,9 +9,9 @@ import pytest
 from model import decks, fit
 from model.equations import (ANODE, CATHODE, GATE, GATE_WIDTH_S, SENSE, STEP_S, Comparator, ModelError, Network,
                              NoDecision, QuenchPath, Spad, avalanche_current_a, buildup_fraction, decision_s,
-                             detected_within_gate, detection_delay_s, differential_input_v, first_stage_v,
-                             graded_junction_f, largest_departure, quench_time_s, series_resistance_ohm,
-                             simulate_network, spread)
+                             detected_within_gate, detection_delay_s, differential_input_v, first_reached,
+                             first_stage_v, graded_junction_f, integrated_overdrive_vs, largest_departure,
+                             quench_time_s, series_resistance_ohm, simulate_network, spread)
 from model.pixel import Pixel, detected, figures, in_range, min_amplitude_mv
 from model.waves import BlockError, crossing, read_waves
 
@@ -106,7 +107,7 @@ def test_detection_faster_for_larger_avalanches_and_quench_after_it():
     small = detection_delay_s(0.1, SPAD, network(), stage, excess, residue, 500)
     large = detection_delay_s(0.2, SPAD, network(), stage, excess, residue, 500)
     assert 0.5e-9 < large < small < 1.5e-9
-    assert quench_time_s(0.7e-9, QuenchPath(0.5e-9, 0.6e-9, 0.8e-9)) == pytest.approx(1.5e-9)
+    assert quench_time_s(0.7e-9, QuenchPath(0.8e-9)) == pytest.approx(1.5e-9)
     with pytest.raises(ModelError):
         detection_delay_s(0.1, SPAD, network(), stage, excess, np.full(6000, 0.2), 500)
 
@@ -124,10 +125,32 @@ def test_spread_and_departure_in_both_orders():
 def test_leaky_decision_of_a_known_overdrive():
     # with a 1 ns leak a step of overdrive y decides after -tau ln(1 - charge / (tau (y + lead)))
     stage = Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=10e-12, latency_s=100e-12, lead_v=0.01, leak_s=1e-9)
-    assert decision_s(np.full(5000, 0.01), stage) == pytest.approx(1e-9 * math.log(2) + 100e-12, abs=2e-12)
-    assert decision_s(np.full(5000, 0.03), stage) == pytest.approx(1e-9 * math.log(4 / 3) + 100e-12, abs=2e-12)
+    assert decision_s(np.r_[-1.0, np.full(5000, 0.01)], stage) == pytest.approx(1e-9 * math.log(2) + 100e-12, abs=2e-12)
+    assert decision_s(np.r_[-1.0, np.full(5000, 0.03)], stage) == pytest.approx(1e-9 * math.log(4 / 3) + 100e-12,
+                                                                               abs=2e-12)
     plain = Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=10e-12, latency_s=100e-12, lead_v=0.01)
-    assert decision_s(np.full(5000, 0.01), plain) == pytest.approx(600e-12, abs=2e-12)
+    assert decision_s(np.r_[-1.0, np.full(5000, 0.01)], plain) == pytest.approx(600e-12, abs=2e-12)
+
+
+def test_charge_starts_settled_above_its_rail():
+    # At rest the drive is 30 mV, so the charge starts at 30 pV s and a step of the drive to 50 mV
+    # reaches 40 pV s after tau ln 2.
+    stage = Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=40e-12, latency_s=0, lead_v=0.05, leak_s=1e-9)
+    overdrive = np.r_[np.full(1000, -0.02), np.zeros(5000)]
+    assert decision_s(overdrive, stage) == pytest.approx(1e-9 + 1e-9 * math.log(2), abs=2e-12)
+    charge = integrated_overdrive_vs(np.full(100, -0.02), 0.05, 1e-9)
+    assert charge[0] == pytest.approx(30e-12) and charge[-1] == pytest.approx(30e-12)
+    with pytest.raises(ModelError):
+        decision_s(np.full(100, -0.02), Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=20e-12, latency_s=0,
+                                                   lead_v=0.05, leak_s=1e-9))
+
+
+def test_first_reached_interpolates_and_marks_never():
+    charge = np.array([0.0, 1.0, 3.0, 2.0, 5.0])
+    found = first_reached(charge, [0.5, 2.0, 4.0, 6.0, -1.0])
+    assert found[:3] == pytest.approx([0.5, 1.5, 3 + 2 / 3])
+    assert np.isnan(found[3]) and found[4] == 0
+    assert first_reached(charge[::-1], [4.0])[0] == pytest.approx(0.0)
 
 
 def test_leak_forgets_an_input_too_small_to_decide():
@@ -135,9 +158,9 @@ def test_leak_forgets_an_input_too_small_to_decide():
     stage = Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=10e-12, latency_s=0, lead_v=0.01, leak_s=1e-9)
     for overdrive in (0.0, -0.002, -0.009):
         with pytest.raises(NoDecision):
-            decision_s(np.full(20000, overdrive), stage)
+            decision_s(np.r_[-1.0, np.full(20000, overdrive)], stage)
     # a short pulse that the plain integrator keeps is forgotten by the leaky one
-    pulse = np.r_[np.full(300, 0.04), np.full(20000, -0.005)]
+    pulse = np.r_[-1.0, np.full(300, 0.04), np.full(20000, -0.005)]
     decision_s(pulse, Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=20e-12, latency_s=0, lead_v=0.01))
     with pytest.raises(NoDecision):
         decision_s(pulse, Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=20e-12, latency_s=0, lead_v=0.01,
@@ -162,7 +185,7 @@ def held_pixel(stage):
     count = int(GATE_WIDTH_S / STEP_S)
     spad = Spad(breakdown_v=15, junction_f=200e-15, built_in_v=0.7, buildup_s=1e-12, sense_nominal_ohm=90)
     net = network(coupling_f=1e-21, cathode_f=1e-6, junction_f=1e-18, anode_f=1e-18, sense_f=1e-18, switch_ohm=1e-3)
-    return Pixel(spad, net, stage, QuenchPath(0.3e-9, 0.4e-9, 0.8e-9), np.full(count, 2.5), np.zeros(count), 0.5e-9, 5e-9)
+    return Pixel(spad, net, stage, QuenchPath(0.8e-9), np.full(count, 2.5), np.zeros(count), 0.5e-9, 5e-9)
 
 
 def test_smallest_amplitude_of_a_plain_integrator():
@@ -253,23 +276,32 @@ def test_crossing_direction_and_interpolation():
 
 # fits
 
-def core_waves(stage, output_trip):
-    """Synthetic core block: a slow ramp, the steps and the pulses, with comp_in's output and DET
-    from the model itself. The time grid is fine only around the steps and pulses, where the fits look."""
+@functools.cache
+def bench_pulses():
+    return tuple(fit.avalanche_pulses_v(SPAD, network(), np.full(5000, 2.5)))
+
+
+def core_waves(stage, output_trip, pulses=None):
+    """Synthetic core block: a slow ramp, the steps and the avalanches, with comp_in's output, the
+    comparison node and DET from the model itself. The time grid is fine only around the steps and
+    avalanches, where the fits look."""
     before = 0.2e-9
     segments = len(fit.CORE_STEPS_MV) + len(fit.CORE_PULSES_MV)
     starts = [fit.core_segment_start_s(number) for number in range(segments)]
     fine = [start - before + STEP_S * np.arange(int(24.5e-9 / STEP_S)) for start in starts]
     time = np.unique(np.concatenate([np.arange(0, fit.core_stop_s(), 50e-12), *fine]))
-    points = np.array(fit.core_current_pwl())
+    points = np.array(fit.core_current_pwl(bench_pulses() if pulses is None else pulses, 90))
     differential = 90 * np.interp(time, points[:, 0], points[:, 1])
     output = first_stage_v(differential, stage) + output_trip
+    inner = np.full_like(time, 0.08)
     det = np.where((time > fit.CORE_RAMP_S[0]) & (time < fit.CORE_RAMP_S[1]) & (differential > stage.trip_v), 1.2, 0)
     for number, (start, grid) in enumerate(zip(starts, fine)):
         input_v = 90 * np.interp(grid, points[:, 0], points[:, 1])
         response = first_stage_v(input_v, stage)
         inside = (time >= grid[0]) & (time <= grid[-1])
         output[inside] = np.interp(time[inside], grid, response) + output_trip
+        charge = integrated_overdrive_vs(response, stage.lead_v, stage.leak_s)
+        inner[inside] = 0.08 + 0.2 * np.interp(time[inside], grid, np.minimum(charge / stage.charge_vs, 5))
         try:
             decided = start - before + decision_s(response, stage)
         except NoDecision:
@@ -277,7 +309,7 @@ def core_waves(stage, output_trip):
         hold = fit.CORE_STEP_HOLD_S if number < len(fit.CORE_STEPS_MV) else fit.CORE_PULSE_LENGTH_S
         det[(time >= decided) & (time < start + max(hold, decided - start + 1e-9))] = 1.2
     return {"time": time, "v(sense_r)": differential, "v(sense_d)": 0 * time, "v(xcore.outd)": output,
-            "v(xcore.outr)": 0 * time, "v(det)": det, "v(vdd)": np.full_like(time, 1.2)}
+            "v(xcore.outr)": 0 * time, "v(det)": det, "v(vdd)": np.full_like(time, 1.2), fit.CORE_INNER_NET: inner}
 
 
 def test_comparator_fit_recovers_its_parameters():
@@ -297,15 +329,30 @@ def test_comparator_fit_recovers_its_parameters():
     assert quality["pulse_misses"] == 0 and quality["second_stage_error_s"] < 2e-12
 
 
-def test_core_pulses_rise_at_once_and_decay():
-    points = np.array(fit.core_current_pwl())
-    start = fit.core_segment_start_s(len(fit.CORE_STEPS_MV))
-    peak = fit.CORE_PULSES_MV[0] * 1e-3 / fit.CORE_SENSE_NOMINAL_OHM
-    assert np.interp(start + fit.BENCH_EDGE_S, points[:, 0], points[:, 1]) == pytest.approx(peak)
-    later = start + fit.BENCH_EDGE_S + fit.CORE_PULSE_DECAY_S
-    assert np.interp(later, points[:, 0], points[:, 1]) == pytest.approx(peak / math.e, rel=0.01)
-    assert np.interp(start + 3 * fit.BENCH_EDGE_S + fit.CORE_PULSE_LENGTH_S, points[:, 0], points[:, 1]) == 0
+def test_core_pulses_follow_the_network():
+    pulses = bench_pulses()
+    points = np.array(fit.core_current_pwl(pulses, 90))
+    first = fit.core_segment_start_s(len(fit.CORE_STEPS_MV))
+    for number, pulse in enumerate(pulses):
+        start = first + number * fit.CORE_STEP_PERIOD_S
+        moments = start + fit.CORE_PULSE_MOMENTS_S
+        assert np.interp(moments, points[:, 0], points[:, 1]) == pytest.approx(pulse / 90, abs=1e-9)
+        assert np.interp(start + fit.CORE_PULSE_LENGTH_S + 2 * fit.BENCH_EDGE_S, points[:, 0], points[:, 1]) == 0
+    peaks = [float(np.max(pulse)) for pulse in pulses]
+    assert peaks == sorted(peaks) and peaks[0] > 0
     assert fit.core_stop_s() == pytest.approx(fit.core_segment_start_s(len(fit.CORE_STEPS_MV) + len(fit.CORE_PULSES_MV)))
+    with pytest.raises(BlockError):
+        fit.core_current_pwl(pulses[:-1], 90)
+
+
+def test_avalanche_pulses_of_a_stiff_pixel_carry_their_amplitude():
+    # no droop and next to no capacitance: the sense difference is the amplitude once built up
+    stiff = network(coupling_f=1e-21, cathode_f=1e-6, junction_f=1e-18, anode_f=1e-18, sense_f=1e-18, switch_ohm=1e-3)
+    spad = Spad(breakdown_v=15, junction_f=200e-15, built_in_v=0.7, buildup_s=1e-12, sense_nominal_ohm=90)
+    pulses = fit.avalanche_pulses_v(spad, stiff, np.full(100, 2.5), (60, 150))
+    assert pulses[0][-1] == pytest.approx(0.060, rel=1e-3)
+    assert pulses[1][-1] == pytest.approx(0.150, rel=1e-3)
+    assert pulses[0][0] == 0
 
 
 def test_core_pulses_read_each_detection_or_its_absence():
@@ -314,8 +361,8 @@ def test_core_pulses_read_each_detection_or_its_absence():
     waves = core_waves(stage, -0.03)
     pulses = fit.core_pulses(waves)
     assert len(pulses) == len(fit.CORE_PULSES_MV)
-    for (input_v, delay), millivolts in zip(pulses, fit.CORE_PULSES_MV):
-        assert np.max(input_v) == pytest.approx(millivolts * 1e-3, rel=0.01)
+    for (input_v, delay), pulse in zip(pulses, bench_pulses()):
+        assert np.max(input_v) == pytest.approx(np.max(pulse), rel=0.01)
         try:
             expected = decision_s(first_stage_v(input_v, stage), stage)
         except NoDecision:
@@ -349,18 +396,28 @@ def test_first_stage_zero_moves_the_output_against_its_input():
     assert first_stage_v(np.full(10, 1.0), limited)[-1] == pytest.approx(0.5 * math.tanh(4.0))
 
 
-def test_det_rise_from_the_core_block():
+def test_det_rise_of_the_first_edge_after_the_start():
+    # a 200 ps ramp from 0 to 1.2 V takes 160 ps from 10 to 90 %; an earlier 100 ps edge is skipped
+    time = np.arange(0, 10e-9, 1e-12)
+    det = 1.2 * (np.clip((time - 2e-9) / 100e-12, 0, 1) - np.clip((time - 3e-9) / 100e-12, 0, 1))
+    det += 1.2 * np.clip((time - 6e-9) / 200e-12, 0, 1)
+    assert fit.det_rise_s(time, det, 1.2, 4e-9) == pytest.approx(160e-12, abs=2e-12)
+    assert fit.det_rise_s(time, det, 1.2, 0) == pytest.approx(80e-12, abs=2e-12)
+    with pytest.raises(BlockError):
+        fit.det_rise_s(time, det, 1.2, 7e-9)
+
+
+def test_inner_swing_on_the_smallest_pulse():
     stage = Comparator(trip_v=0.0442, gain=2.25, pole_s=360e-12, charge_vs=15e-12, latency_s=200e-12, lead_v=0.02,
                        leak_s=0.9e-9)
     waves = core_waves(stage, -0.03)
-    time = waves["time"]
-    # each DET edge becomes a 200 ps ramp from 0 to 1.2 V, so 10-90 % takes 160 ps
-    for number in range(len(fit.CORE_STEPS_MV)):
-        start = fit.CORE_FIRST_STEP_S + number * fit.CORE_STEP_PERIOD_S
-        rise = fit.crossing(time, waves["v(det)"], 0.6, True, start)
-        inside = (time >= start) & (time < start + fit.CORE_STEP_HOLD_S)
-        waves["v(det)"][inside] = 1.2 * np.clip((time[inside] - rise) / 200e-12 + 0.5, 0, 1)
-    assert fit.det_rise_s(waves) == pytest.approx(160e-12, abs=3e-12)
+    start = fit.core_segment_start_s(len(fit.CORE_STEPS_MV))
+    inside = (waves["time"] >= start) & (waves["time"] <= start + fit.CORE_PULSE_LENGTH_S)
+    waves[fit.CORE_INNER_NET][inside] = 0.08 + 0.03 * np.sin(waves["time"][inside] * 1e9)
+    assert fit.inner_swing_v(waves) == pytest.approx(0.06, abs=1e-3)
+    del waves[fit.CORE_INNER_NET]
+    with pytest.raises(BlockError):
+        fit.inner_swing_v(waves)
 
 
 def test_comparator_fit_fails_without_a_decision():
@@ -397,7 +454,6 @@ def anode_waves(net):
     edge = np.clip((time - fit.ANODE_GATE_S - 0.5e-9) / 0.3e-9, 0, 1)
     return {"time": time, "v(gdrv)": gate + 3.3 * edge, "v(cathode)": 15 + 2.5 * edge,
             "v(anode)": anode, "v(sense_r)": sense, "v(sense_d)": 0 * time, "v(det)": 1.2 * ramp,
-            "v(xquenchreal.gn)": 3.3 * (time < fit.DET_S + 0.5e-9), "v(xquenchreal.gp)": 3.3 * (time < fit.DET_S + 0.6e-9),
             "v(vdd33)": np.full_like(time, 3.3), "v(vdd)": np.full_like(time, 1.2)}
 
 
@@ -411,10 +467,7 @@ def test_network_fit_recovers_resistances_and_capacitances():
     assert found.anode_f == pytest.approx(70e-15, rel=0.1)
     assert found.sense_f == pytest.approx(120e-15, rel=0.1)
     assert found.gate_f == pytest.approx(400e-15, rel=0.1)
-    path = fit.quench_path(waves)
-    assert path.off_s == pytest.approx(0.35e-9, abs=15e-12)
-    assert path.on_s == pytest.approx(0.45e-9, abs=15e-12)
-    assert path.anode_s == pytest.approx(0.55e-9, abs=15e-12)
+    assert fit.quench_path(waves).anode_s == pytest.approx(0.55e-9, abs=15e-12)
     half, excess, residue = fit.edge_waveforms(waves, SPAD)
     assert half == pytest.approx(0.65e-9, abs=5e-12)
     assert excess[int(5e-9 / STEP_S)] == pytest.approx(2.5, abs=1e-6)
@@ -425,6 +478,34 @@ def test_network_fit_fails_on_a_dead_node():
     waves["v(gdrv)"] = np.zeros_like(waves["time"])
     with pytest.raises(BlockError):
         fit.fit_network(waves, SPAD, 960e-15, 100e-15, 2.5)
+
+
+def test_network_fit_needs_a_settled_edge():
+    # an edge residue still decaying on both sense nodes through the anode step would bias the
+    # sense resistance, and SENSE_D shows it: 2 mV against a 135 mV step fails, 1 mV passes
+    for residue, fails in ((2e-3, True), (1e-3, False)):
+        waves = anode_waves(network())
+        time = waves["time"]
+        decay = residue * np.clip((fit.ANODE_STEP_S + fit.STEP_LENGTH_S - time) / fit.STEP_LENGTH_S, 0, 1)
+        decay[time < fit.ANODE_STEP_S - 1e-9] = 0
+        waves["v(sense_r)"] = waves["v(sense_r)"] + decay
+        waves["v(sense_d)"] = waves["v(sense_d)"] + decay
+        if fails:
+            with pytest.raises(BlockError):
+                fit.fit_network(waves, SPAD, 960e-15, 100e-15, 2.5)
+        else:
+            assert fit.fit_network(waves, SPAD, 960e-15, 100e-15, 2.5)[0].sense_ohm == pytest.approx(90 - 0.67, abs=0.1)
+
+
+def test_quench_path_reads_det_and_anode_only():
+    waves = anode_waves(network())
+    assert set(waves) == {"time", "v(gdrv)", "v(cathode)", "v(anode)", "v(sense_r)", "v(sense_d)", "v(det)", "v(vdd33)",
+                          "v(vdd)"}
+    late = dict(waves, **{"v(anode)": np.where(waves["time"] > fit.DET_S + 0.9e-9, 3.3, 0.0)})
+    assert fit.quench_path(late).anode_s == pytest.approx(0.75e-9, abs=15e-12)
+    del waves["v(anode)"]
+    with pytest.raises(BlockError):
+        fit.quench_path(waves)
 
 
 def test_bench_constants_from_the_spad_model():
@@ -479,56 +560,82 @@ def test_afe_delay_needs_the_inner_net_to_move():
     det = 1.2 * np.clip((time - 255.71e-9) / 100e-12, 0, 1)
     waves = {"time": time, "v(trig)": trig, "v(det)": det, "v(vdd_pad)": np.full_like(time, 1.2),
              bench.INNER_NET: 0.8 * np.clip((time - 255.3e-9) / 0.5e-9, 0, 1)}
-    assert bench.afe_delay_s(waves) == pytest.approx(750e-12, abs=2e-12)
+    assert bench.afe_delay_s(waves, 0.2) == pytest.approx(750e-12, abs=2e-12)
+    assert bench.afe_det_rise_s(waves) == pytest.approx(80e-12, abs=2e-12)
+    with pytest.raises(decks.BenchError):
+        bench.afe_delay_s(waves, 0.9)
     waves[bench.INNER_NET] = np.full_like(time, 0.1)
     with pytest.raises(decks.BenchError):
-        bench.afe_delay_s(waves)
+        bench.afe_delay_s(waves, 0.01)
 
 
-def sense_waves(det_at=None, det_high_from=None, stop=260.6e-9):
-    """A mid-gate avalanche on afe: GATE from 250 to 260 ns, onset at 255.01 ns, a 60 mV sense peak."""
-    time = np.arange(0, stop, 10e-12)
-    gate = 1.2 * (np.clip((time - 250e-9) / 100e-12, 0, 1) - np.clip((time - 260e-9) / 100e-12, 0, 1))
-    trig = np.clip((time - 255e-9) / 20e-12, 0, 1)
+def sense_waves(det_at=None, det_high_from=None, stop=260.6e-9, gate_s=250e-9, scale=1.0, time=None):
+    """A mid-gate avalanche on afe: GATE for 10 ns from gate_s, onset 5.01 ns later, a sense peak of
+    60 mV times scale."""
+    time = np.arange(0, stop, 10e-12) if time is None else time
+    moment = time - gate_s + 250e-9
+    gate = 1.2 * (np.clip((moment - 250e-9) / 100e-12, 0, 1) - np.clip((moment - 260e-9) / 100e-12, 0, 1))
+    trig = np.clip((moment - 255e-9) / 20e-12, 0, 1) - np.clip((moment - 255.1e-9) / 20e-12, 0, 1)
     det = np.zeros_like(time)
     if det_at is not None:
-        det = 1.2 * np.clip((time - det_at) / 100e-12 + 0.5, 0, 1)
+        det = 1.2 * (np.clip((time - det_at) / 100e-12 + 0.5, 0, 1) - np.clip((moment - 270e-9) / 100e-12, 0, 1))
     if det_high_from is not None:
         det = np.where(time >= det_high_from, 1.2, det)
-    sense = 0.06 * np.clip((time - 255.01e-9) / 0.2e-9, 0, 1) * np.exp(-np.maximum(time - 255.21e-9, 0) / 2e-9)
+    sense = 0.06 * scale * np.clip((moment - 255.01e-9) / 0.2e-9, 0, 1) * np.exp(-np.maximum(moment - 255.21e-9, 0) / 2e-9)
+    sense[moment > 270e-9] = 0
     return {"time": time, "v(gate)": gate, "v(trig)": trig, "v(det)": det, "v(vdd_pad)": np.full_like(time, 1.2),
             "v(xafe.sense_r)": sense, "v(xafe.sense_d)": 0.002 * gate / 1.2,
-            "v(xafe.xcore.xout_z)": 0.1 + 0.1 * np.clip((time - 255e-9) / 1e-9, 0, 1)}
+            "v(xafe.xcore.xout_z)": 0.1 + 0.1 * (np.clip((moment - 255e-9) / 1e-9, 0, 1)
+                                                  - np.clip((moment - 270e-9) / 1e-9, 0, 1))}
 
 
 def test_afe_case_within_and_after_the_gate():
     bench = load_bench()
-    delay, peak = bench.afe_case(sense_waves(det_at=256.21e-9))
+    delay, peak = bench.afe_case(sense_waves(det_at=256.21e-9), 250e-9, 0.05)
     assert delay == pytest.approx(1.2e-9, abs=2e-12)
     assert peak == pytest.approx(0.058, abs=1e-3)
-    assert bench.afe_case(sense_waves(det_at=259.8e-9))[0] == pytest.approx(4.79e-9, abs=2e-12)
-    assert bench.afe_case(sense_waves(det_at=260.2e-9))[0] is None
-    assert bench.afe_case(sense_waves()) == (None, pytest.approx(0.058, abs=1e-3))
+    assert bench.afe_case(sense_waves(det_at=259.8e-9), 250e-9, 0.05)[0] == pytest.approx(4.79e-9, abs=2e-12)
+    assert bench.afe_case(sense_waves(det_at=260.2e-9), 250e-9, 0.05)[0] is None
+    assert bench.afe_case(sense_waves(), 250e-9, 0.05) == (None, pytest.approx(0.058, abs=1e-3))
+
+
+def test_afe_cases_in_two_gates_of_one_run():
+    # detected 1.5 ns after its onset in the gate at 500 ns, a half-size one not detected at 550 ns
+    bench = load_bench()
+    time = np.arange(0, 560.6e-9, 10e-12)
+    first = sense_waves(det_at=506.51e-9, gate_s=500e-9, time=time)
+    second = sense_waves(gate_s=550e-9, scale=0.5, time=time)
+    waves = {name: first[name] + second[name] for name in first if name not in ("time", "v(vdd_pad)")}
+    waves |= {"time": time, "v(vdd_pad)": first["v(vdd_pad)"]}
+    assert bench.afe_case(waves, 500e-9, 0.05) == (pytest.approx(1.5e-9, abs=2e-12), pytest.approx(0.058, abs=1e-3))
+    assert bench.afe_case(waves, 550e-9, 0.05) == (None, pytest.approx(0.028, abs=1e-3))
+    swapped = dict(waves, **{"v(det)": sense_waves(det_at=556.51e-9, gate_s=550e-9, time=time)["v(det)"]})
+    assert bench.afe_case(swapped, 500e-9, 0.05)[0] is None
+    assert bench.afe_case(swapped, 550e-9, 0.05)[0] == pytest.approx(1.5e-9, abs=2e-12)
 
 
 def test_afe_case_refuses_a_broken_run():
     bench = load_bench()
     with pytest.raises(decks.BenchError):
-        bench.afe_case(sense_waves(det_high_from=254e-9))
+        bench.afe_case(sense_waves(det_high_from=254e-9), 250e-9, 0.05)
     with pytest.raises(decks.BenchError):
-        bench.afe_case(sense_waves(det_at=256.21e-9, stop=259e-9))
+        bench.afe_case(sense_waves(det_at=256.21e-9, stop=259e-9), 250e-9, 0.05)
     waves = sense_waves(det_at=256.21e-9)
     waves["v(gate)"] = np.zeros_like(waves["time"])
     with pytest.raises(BlockError):
-        bench.afe_case(waves)
+        bench.afe_case(waves, 250e-9, 0.05)
     waves = sense_waves(det_at=256.21e-9)
+    with pytest.raises(decks.BenchError):
+        bench.afe_case(waves, 250e-9, 0.2)
     waves[bench.INNER_NET] = np.full_like(waves["time"], 0.1)
     with pytest.raises(decks.BenchError):
-        bench.afe_case(waves)
+        bench.afe_case(waves, 250e-9, 0.01)
     waves = sense_waves(det_at=256.21e-9)
     del waves["v(xafe.sense_d)"]
     with pytest.raises(BlockError):
-        bench.afe_case(waves)
+        bench.afe_case(waves, 250e-9, 0.05)
+    with pytest.raises(decks.BenchError):
+        bench.afe_case(sense_waves(det_at=256.21e-9), 300e-9, 0.05)
 
 
 @pytest.mark.parametrize("above, below, count", [(1e-9, None, 0), (None, None, 1), (1e-9, 2e-9, 1), (None, 2e-9, 2)])
@@ -560,12 +667,54 @@ def test_codes_must_be_whole_and_fit_their_bits():
 
 
 def test_sensitivity_deck_fills_every_token(tmp_path):
-    tokens = {"HEADER": "h.spice", "NETLIST": "n.spice", "ROOT": ROOT, "AMP": "0.085", "TRIMCODE": 6, "THCODE": 5,
-              "TRIGGER": "2.55e-07", "GATE": "2.5e-07", "STOP": "2.605e-07", "NAME": "model_sense_above"}
-    deck = decks.write_deck(ROOT, "model_sense.sp", tmp_path, tokens, "model_sense_above.sp")
+    tokens = {"HEADER": "h.spice", "NETLIST": "n.spice", "ROOT": ROOT, "AMP_FIRST": "0.085", "AMP_SECOND": "0.065",
+              "TRIMCODE": 6, "THCODE": 5, "TRIGGER_FIRST": "5.05e-07", "TRIGGER_SECOND": "5.55e-07", "GRID": "5e-07",
+              "ENABLE": "4.4e-07", "SWITCH": "5.4e-07", "STOP": "5.605e-07", "NAME": "model_sense"}
+    deck = decks.write_deck(ROOT, "model_sense.sp", tmp_path, tokens)
     text = deck.read_text()
-    assert deck.name == "model_sense_above.sp" and "alterparam amp = 0.085" in text and "wrdata model_sense_above.dat" in text
-    assert text.count("\ntran ") == 1
+    assert "alterparam amp = 0.085" in text and "alter v.xspad.vamplitude dc = 0.065" in text
+    assert text.index("alter vgateenable dc = 0") < text.index("tran ") < text.index("alter vgateenable dc = 1")
+    assert "alterparam trig1 = 5.05e-07" in text and "alterparam trig2 = 5.55e-07" in text
+    assert text.count("\ntran ") == 1 and "wrdata model_sense.dat" in text
     del tokens["THCODE"]
     with pytest.raises(decks.BenchError):
         decks.write_deck(ROOT, "model_sense.sp", tmp_path, tokens)
+
+
+def test_sensitivity_gates_come_after_settling_and_in_order():
+    bench = load_bench()
+    first, second = bench.SENSE_GATES_S
+    assert first - bench.SENSE_ENABLE_AHEAD_S >= 400e-9
+    assert first + bench.SENSE_SWITCH_AFTER_S < second and second - first == pytest.approx(50e-9)
+    assert bench.SENSE_SWITCH_AFTER_S > GATE_WIDTH_S + 20e-9
+
+
+def test_wiring_copied_from_a_cell(tmp_path):
+    cell = tmp_path / "cell.sp"
+    cell.write_text(".subckt top A Q VSS\ncwire_a A VSS 20f\nCWIRE_Q q vss 3f\nxinv A Q VSS inv\n.ends\n")
+    assert decks.wiring_lines(cell) == ["cwire_a A 0 20f", "CWIRE_Q q 0 3f"]
+    assert decks.wiring_lines(ROOT / "cells/afe.sp")[0] == "cwire_gdrv GDRV 0 20f"
+    cell.write_text(".subckt top A VSS\ncwire_a A VSS\n.ends\n")
+    with pytest.raises(decks.BenchError):
+        decks.wiring_lines(cell)
+    cell.write_text(".subckt top A VSS\nxinv A VSS inv\n.ends\n")
+    with pytest.raises(decks.BenchError):
+        decks.wiring_lines(cell)
+
+
+def test_wiring_must_land_on_a_used_net(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\nxflag det arm photon q vdd 0 flag\ncwire_q q 0 3f\n")
+    decks.check_wiring(deck, ["cwire_q q 0 3f"])
+    deck.write_text("* deck\nxflag det arm photon qh vdd 0 flag\ncwire_q q 0 3f\n")
+    with pytest.raises(decks.BenchError):
+        decks.check_wiring(deck, ["cwire_q q 0 3f"])
+
+
+def test_anode_deck_takes_the_wiring_of_afe(tmp_path):
+    tokens = {"HEADER": "h.spice", "NETLIST": "n.spice", "ROOT": ROOT, "TRIMCODE": 4, "TGATE": "4e-08", "DET": "1.43e-07",
+              "DET_TOP": "1.432e-07", "ANODE_STEPS": "0 0", "GDRV_STEPS": "0 0", "STOP": "1.46e-07",
+              "WIRING": "\n".join(decks.wiring_lines(ROOT / "cells/afe.sp"))}
+    deck = decks.write_deck(ROOT, "model_anode.sp", tmp_path, tokens)
+    decks.check_wiring(deck, decks.wiring_lines(ROOT / "cells/afe.sp"))
+    assert "cwire_sense_r SENSE_R 0 3f" in deck.read_text()
