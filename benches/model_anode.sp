@@ -47,7 +47,7 @@ rt3 t3_src t3 1k
 vt3b t3b_src 0 {vdd33*(1-bit(trimcode,8))}
 rt3b t3b_src t3b 1k
 
-* flag and quench path in the third gate, DET rising as fast as the core block's DET did
+* flag and quench path in the third gate, DET rising as fast as afe's DET did
 vdet det_src 0 pwl(0 0 @DET@ 0 @DET_TOP@ {vdd})
 rdet det_src det 100
 varm arm_src 0 pwl(0 0 {ramp} {vdd} {tgate-5n} {vdd} {tgate-4.9n} 0)

@@ -159,9 +159,10 @@ def main():
 
     # comparator core with its bias, driven with the network's own avalanches
     pulses = fit.avalanche_pulses_v(spad, network, excess[mid:])
-    deck = write_deck(ROOT, "model_core.sp", folder, {**common, "THCODE": threshold_code,
-                                                         "STEPS": pwl(fit.core_current_pwl(pulses, network.sense_ohm)),
-                                                         "STOP": f"{fit.core_stop_s():.6g}"})
+    deck = write_deck(ROOT, "model_core.sp", folder, {
+        **common, "THCODE": threshold_code, "STEPS": pwl(fit.core_current_pwl(pulses, network.sense_ohm)),
+        "GRID": pwl(fit.core_grid_pwl()), "GRID_FROM": f"{fit.CORE_FIRST_STEP_S - fit.CORE_GRID_BEFORE_S:.6g}",
+        "STOP": f"{fit.core_stop_s():.6g}"})
     check_no_schematic_core(ROOT, deck, skip)
     simulate(deck)
     waves = read_waves(folder / "model_core.dat")
@@ -205,6 +206,7 @@ def main():
         "gdrv_ff": 1e15 * network.gate_f,
         "anode_ff": 1e15 * network.anode_f,
         "sense_ff": 1e15 * network.sense_f,
+        "pair_ff": 1e15 * network.pair_f,
         "junction_ff": 1e15 * network.junction_f,
         "excess_mid_gate_v": float(excess[mid]),
         "edge_half_ps": 1e12 * edge_half,

@@ -57,9 +57,14 @@ rarm arm_src arm 1k
 * bench current into SENSE_R: a slow ramp for the trip point, then steps and avalanches
 isense 0 sense_r pwl(@STEPS@)
 
+* a time point every 50 ps from just before each step or avalanche until 3.8 ns after it, where
+* DET decides, and steps of up to 1 ns elsewhere
+vgrid grid 0 pwl(@GRID@ r=0 td=@GRID_FROM@)
+rgrid grid 0 1k
+
 .control
 save v(sense_r) v(sense_d) v(xcore.outr) v(xcore.outd) v(det) v(vdd) v(xcore.xout_z)
-tran 50p @STOP@
+tran 50p @STOP@ 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata model_core.dat v(sense_r) v(sense_d) v(xcore.outr) v(xcore.outd) v(det) v(vdd) v(xcore.xout_z)

@@ -30,7 +30,8 @@ class Spad:
 
 @dataclass
 class Network:
-    """Lumped anode networks: the gate driver node, the cathode, the real anode and its sense node."""
+    """Lumped anode networks: the gate driver node, the cathode, the real anode and its sense node.
+    pair_f couples the two sense nodes, as comp_in's input pair does through its common source."""
     gate_ohm: float
     gate_f: float
     coupling_f: float
@@ -40,6 +41,7 @@ class Network:
     sense_f: float
     switch_ohm: float
     sense_ohm: float
+    pair_f: float = 0.0
 
 
 @dataclass
@@ -114,6 +116,7 @@ def capacitance_matrix(net):
         between(SENSE + offset, None, net.sense_f)
         matrix[CATHODE + offset, CATHODE + offset] += net.coupling_f
         matrix[CATHODE + offset, GATE] -= net.coupling_f
+    between(SENSE, SENSE + REPLICA - CATHODE, net.pair_f)
     return matrix
 
 

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from model.equations import (ANODE, GATE, GATE_WIDTH_S, SENSE, STEP_S, Comparator, ModelError, Network, NoDecision,
-                             QuenchPath, Spad, decision_s, differential_input_v, first_reached, first_stage_v,
+from model.equations import (ANODE, CATHODE, GATE, GATE_WIDTH_S, REPLICA, SENSE, STEP_S, Comparator, ModelError,
+                             Network, NoDecision, QuenchPath, Spad, decision_s, differential_input_v, first_reached, first_stage_v,
                              graded_junction_f, integrated_overdrive_vs, series_resistance_ohm, simulate_network)
 from model.waves import BlockError, crossing, resample, value_at, wave, window
 
@@ -30,6 +30,9 @@ CORE_PULSE_MOMENTS_S = 1e-12 * np.array([0, 10, 20, 30, 40, 50, 60, 70, 80, 100,
 BENCH_EDGE_S = 30e-12
 CORE_SENSE_NOMINAL_OHM = 90
 CORE_INNER_NET = "v(xcore.xout_z)"  # comp_out's comparison node, a net of the extraction
+CORE_GRID_BEFORE_S = 0.2e-9
+CORE_GRID_LENGTH_S = 4e-9
+CORE_GRID_STEP_S = 50e-12
 
 # anode block: gate 1 for the edge, gate 2 for the network steps, gate 3 for the quench
 ANODE_GATE_S = 40e-9
@@ -89,6 +92,14 @@ def core_current_pwl(pulses_v, sense_ohm):
         points += [(start + moment, float(value) / sense_ohm) for moment, value in zip(CORE_PULSE_MOMENTS_S, pulse)]
         points += [(start + CORE_PULSE_LENGTH_S + BENCH_EDGE_S, 0)]
     return points
+
+
+def core_grid_pwl():
+    """One period of the core block's time-step grid, as PWL pairs from CORE_GRID_BEFORE_S ahead of
+    a segment's start: a corner every CORE_GRID_STEP_S over CORE_GRID_LENGTH_S, then flat."""
+    count = int(round(CORE_GRID_LENGTH_S / CORE_GRID_STEP_S))
+    points = [(0, 0)] + [((index + 0.5) * CORE_GRID_STEP_S, (index + 1) % 2) for index in range(count)]
+    return points + [(CORE_STEP_PERIOD_S, 0)]
 
 
 def core_segment_start_s(number):
@@ -423,14 +434,17 @@ def fit_network(waves, spad, coupling_f, cathode_f, excess_v):
     injected[:, ANODE] = bench_step_a(count, ANODE_STEP_A)
     _, anode_measured = resample(time, wave(waves, "v(anode)") - anode_before, ANODE_STEP_S, STEP_S, count)
     _, sense_measured = resample(time, wave(waves, "v(sense_r)") - sense_before, ANODE_STEP_S, STEP_S, count)
+    _, dummy_measured = resample(time, wave(waves, "v(sense_d)") - dummy_before, ANODE_STEP_S, STEP_S, count)
 
+    # SENSE_D's kick during the step is comp_in's input pair at work
     def anode_residual(values):
-        network.anode_f, network.sense_f = values * 1e-15
+        network.anode_f, network.sense_f, network.pair_f = values * 1e-15
         voltages, _ = simulate_network(network, count, injected_a=injected)
-        return np.concatenate([voltages[:, ANODE] - anode_measured, voltages[:, SENSE] - sense_measured])
+        return np.concatenate([voltages[:, ANODE] - anode_measured, voltages[:, SENSE] - sense_measured,
+                               voltages[:, SENSE + REPLICA - CATHODE] - dummy_measured])
 
-    result = least_squares(anode_residual, [50.0, 100.0], bounds=([1.0, 1.0], [2000.0, 2000.0]))
-    network.anode_f, network.sense_f = result.x * 1e-15
+    result = least_squares(anode_residual, [50.0, 100.0, 10.0], bounds=([1.0, 1.0, 0.0], [2000.0, 2000.0, 2000.0]))
+    network.anode_f, network.sense_f, network.pair_f = result.x * 1e-15
     anode_error = float(np.sqrt(np.mean(result.fun ** 2)))
 
     count = int(round(1.0e-9 / STEP_S))

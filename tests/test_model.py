@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from model import decks, fit
-from model.equations import (ANODE, CATHODE, GATE, GATE_WIDTH_S, SENSE, STEP_S, Comparator, ModelError, Network,
+from model.equations import (ANODE, CATHODE, GATE, GATE_WIDTH_S, REPLICA, SENSE, STEP_S, Comparator, ModelError, Network,
                              NoDecision, QuenchPath, Spad, avalanche_current_a, buildup_fraction, decision_s,
                              detected_within_gate, detection_delay_s, differential_input_v, first_reached,
                              first_stage_v, graded_junction_f, integrated_overdrive_vs, largest_departure,
@@ -81,6 +81,21 @@ def test_replica_cancels_the_gate_and_keeps_the_avalanche():
     assert 1.3e-3 < np.max(current) < 1.7e-3 and current[-1] < np.max(current)
     assert voltages[-1, CATHODE] < -0.5
     assert np.max(differential_input_v(voltages)) > 0.08
+
+
+def test_pair_coupling_kicks_the_dummy_sense():
+    # 1 pF on each sense node and 1 pF between them: a charge dropped on SENSE_R first shows on
+    # SENSE_D at half its level, and both then drain through their 100 Ohm
+    stiff = dict(sense_f=1e-12, sense_ohm=100, anode_f=1e-18, junction_f=1e-18, switch_ohm=1e-3)
+    injected = np.zeros((3000, 4))
+    injected[1, SENSE] = 1e-15 / STEP_S
+    voltages, _ = simulate_network(network(pair_f=1e-12, **stiff), 3000, injected_a=injected)
+    real, dummy = voltages[:, SENSE], voltages[:, SENSE + REPLICA - CATHODE]
+    assert dummy[1] / real[1] == pytest.approx(0.5, rel=0.02)
+    assert real[1] + dummy[1] == pytest.approx(1e-15 / 1e-12, rel=0.02)
+    assert abs(dummy[-1]) < 0.01 * dummy[1] and abs(real[-1]) < 0.01 * real[1]
+    voltages, _ = simulate_network(network(**stiff), 3000, injected_a=injected)
+    assert np.max(np.abs(voltages[:, SENSE + REPLICA - CATHODE])) < 1e-3 * voltages[1, SENSE]
 
 
 def test_first_stage_gain_pole_and_sign():
@@ -439,28 +454,29 @@ def anode_waves(net):
     count = int(2.5e-9 / STEP_S)
     time = np.unique(np.concatenate([np.arange(0, fit.ANODE_STOP_S, 20e-12),
                                      *(start + STEP_S * np.arange(count) for start in windows)]))
-    gate, anode, sense = (np.zeros_like(time) for _ in range(3))
+    gate, anode, sense, dummy = (np.zeros_like(time) for _ in range(4))
     for start, node in windows.items():
         injected = np.zeros((count, 4))
         injected[:, node] = fit.bench_step_a(count, fit.ANODE_STEP_A) if node == ANODE else -fit.bench_step_a(count, 1e-3)
         voltages, _ = simulate_network(net, count, injected_a=injected)
         inside = (time >= start) & (time < start + count * STEP_S)
         grid = start + STEP_S * np.arange(count)
-        for wave, column in ((gate, GATE), (anode, ANODE), (sense, SENSE)):
+        for wave, column in ((gate, GATE), (anode, ANODE), (sense, SENSE), (dummy, SENSE + REPLICA - CATHODE)):
             wave[inside] = np.interp(time[inside], grid, voltages[:, column])
             wave[(time >= start + count * STEP_S) & (time < start + fit.STEP_LENGTH_S)] = voltages[-1, column]
     anode += np.where(time > fit.DET_S + 0.7e-9, 3.3, 0)
     ramp = np.clip((time - fit.DET_S) / 0.3e-9, 0, 1)
     edge = np.clip((time - fit.ANODE_GATE_S - 0.5e-9) / 0.3e-9, 0, 1)
     return {"time": time, "v(gdrv)": gate + 3.3 * edge, "v(cathode)": 15 + 2.5 * edge,
-            "v(anode)": anode, "v(sense_r)": sense, "v(sense_d)": 0 * time, "v(det)": 1.2 * ramp,
+            "v(anode)": anode, "v(sense_r)": sense, "v(sense_d)": dummy, "v(det)": 1.2 * ramp,
             "v(vdd33)": np.full_like(time, 3.3), "v(vdd)": np.full_like(time, 1.2)}
 
 
 def test_network_fit_recovers_resistances_and_capacitances():
-    true = network()
+    true = network(pair_f=40e-15)
     waves = anode_waves(true)
     found, _ = fit.fit_network(waves, SPAD, 960e-15, 100e-15, 2.5)
+    assert found.pair_f == pytest.approx(40e-15, rel=0.1)
     assert found.sense_ohm == pytest.approx(90, rel=0.01)
     assert found.switch_ohm == pytest.approx(45, rel=0.02)
     assert found.gate_ohm == pytest.approx(300, rel=0.02)
@@ -718,3 +734,23 @@ def test_anode_deck_takes_the_wiring_of_afe(tmp_path):
     deck = decks.write_deck(ROOT, "model_anode.sp", tmp_path, tokens)
     decks.check_wiring(deck, decks.wiring_lines(ROOT / "cells/afe.sp"))
     assert "cwire_sense_r SENSE_R 0 3f" in deck.read_text()
+
+
+def test_core_grid_covers_each_decision_window():
+    points = np.array(fit.core_grid_pwl())
+    assert np.all(np.diff(points[:, 0]) > 0) and points[-1, 0] == pytest.approx(fit.CORE_STEP_PERIOD_S)
+    corners = points[1:-1, 0]
+    assert np.diff(corners) == pytest.approx(np.full(len(corners) - 1, 50e-12))
+    assert corners[0] < fit.CORE_GRID_BEFORE_S and corners[-1] > fit.CORE_GRID_BEFORE_S + 3.5e-9
+    assert corners[-1] < fit.CORE_STEP_HOLD_S
+    assert set(points[1:-1, 1]) == {0, 1} and points[-1, 1] == 0
+
+
+def test_core_deck_fills_every_token(tmp_path):
+    tokens = {"HEADER": "h.spice", "NETLIST": "n.spice", "ROOT": ROOT, "THCODE": 12, "STEPS": "0 0 1e-9 1e-4",
+              "GRID": decks.pwl(fit.core_grid_pwl()), "GRID_FROM": "1.098e-07", "STOP": "5.78e-07"}
+    text = decks.write_deck(ROOT, "model_core.sp", tmp_path, tokens).read_text()
+    assert "tran 50p 5.78e-07 0 1n" in text and "r=0 td=1.098e-07" in text and fit.CORE_INNER_NET in text
+    del tokens["GRID"]
+    with pytest.raises(decks.BenchError):
+        decks.write_deck(ROOT, "model_core.sp", tmp_path, tokens)
