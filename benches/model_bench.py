@@ -24,7 +24,7 @@ SENSITIVITY_STEP_MV = 10
 SENSE_STOP_S = 0.5e-9  # past the closing edge
 # The cases beside the smallest detected amplitude come once the pixel has settled, after one
 # plain gate, and the amplitude changes while the SPAD is restored.
-SENSE_GATES_S = (500e-9, 550e-9)
+SENSE_GATES_S = (450e-9, 500e-9)
 SENSE_ENABLE_AHEAD_S = 60e-9
 SENSE_SWITCH_AFTER_S = 40e-9
 INNER_SHARE = 0.5  # of the swing of the core block's inner net on its smallest pulse

@@ -14,8 +14,8 @@ reset
 save v(det) v(gate) v(trig) v(xafe.sense_r) v(xafe.sense_d) v(vdd_pad) v(xafe.xcore.xout_z)
 
 * No gate until the pixel has settled. At ss_hot comp_in's output at rest still moves by 2.4 mV
-* between 250 and 400 ns, and a 75 mV avalanche was detected 385 ps sooner in the gate at 250 ns
-* than in the one at 500 ns.
+* between 250 and 400 ns and by 0.02 mV after 450 ns, and a 75 mV avalanche was detected 385 ps
+* sooner in the gate at 250 ns than in the one at 500 ns.
 alter vgateenable dc = 0
 stop when time > @ENABLE@
 tran 1n @STOP@

@@ -248,7 +248,10 @@ def pulse_residual_ps(law, overdrive_v, delay):
     if delay is None:
         return PULSE_SCALE_PS * max(ratio - 1, 0.0)
     if ratio >= 1:
-        return 1e12 * (decision_s(overdrive_v, law) - delay)
+        reached = first_reached(charge, law.charge_vs)[0]
+        if reached == 0:
+            raise ModelError("the comparator has decided before the input moved")
+        return 1e12 * (reached * STEP_S + law.latency_s - delay)
     return 1e12 * (peak * STEP_S + law.latency_s - delay) + PULSE_SCALE_PS * (1 - ratio)
 
 
@@ -311,9 +314,11 @@ def fit_second_stage(segments, pulses, trip_v, gain, pole_s, swing_v, zero_s):
     first = Comparator(trip_v, gain, pole_s, 1.0, 0.0, 0.0, swing_v, zero_s)
 
     def until_decided(input_v, delay):
-        # a law that has not decided within DECISION_TAIL_S of the block's DET is wrong anyway
+        # A law that has not decided within DECISION_TAIL_S of the block's DET is wrong anyway,
+        # and one that stays below its decision level peaks before a pulse's input has ended.
         overdrive = first_stage_v(input_v, first)
-        return overdrive if delay is None else overdrive[:int(round((delay + DECISION_TAIL_S) / STEP_S))]
+        end = CORE_PULSE_LENGTH_S + DECISION_TAIL_S if delay is None else delay + DECISION_TAIL_S
+        return overdrive[:int(round(end / STEP_S))]
 
     steps = [(until_decided(input_v, delay), delay) for input_v, _, delay in segments]
     pulses = [(until_decided(input_v, delay), delay) for input_v, delay in pulses]

@@ -700,7 +700,7 @@ def test_sensitivity_deck_fills_every_token(tmp_path):
 def test_sensitivity_gates_come_after_settling_and_in_order():
     bench = load_bench()
     first, second = bench.SENSE_GATES_S
-    assert first - bench.SENSE_ENABLE_AHEAD_S >= 400e-9
+    assert first >= 450e-9 and first - bench.SENSE_ENABLE_AHEAD_S >= 350e-9
     assert first + bench.SENSE_SWITCH_AFTER_S < second and second - first == pytest.approx(50e-9)
     assert bench.SENSE_SWITCH_AFTER_S > GATE_WIDTH_S + 20e-9
 
