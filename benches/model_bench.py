@@ -22,10 +22,9 @@ AFE_FIRST_GATE_S = 250e-9  # tgate of benches/pixel.sp
 INNER_NET = "v(xafe.xcore.xout_z)"
 SENSITIVITY_STEP_MV = 10
 SENSE_STOP_S = 0.5e-9  # past the closing edge
-# The cases beside the smallest detected amplitude come once the pixel has settled, after one
-# plain gate, and the amplitude changes while the SPAD is restored.
+# The cases beside the smallest detected amplitude come in the first two gates of one run, late
+# enough for the pixel to have settled, and the amplitude changes while the SPAD is restored.
 SENSE_GATES_S = (450e-9, 500e-9)
-SENSE_ENABLE_AHEAD_S = 60e-9
 SENSE_SWITCH_AFTER_S = 40e-9
 INNER_SHARE = 0.5  # of the swing of the core block's inner net on its smallest pulse
 
@@ -102,7 +101,7 @@ def sensitivity_figures(cases):
 
 def sensitivity(folder, common, smallest_mv, trim_code, threshold_code, skip, least_v):
     """The transistors SENSITIVITY_STEP_MV above and below the model's smallest detected amplitude,
-    in two gates of one run from power-up, at static codes."""
+    in the first two gates of one run from power-up, at static codes."""
     amplitudes = {"above": smallest_mv + SENSITIVITY_STEP_MV, "below": smallest_mv - SENSITIVITY_STEP_MV}
     first, second = SENSE_GATES_S
     name = "model_sense"
@@ -110,9 +109,8 @@ def sensitivity(folder, common, smallest_mv, trim_code, threshold_code, skip, le
         **common, "TRIMCODE": trim_code, "THCODE": threshold_code,
         "AMP_FIRST": f"{amplitudes['above'] * 1e-3:.6g}", "AMP_SECOND": f"{amplitudes['below'] * 1e-3:.6g}",
         "TRIGGER_FIRST": f"{first + MID_GATE_S:.6g}", "TRIGGER_SECOND": f"{second + MID_GATE_S:.6g}",
-        "GRID": f"{first:.6g}", "ENABLE": f"{first - SENSE_ENABLE_AHEAD_S:.6g}",
-        "SWITCH": f"{first + SENSE_SWITCH_AFTER_S:.6g}", "STOP": f"{second + GATE_WIDTH_S + SENSE_STOP_S:.6g}",
-        "NAME": name})
+        "GATE": f"{first:.6g}", "SWITCH": f"{first + SENSE_SWITCH_AFTER_S:.6g}",
+        "STOP": f"{second + GATE_WIDTH_S + SENSE_STOP_S:.6g}", "NAME": name})
     check_no_schematic_core(ROOT, deck, skip)
     simulate(deck)
     waves = read_waves(folder / f"{name}.dat")

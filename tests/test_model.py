@@ -684,13 +684,14 @@ def test_codes_must_be_whole_and_fit_their_bits():
 
 def test_sensitivity_deck_fills_every_token(tmp_path):
     tokens = {"HEADER": "h.spice", "NETLIST": "n.spice", "ROOT": ROOT, "AMP_FIRST": "0.085", "AMP_SECOND": "0.065",
-              "TRIMCODE": 6, "THCODE": 5, "TRIGGER_FIRST": "5.05e-07", "TRIGGER_SECOND": "5.55e-07", "GRID": "5e-07",
-              "ENABLE": "4.4e-07", "SWITCH": "5.4e-07", "STOP": "5.605e-07", "NAME": "model_sense"}
+              "TRIMCODE": 6, "THCODE": 5, "TRIGGER_FIRST": "4.55e-07", "TRIGGER_SECOND": "5.05e-07", "GATE": "4.5e-07",
+              "SWITCH": "4.9e-07", "STOP": "5.105e-07", "NAME": "model_sense"}
     deck = decks.write_deck(ROOT, "model_sense.sp", tmp_path, tokens)
     text = deck.read_text()
     assert "alterparam amp = 0.085" in text and "alter v.xspad.vamplitude dc = 0.065" in text
-    assert text.index("alter vgateenable dc = 0") < text.index("tran ") < text.index("alter vgateenable dc = 1")
-    assert "alterparam trig1 = 5.05e-07" in text and "alterparam trig2 = 5.55e-07" in text
+    assert "alterparam tgate = 4.5e-07" in text and "alterparam grid_from = 4.5e-07" in text
+    assert text.index("stop when time > 4.9e-07") < text.index("tran ") < text.index("alter v.xspad")
+    assert "alterparam trig1 = 4.55e-07" in text and "alterparam trig2 = 5.05e-07" in text
     assert text.count("\ntran ") == 1 and "wrdata model_sense.dat" in text
     del tokens["THCODE"]
     with pytest.raises(decks.BenchError):
@@ -700,9 +701,8 @@ def test_sensitivity_deck_fills_every_token(tmp_path):
 def test_sensitivity_gates_come_after_settling_and_in_order():
     bench = load_bench()
     first, second = bench.SENSE_GATES_S
-    assert first >= 450e-9 and first - bench.SENSE_ENABLE_AHEAD_S >= 350e-9
-    assert first + bench.SENSE_SWITCH_AFTER_S < second and second - first == pytest.approx(50e-9)
-    assert bench.SENSE_SWITCH_AFTER_S > GATE_WIDTH_S + 20e-9
+    assert first >= 450e-9 and second - first == pytest.approx(50e-9)
+    assert GATE_WIDTH_S + 20e-9 < bench.SENSE_SWITCH_AFTER_S < second - first
 
 
 def test_wiring_copied_from_a_cell(tmp_path):
@@ -754,3 +754,31 @@ def test_core_deck_fills_every_token(tmp_path):
     del tokens["GRID"]
     with pytest.raises(decks.BenchError):
         decks.write_deck(ROOT, "model_core.sp", tmp_path, tokens)
+
+
+def test_coarse_search_finds_a_law_on_its_grid():
+    # steps of overdrive from rest, decided by a known law whose lead and leak lie on the grid
+    law = Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=20e-12, latency_s=150e-12, lead_v=0.02, leak_s=1e-9)
+    steps = []
+    for level in (0.01, 0.03, 0.06, 0.1):
+        overdrive = np.r_[np.full(200, -0.1), np.full(3000, level)]
+        steps.append((overdrive, decision_s(overdrive, law)))
+    found = fit.coarse_second_stage(steps, [], [0.0, 0.02, 0.04], [0.5e-9, 1e-9, 2e-9], levels=400)
+    cost, charge, latency, lead, leak = found[0]
+    assert (lead, leak) == (0.02, 1e-9)
+    assert charge == pytest.approx(20e-12, rel=0.02) and latency == pytest.approx(150e-12, abs=5e-12)
+    assert [item[0] for item in found] == sorted(item[0] for item in found)
+    with pytest.raises(BlockError):
+        fit.coarse_second_stage([(np.full(100, -0.1), 1e-9)], [], [0.0], [1e-9])
+
+
+def test_pulse_residual_signs_and_misses():
+    # plain integrator: 10 mV of drive reaches 10 pV s after 1 ns, plus 100 ps of latency
+    law = Comparator(trip_v=0, gain=1, pole_s=1e-12, charge_vs=10e-12, latency_s=100e-12, lead_v=0.01)
+    pulse = np.r_[-1.0, np.zeros(3000), np.full(2000, -1.0)]
+    assert fit.pulse_residual_ps(law, pulse, 1.0e-9) == pytest.approx(101, abs=2)
+    assert fit.pulse_residual_ps(law, pulse, 1.2e-9) == pytest.approx(-99, abs=2)
+    assert fit.pulse_residual_ps(law, pulse, None) == pytest.approx(2000, rel=0.01)
+    short = np.r_[-1.0, np.zeros(500), np.full(2000, -1.0)]
+    assert fit.pulse_residual_ps(law, short, None) == 0
+    assert fit.pulse_residual_ps(law, short, 1.0e-9) == pytest.approx(-400 + 500, abs=3)
