@@ -17,12 +17,12 @@ CORE_RAMP_A = (0.3e-3, 0.75e-3)
 CORE_FIRST_STEP_S = 110e-9
 CORE_STEP_PERIOD_S = 26e-9
 CORE_STEP_HOLD_S = 14e-9
-CORE_STEPS_MV = (60, 90, 110, 140, 180)
+CORE_STEPS_MV = (60, 90, 140, 180)
 # Avalanches after the steps: the sense difference that the fitted anode network gives for each
 # amplitude at mid-gate, from just under the smallest one detected to 200 mV. The steps alone
 # leave comp_out's memory of a signal that has dropped back below the trip unfitted, and a law
 # fitted to steps and to plain exponential pulses came out 12 ps fast on a 150 mV avalanche.
-CORE_PULSES_MV = (50, 60, 64, 68, 72, 76, 80, 90, 110, 150, 200)
+CORE_PULSES_MV = (50, 60, 64, 68, 72, 76, 80, 90, 150, 200)
 CORE_PULSE_LENGTH_S = 8e-9
 CORE_PULSE_MOMENTS_S = 1e-12 * np.array([0, 10, 20, 30, 40, 50, 60, 70, 80, 100, 120, 140, 170, 200, 240, 280, 330,
                                          400, 500, 600, 750, 900, 1100, 1300, 1600, 2000, 2500, 3000, 3500, 4000,
