@@ -399,3 +399,98 @@ The speed has three costs. Supply power at tt rose from 2.62 to 2.77 mW, mostly 
 The layout keeps its placement and tracks with the new finger sizes. comp_out is 0.47 um narrower, which put the midpoint jog of the OUTR and OUTD routes off the 5 nm grid, so the jog is now rounded. A tighter comp_out, with the inverters beside the Y stage so that Y and DET no longer cross the cell, was estimated in the harness (wiring on Y, DET, Z and C halved) at 20 to 45 ps and left for later.
 
 The comp_out fault, a PB12 reference of one NB unit instead of three, no longer fails the 1.5 ns row: it gave 1238 ps at ss_hot and 1375 ps at ss_cold. The fault is now the PB12 diode drawn at the tail's ten units, so the tail copies its reference one to one, which gives 2265 ps at ss_hot and 2813 ps at ss_cold.
+
+## Model pessimistic by 5 to 8 mV at ss_hot
+
+The release 4 model put its smallest detected amplitude at 80.3 mV at ss_hot, while afe detected 75 mV. Three causes were found, in order of size. Every figure below comes from `signoff sim signoff/priquench.toml model --corner CORNER` (afe and every block with the extracted core) on the release 4 circuit, or from single runs of the bench's own decks with plain ngspice in copies of such a run folder, as named. None comes from CI.
+
+1. comp_out's law was fitted by least squares from one fixed start, and at ss_hot it stopped on a poor local minimum. Its steps were up to 67 ps late (67.3 ps at 180 mV), and it did not detect the core block's pulse that the transistors detected at 2634 ps (peak 55.7 mV), so the law's own boundary sat one pulse too high. Other starts of the same law gave 10 to 20 ps on the same data, so the law was not the limit. The fit now scans lead and leak on a grid (for each pair, 40 decision levels with the latency that the steps leave), polishes the best two points by least squares and keeps the better. On the release 4 core data this alone moved the smallest amplitude from 80.3 to 76.0 to 76.6 mV, whichever of the near-best laws was taken.
+2. The anode block read the sense resistance 2 ns after the second gate opened, when the opening edge's residue on SENSE_R (2.3 mV at ss_hot, whose edge is the slowest) was still decaying. It came out 96.76 Ohm instead of 98.29 Ohm, and the model's sense difference lay 1.2 to 1.9 % under afe's from 300 ps on. A run with a 0.75 mA step read 95.22 Ohm, which the same residue explains, since its offset does not scale with the step. The steps now come 4 ns (anode) and 7 ns (GDRV) after the gate opens, and the fit fails when SENSE_D, which carries the same residue and no step, moves by more than 1 % of the step during it.
+3. The transistor cases ran in the first gate after power-up, at 250 ns, where the pixel has not settled at ss_hot. comp_in's output at rest moved from -106.3 mV at 250 ns to -108.68 mV at 400 ns, -108.73 mV at 450 ns and -108.75 mV from 500 ns on (single run, model_sense deck with the gates held off until 540 ns and the avalanche at 600 ns). A 75 mV avalanche was detected after 2016 ps at 250 ns and after 2403.5 ps at 600 ns, the same with the gates running from power-up. The model is fitted to blocks at their operating point and the 150 mV agreement case runs at 805 ns, so both sensitivity cases now run in one run whose first gate opens at 450 ns (pixel.sp's tgate), the case above the smallest amplitude in it and the case below in the next, with the amplitude changed 40 ns after the first gate. The 75 mV case gave 2373.3 ps at 400 ns, 2394.3 ps at 450 ns, 2400.8 ps at 500 ns and 2403.5 ps at 600 ns.
+
+The core block's pulses were also replaced. Its eight plain exponentials (4 ns decay) become ten avalanches shaped by the fitted anode network at the corner (50 to 200 mV, the sense difference at 34 moments over 8 ns), so the law is fitted on the waveforms that it has to judge, and its steps go from seven to four (60, 90, 140 and 180 mV). That needs the network first, so the bench now runs afe, then the anode block, then the core block. The anode block's DET edge is taken from afe's own DET after the 150 mV onset instead of the core block's.
+
+With 1 to 3 the model was still 13 to 14 ps fast at 150 mV at every corner. On afe with DANODE and GDRV saved (copy of model_afe.sp, ss_hot), the model's SENSE_D dipped 2.3 mV more than afe's at 60 to 100 ps after the onset, while its SENSE_R and GDRV agreed within 1 and 7 mV. Driving the model's replica with afe's own GDRV made it worse, so the gate node was not the cause. During the anode step SENSE_D jumps by 12 mV although no current enters it: comp_in's input pair couples the two sense nodes through its common source. The network now has a capacitance between the two sense nodes (pair_f), fitted with anode_f and sense_f from the anode step's three waveforms. It came out 54.6 to 62.3 fF over the corners, the model's SENSE_D then followed afe's within 1.3 mV, and model_agreement went from 13.3 to 7.2 ps at ss_hot (6.9 ps in the final code).
+
+### Model bench at four corners
+
+The release 4 model (commit 5ef23fe) as the baseline, then the model of commit af9b73c, both on the release 4 circuit.
+
+| corner | code | min_amplitude_mv | delta_ps | model_spread (ps) | model_delay (ps) | arrival (ps) | sensitivity |
+|---|---|---|---|---|---|---|---|
+| ss_hot | release 4 | 80.31 | 1.47 | 446.3 | 1353.6 | 5.42 | 0 |
+| tt | release 4 | 67.48 | 14.98 | 307.6 | 933.0 | 2.98 | 0 |
+| ss_hot | final | 75.21 | 6.94 | 475.2 | 1358.0 | 5.42 | 0 |
+| tt | final | 67.30 | 5.72 | 304.8 | 940.0 | 2.94 | 0 |
+| ss_cold | final | 73.90 | 5.66 | 399.3 | 1165.9 | 3.74 | 0 |
+| ff_cold | final | 62.03 | 3.54 | 238.6 | 781.3 | 1.39 | 0 |
+
+Release 4's CI figures for the other two corners were 73.7 and 62.1 mV, model_agreement 16.7 and 11.5 ps, and model_spread 406 ps at ss_cold. Every row is met at every corner, and the worst model_agreement goes from 16.7 to 6.9 ps. In every final run both cases beside the smallest amplitude agreed with the model: afe detected the case 10 mV above after 1639.6, 1252.0, 1438.4 and 1097.2 ps at ss_hot, tt, ss_cold and ff_cold, and missed the one 10 mV below. comp_out's law held the core block's steps within 7.5, 1.8, 1.1 and 1.5 ps and its detected avalanches within 6.3, 2.4, 2.2 and 1.2 ps, and got every avalanche's detection right.
+
+model_spread at ss_hot moves from 446 to 475 ps. The transistors' own spread there is 472 ps (aval, release 4 CI), so the old figure's margin came from the fit error, and the new one lies 3 ps from the transistors with 25 ps left to the limit. Its 100 and 200 mV delays (1358.0 and 882.8 ps) compare with aval's 1361 and 890 ps.
+
+### CPU
+
+The machine was shared with other simulations, and the same deck took up to 8 % longer in one run than in another, so each comparison below is a release 4 run (a copy of commit 5ef23fe outside the repository, sharing the same GDS and venv) started together with a run of this code at the same corner. CPU is user plus system time of the whole `signoff sim`, from /usr/bin/time.
+
+| corner | release 4 | final | time points, release 4 | time points, final |
+|---|---|---|---|---|
+| ss_hot | 156.6 s | 150.2 s | 19680 | 16235 |
+| tt | 128.9 s | 128.2 s | 20120 | 16652 |
+
+Time points are the rows of the decks' waveform files, which do not depend on the load. At ss_hot the single sensitivity run takes 1661 against 1568 for the two it replaces, and the core block 7818 instead of 11357, while afe and the anode block are unchanged. The fit takes about 2 s more Python than release 4's, which stopped early.
+
+Earlier pairs on intermediate versions gave 91.6 against 92.1 s, 84.0 against 90.2 s and 117.0 against 118.3 s at ss_hot and 118.5 against 120.5 s at tt (release 4 first). Those versions still had the 75 and 110 mV steps and the 55 and 110 mV avalanches, which are now gone, since leaving them out of the fit moved no model figure by more than 0.9 ps or 0.1 mV at any corner (refits of the same core runs).
+
+### The transistors' boundary (afe, single runs of model_sense)
+
+Each run is one copy of the bench's deck, extracted core, at the codes of the bench's own search (ss_hot threshold 12, trim 4; tt threshold 15, trim 7).
+
+| corner | deck | amplitude | result | sense peak |
+|---|---|---|---|---|
+| ss_hot | release 4, gate at 250 ns | 71.0 mV | not detected | 52.69 mV |
+| ss_hot | release 4, gate at 250 ns | 72.5 mV | not detected | 53.72 mV |
+| ss_hot | release 4, gate at 250 ns | 75.0 mV | 2016.0 ps | 55.41 mV |
+| ss_hot | final, gate at 450 ns | 75.0 mV | 2394.3 ps | 55.41 mV |
+| ss_hot | final, gate at 500 ns | 74.4 mV | not detected | 55.00 mV |
+| ss_hot | intermediate, gate at 550 ns | 72.5 mV | not detected | 53.71 mV |
+| ss_hot | intermediate, gate at 550 ns | 73.75 mV | not detected | 54.56 mV |
+| tt | release 4, gate at 250 ns | 65.0 mV | not detected | 49.99 mV |
+| tt | release 4, gate at 250 ns | 67.5 mV | 1758.8 ps | 51.79 mV |
+| tt | final, gate at 450 ns | 67.5 mV | 1825.5 ps | 51.79 mV |
+| tt | final, gate at 500 ns | 65.0 mV | not detected | 49.99 mV |
+| tt | final, gate at 450 ns | 66.25 mV | not detected | 50.89 mV |
+| tt | final, gate at 500 ns | 66.9 mV | not detected | 51.36 mV |
+
+The intermediate deck held the gates off until 440 ns and ran the cases at 500 and 550 ns. With it the ss_hot 75 mV case took 2400.8 ps at 500 ns and the tt 67.5 mV case 1825.8 ps.
+
+At ss_hot the transistors' boundary lies between 74.4 and 75.0 mV in settled gates (between 72.5 and 75 mV at 250 ns), and the model's 75.2 mV lies 0.2 to 0.8 mV above it. The release 4 model's 80.3 mV lay 5.3 to 5.9 mV above it. At tt the boundary lies between 66.9 and 67.5 mV, and the model's 67.3 mV inside it.
+
+### Attempts taken back
+
+| attempt | figures | why not kept |
+|---|---|---|
+| comp_out's law with the slow ramp's DET time as a further residual (100 ps per mV of trip), so that the law keeps the DC trip | steps 48.6 ps off, pulses 33 ps (ss_hot, release 4 core data, refit offline) | a leaky integrator with one leak cannot hold both the DC trip and the steps. The near-best laws without it trip a slow ramp at 37.9 to 38.3 mV against the block's 42.2 mV, which matters only for inputs held for tens of ns |
+| drive through a softplus knee instead of the hard rail, a fifth parameter | 14.0 ps at best against 10.7 ps without it, 202 s of fitting | no gain |
+| Nelder-Mead instead of least squares for the polish | costs 347 to 690 from the best grid points, the same spread of laws | no gain |
+| anode block at threshold code 12 instead of 0 | sense 96.75 Ohm, MN 64.61 Ohm, capacitances within 1 fF of code 0 | no change |
+| anode block on a 50 ps grid over its three windows, with steps of up to 1 ns (and 250 ps) elsewhere | 24 % (10 %) fewer time points, model figures within 0.8 ps, but DET to the anode 3.1 ps longer (1205.4 against 1202.3 ps) either way | more than a ps or two on a printed figure for about 4 s of CPU |
+| sensitivity cases behind gates held off (gate_enable low) until 60 ns before them, then with ARM held high meanwhile | 1991 and 1641 time points against 1482 with the first gate moved to 450 ns | the idle gate slots cost more time points than a second power-up saves |
+| one polish start instead of two | the same law at all four corners | kept two, since the second start is what guards against the grid's best point lying in the wrong valley |
+| coarse grid of 25 leads by 18 leaks instead of 33 by 24 | a different, worse law at ss_cold (6.7 against 1.4 ps on the steps, one avalanche missed with one start) | too coarse |
+
+The core block's grid was kept: a time point every 50 ps from 0.2 ns before each step or avalanche to 3.8 ns after it, and steps of up to 1 ns elsewhere. The core block then wrote 9892 instead of 13357 points at ss_hot (18 segments at that time), and the figures moved by 0.8 ps (150 mV), 1.1 ps (200 mV), 0.3 ps (spread) and 0.8 ps (model_agreement). The latest decision among the avalanches comes 2.4 ns after an avalanche's start at any corner (tt, 1902 ps counted from 0.2 ns before the start).
+
+### Failures met on the way
+
+- The first two-gate sense deck stopped at 540 ns and ended there. A `stop when` stays armed after it fires, so `resume` stopped again at once. Each stop is now followed by `delete all` before the resume, as in model_afe.sp.
+- Starting comp_out's charge at its settled value broke two tests that began with a constant input, which now decided at the first step. They now start from a quiet sample, and a new test checks that a node resting above its rail starts there.
+
+### What follows the blocks
+
+- comp_out's law starts settled at the first input instead of at zero, and its lead is searched up to twice the depth at which the comparison node would leave its rail with the input at rest. A comp_out whose Z rests near its trip point therefore fits on a rerun. The inner-net check needs Z to move by half as much as it did over the core block's smallest avalanche (about 0.04 V today), instead of a fixed 0.2 V (150 mV case) and 0.05 V (cases beside the smallest amplitude). Z moved 0.74 V in the 150 mV case and 0.10 to 0.13 V in the undetected cases.
+- The quench path is read at DET and ANODE only. MN's and MP's gate delays (quench_mn_off_ps, quench_mp_on_ps) are no longer printed, so a renamed gn or gp breaks nothing.
+- The anode block's wiring capacitors are copied from afe's cwire_ lines, with VSS as ground, and the bench fails if one lands on a net that no other element of the anode deck uses. If Q and cwire_q disappear from afe, the copied lines follow and nothing breaks. If afe keeps cwire_q but the anode deck's flag line no longer has a net q, the bench stops with that message. In release 4 the bench read cwire_q by name and wrote it on the deck's net q, so removing it from afe failed the bench, and removing Q from the deck left a floating capacitor.
+- The anode block's DET edge comes from afe's DET, so a change in DET's load follows on a rerun.
+
+Still tied to today's circuit: the inner net's name (xcore.xout_z in the core block, xafe.xcore.xout_z in afe), the anode deck's instance lines of the flag, shifters, quench cells and gate driver (mirrored from afe), the DET source that starts the quench path in the anode block, the anode at 2.5 V as the quench's end, and ARM held high until 5 ns before the anode block's first gate.
