@@ -221,13 +221,21 @@ def aval_figures(waves):
 
 def threshold_slope(waves, trips):
     """The 100 mV delay at the next threshold code up against the chosen code's, per mV between the
-    two codes' trip points (th_trip_mv and th_next_trip_mv, as the search measured them)."""
+    two codes' trip points (th_trip_mv and th_next_trip_mv, as the search measured them). A next code
+    that misses the 100 mV avalanche (no DET in its gate) is printed as next_code_detected 0, with no
+    slope, since the slope has no finite value there."""
     _, delay, _, _ = detection(waves, one_marked_gate(waves, 100))
-    _, delay_next, _, _ = detection(waves, one_marked_gate(waves, NEXT_CODE_MARK))
     step = trips["th_next_trip_mv"] - trips["th_trip_mv"]
     if step <= 0:
         raise MeasureError(f"the next code up trips {-step:.3g} mV below the chosen code")
-    return {"delay_100mv_next_code_ps": 1e12 * delay_next, "next_code_step_mv": step,
+    opens = one_marked_gate(waves, NEXT_CODE_MARK)
+    check_opened(waves, [opens])
+    time = wave(waves, "time")
+    onset = first_crossing(time, wave(waves, "v(trig)"), 0.5, True, opens, opens + PERIOD)
+    if not rises_between(waves, "v(det)", onset, opens + PERIOD):
+        return {"next_code_detected": 0, "next_code_step_mv": step}
+    _, delay_next, _, _ = detection(waves, opens)
+    return {"next_code_detected": 1, "delay_100mv_next_code_ps": 1e12 * delay_next, "next_code_step_mv": step,
             "threshold_slope_ps_per_mv": 1e12 * (delay_next - delay) / step}
 
 

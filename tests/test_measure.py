@@ -124,6 +124,7 @@ def test_threshold_slope_of_a_known_step(next_delay, slope):
     assert figures["delay_100mv_next_code_ps"] == pytest.approx(next_delay * 1e12, abs=2)
     assert figures["next_code_step_mv"] == pytest.approx(2.5)
     assert figures["threshold_slope_ps_per_mv"] == pytest.approx(slope, abs=1)
+    assert figures["next_code_detected"] == 1
 
 
 def test_threshold_slope_refuses_a_step_down_and_a_missing_gate():
@@ -132,6 +133,18 @@ def test_threshold_slope_refuses_a_step_down_and_a_missing_gate():
         measure.threshold_slope(waves, {"th_trip_mv": 43.5, "th_next_trip_mv": 41.0})
     with pytest.raises(measure.MeasureError, match="marked 1100"):
         measure.threshold_slope(aval_waves((0.9e-9, 0.8e-9, 0.7e-9)), {"th_trip_mv": 41.0, "th_next_trip_mv": 43.5})
+
+
+def test_threshold_slope_of_a_next_code_that_misses():
+    # the fourth gate's avalanche leaves DET low: a figure of its own, no slope
+    waves = aval_waves((0.9e-9, 0.8e-9, 0.7e-9, 1.0e-9), labels=NEXT_LABELS)
+    waves["v(det)"][waves["time"] > slot(6)] = 0.0
+    figures = measure.threshold_slope(waves, {"th_trip_mv": 41.0, "th_next_trip_mv": 43.5})
+    assert figures == {"next_code_detected": 0, "next_code_step_mv": pytest.approx(2.5)}
+    # the same gate without its trigger is a broken run, not a miss
+    waves["v(trig)"][waves["time"] > slot(6)] = 0.0
+    with pytest.raises(measure.MeasureError, match="no rising crossing"):
+        measure.threshold_slope(waves, {"th_trip_mv": 41.0, "th_next_trip_mv": 43.5})
 
 
 def test_echoed_once_reads_each_name_once():
