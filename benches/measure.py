@@ -424,21 +424,35 @@ def buffer_devices(name, cell, pin, output):
     return {f"{name} input inverter": [inner, pin, "v(vdd)", None], f"{name} output inverter": [output, inner, "v(vdd)", None]}
 
 
+def flag_devices(afe, det, arm, q, photon):
+    detb, set0, armb, set1, qb, state = (f"v({afe}.xflag.{net})" for net in ("detb", "set0", "armb", "set1", "qb", "state"))
+    return {"flag DET inverter": [detb, det, "v(vdd)", None], "flag set inverter": [set0, detb, "v(vdd)", None],
+            "flag ARM inverter": [armb, arm, "v(vdd)", None], "flag set gate": [set1, set0, armb, "v(vdd)", None],
+            "flag set driver": [q, set1, "v(vdd)", None],
+            "flag latch set gate": [qb, q, state, "v(vdd)", None], "flag latch reset gate": [state, arm, qb, "v(vdd)", None],
+            "flag output buffer": [photon, state, "v(vdd)", None]}
+
+
+def quench_devices(afe, q, arm):
+    return {"xquenchlatch pull-down x": [f"v({afe}.xquenchlatch.mx)", q, None],
+            "xquenchlatch pull-down y": [f"v({afe}.xquenchlatch.my)", arm, None],
+            **{f"{cell} pull-down": [f"v({afe}.{cell}.gm)", q, None] for cell in ("xquenchreal", "xquenchdummy")}}
+
+
 def lv_devices(top="xtop"):
     afe = f"{top}.xafe"
     gate, arm, q = f"v({top}.gate)", f"v({top}.arm)", f"v({afe}.q)"
-    shifters = {"xgateshift": gate, **{f"xtrimshift{bit}": f"v(trim{bit}_pin)" for bit in range(TRIM_BITS)}, "xquenchshift": q}
+    shifters = {"xgateshift": gate, **{f"xtrimshift{bit}": f"v(trim{bit}_pin)" for bit in range(TRIM_BITS)}}
     thresholds = [f"v(th{bit}_pin)" for bit in range(THRESHOLD_BITS)]
     outr, outd, nb, pb12 = (f"v({afe}.{net})" for net in ("xcore.outr", "xcore.outd", "nb", "pb12"))
     return {
         **{group: nets for name, pin in shifters.items() for group, nets in shifter_devices(afe, name, pin).items()},
+        **quench_devices(afe, q, arm),
         **{f"comp_in threshold switch {bit}": [outd, pin, None] for bit, pin in enumerate(thresholds)},
         **{f"comp_in threshold inverter {bit}": [pin, "v(vdd)", None] for bit, pin in enumerate(thresholds)},
         "comp_in threshold units": [nb, "v(vdd)", None],
         "comp_out": [outr, outd, pb12, "v(det)", "v(vdd)", None],
-        "flag set gate": [f"v({afe}.xflag.qb)", "v(det)", q, "v(vdd)", None],
-        "flag reset gate": [q, arm, f"v({afe}.xflag.qb)", "v(vdd)", None],
-        "flag output buffer": ["v(photon)", q, "v(vdd)", None],
+        **flag_devices(afe, "v(det)", arm, q, "v(photon)"),
         "bias lv mirrors": [nb, pb12, "v(vdd)", None],
         **buffer_devices("sequencer gate buffer", f"{top}.xgatebuf", f"v({top}.gate_seq)", gate),
         **buffer_devices("sequencer arm buffer", f"{top}.xarmbuf", f"v({top}.arm_seq)", arm),

@@ -17,7 +17,8 @@ cvdd33 vdd33 0 50p
 * three gates from a kit cell: the edge, the network steps, the quench path
 vgate gate_src 0 pulse(0 {vdd} {tgate} 100p 100p {10n-100p} 50n)
 xgatedrv gate gate_src vdd 0 sg13g2_buf_2
-xgateshift gate gate_high gate_low vdd vdd33 0 lvlshift
+xshiftbias shift_bias quench_bias vdd33 0 shift_bias
+xgateshift gate gate_high gate_low shift_bias vdd vdd33 0 lvlshift
 xdriver gate_high gdrv vdd33 0 gate_drv
 
 * SPAD and HV node, no avalanche
@@ -54,9 +55,9 @@ varm arm_src 0 pwl(0 0 {ramp} {vdd} {tgate-5n} {vdd} {tgate-4.9n} 0)
 xarmdrv arm arm_src vdd 0 sg13g2_buf_1
 xflag det arm photon q vdd 0 flag
 xphotonload photon_next photon vdd 0 sg13g2_buf_1
-xquenchshift q quench_high quench_low vdd vdd33 0 lvlshift
-xquenchreal quench_high quench_low anode sense_r vdd33 0 quench
-xquenchdummy quench_high quench_low danode sense_d vdd33 0 quench
+xquenchlatch q arm quench_high quench_bias vdd33 0 quench_latch
+xquenchreal q quench_high anode sense_r quench_bias vdd33 0 quench
+xquenchdummy q quench_high danode sense_d quench_bias vdd33 0 quench
 
 * wiring outside the core, as estimated in afe
 cwire_gdrv gdrv 0 @CWIRE_GDRV@

@@ -1,13 +1,25 @@
-* SPAD cathode gate driver, slew set by series rppd
+* SPAD cathode gate driver, slew set by the output stage's gate drive
 .subckt gate_drv IN GDRV VDD33 VSS
 
-* predriver
-xprep drv IN VDD33 VDD33 sg13_hv_pmos w=6u l=0.4u       $ drives the output gates
-xpren drv IN VSS VSS sg13_hv_nmos w=3u l=0.45u          $ as xprep
+* xoutp gate: off at once, on through xrgp
+xpgp gpo IN VDD33 VDD33 sg13_hv_pmos w=6u l=0.4u        $ takes xoutp off ahead of the falling edge
+xpgn gpm IN VSS VSS sg13_hv_nmos w=3u l=0.45u
+xrgp gpm gpo VSS rppd w=1u l=22u                        $ sets the rise slew, about 410 ps at ss_hot on the drawn core
+
+* xoutn gate: off at once, on through xrgn after a delay
+* The rising edge starts only once xoutp's gate has fallen by a threshold, so the falling
+* edge waits about as long behind ind. This keeps the closing edge's start where it was
+* against the opening edge's midpoint, by which the benches place the late photon.
+xngn gno IN VSS VSS sg13_hv_nmos w=3u l=0.45u           $ takes xoutn off ahead of the rising edge
+xngp1 gnm1 IN VDD33 VDD33 sg13_hv_pmos w=8u l=0.4u
+xngp2 gnm ind gnm1 VDD33 sg13_hv_pmos w=8u l=0.4u
+xrgn gnm gno VSS rppd w=1u l=40u                        $ sets the fall slew, about 400 ps at ss_hot
+xrdly IN ind VSS rppd w=0.5u l=30u                      $ about 130 ps with xngp2's gate and xcdly
+xcdly ind VSS cap_cmim w=3u l=3u
 
 * output stage
-xoutp up drv VDD33 VDD33 sg13_hv_pmos w=36u l=0.4u ng=4 $ small next to xrup
-xoutn dn drv VSS VSS sg13_hv_nmos w=12u l=0.45u ng=4    $ small next to xrdn
-xrup up GDRV VSS rppd w=10u l=6u                        $ sets the rise slew, about 430 ps at ss_hot on the drawn core
-xrdn dn GDRV VSS rppd w=10u l=6u                        $ sets the fall slew
+* Once its gate is through, each output device holds GDRV against the anodes' quench step,
+* which couples through the SPAD and the trim array.
+xoutp GDRV gpo VDD33 VDD33 sg13_hv_pmos w=112u l=0.4u ng=16 $ GDRV within 0.3 V of VDD33 at ff_cold
+xoutn GDRV gno VSS VSS sg13_hv_nmos w=48u l=0.45u ng=8      $ GDRV under mid-swing when a quench meets the closing edge
 .ends

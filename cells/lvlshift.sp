@@ -1,22 +1,15 @@
 * 1.2 V to VDD33 level shifter
-.subckt lvlshift IN OUT OUTB VDD VDD33 VSS
+.subckt lvlshift IN OUT OUTB BIAS VDD VDD33 VSS
 
 * input inverter
 xinvp inb IN VDD VDD sg13_lv_pmos w=2u l=0.13u     $ sized for the my gate
 xinvn inb IN VSS VSS sg13_lv_nmos w=1u l=0.13u     $ half the pmos
 
-* cascode bias
-* The cascode gates sit at 0.45 VDD33 rather than VDD, because an hv NMOS with only
-* VDD on its gate is far too slow at ss. The divider draws about 13 uA from VDD33.
-xrtop VDD33 bias VSS rppd w=0.5u l=275u            $ long bar, low static current
-xrbot bias VSS VSS rppd w=0.5u l=225u              $ bias at 0.45 VDD33, keeps the lv drains under 1.32 V
-xcbias bias VSS cap_cmim w=8u l=8u                 $ holds bias through edges
-
 * lv pull-downs under hv cascodes
-xinx mx IN VSS VSS sg13_lv_nmos w=6u l=0.13u       $ keeps mx near ground
-xiny my inb VSS VSS sg13_lv_nmos w=6u l=0.13u      $ as xinx
-xcx x bias mx VSS sg13_hv_nmos w=16u l=0.45u ng=4  $ sets the x fall rate, the quench path's first edge
-xcy y bias my VSS sg13_hv_nmos w=16u l=0.45u ng=4  $ as xcx
+xinx mx IN VSS VSS sg13_lv_nmos w=4u l=0.13u       $ keeps mx near ground
+xiny my inb VSS VSS sg13_lv_nmos w=4u l=0.13u      $ as xinx
+xcx x BIAS mx VSS sg13_hv_nmos w=10u l=0.45u ng=2  $ sets the x fall rate
+xcy y BIAS my VSS sg13_hv_nmos w=10u l=0.45u ng=2  $ as xcx
 
 * keepers
 xkx x y VDD33 VDD33 sg13_hv_pmos w=0.5u l=0.4u       $ holds x against leakage, a tenth of the pull-down
@@ -29,10 +22,10 @@ xpuy y x sy VDD33 sg13_hv_pmos w=4u l=0.4u         $ as xpux
 xeny sy yd VDD33 VDD33 sg13_hv_pmos w=6u l=0.4u    $ as xenx
 
 * output inverters
-xoutp OUT x VDD33 VDD33 sg13_hv_pmos w=9u l=0.4u   $ drives two quench inputs, about 27 um of gate
+xoutp OUT x VDD33 VDD33 sg13_hv_pmos w=9u l=0.4u   $ gate_drv's input, about 24 um of gate
 xoutn OUT x VSS VSS sg13_hv_nmos w=3u l=0.45u      $ output fall
-xoutbp OUTB y VDD33 VDD33 sg13_hv_pmos w=6u l=0.4u $ as xoutp
-xoutbn OUTB y VSS VSS sg13_hv_nmos w=3u l=0.45u    $ as xoutn
+xoutbp OUTB y VDD33 VDD33 sg13_hv_pmos w=2u l=0.4u $ static loads only
+xoutbn OUTB y VSS VSS sg13_hv_nmos w=1u l=0.45u    $ as xoutn
 
 * enable delay
 xdxp xd OUT VDD33 VDD33 sg13_hv_pmos w=1u l=0.4u   $ small delay stage

@@ -1,12 +1,21 @@
 * active quench and slow re-arm for one anode
-.subckt quench QH QHB ANODE SENSE VDD33 VSS
+.subckt quench SET QH ANODE SENSE BIAS VDD33 VSS
 
 * anode switches
 xmn ANODE gn SENSE VSS sg13_hv_nmos w=32u l=0.45u ng=8  $ on-resistance, even ng to share drains
-xmp ANODE gp VDD33 VDD33 sg13_hv_pmos w=24u l=0.4u ng=4 $ anode to 2.5 V in 0.4 ns
+xmp ANODE gp VDD33 VDD33 sg13_hv_pmos w=36u l=0.4u ng=6 $ anode to 2.5 V in about 170 ps at ss_hot against the SPAD on a stiff cathode
 
-* MN gate, fast off and slow on
-xgnoff gn QH VSS VSS sg13_hv_nmos w=8u l=0.45u          $ MN off within 150 ps
+* MN off straight from SET, through an lv pull-down under a lifted hv cascode
+* The cascode gate rests at BIAS and SET lifts it by about 0.7 V through xcboost, as in the
+* quench latch. MN's gate then falls without waiting for the latch.
+xsetn gm SET VSS VSS sg13_lv_nmos w=12u l=0.13u         $ the cascode sets the current
+xsetc gn cg gm VSS sg13_hv_nmos w=24u l=0.45u ng=6      $ MN gate to 0.5 V about 190 ps after SET at ss_hot
+xrcg cg BIAS VSS rppd w=0.5u l=400u                     $ 200 kOhm, the lift decays over 40 ns
+xcboost cg boost cap_cmim w=10u l=10u                   $ about three times xsetc's gate
+xrboost boost SET VSS rppd w=2u l=1u                    $ lifts cg 30 ps after SET, once xsetn holds gm low
+
+* MN held off by QH, and slow on
+xgnoff gn QH VSS VSS sg13_hv_nmos w=4u l=0.45u          $ holds gn once SET falls
 xgnon gnr QH VDD33 VDD33 sg13_hv_pmos w=1u l=0.4u       $ switch only, xrslow limits
 xrslow gnr gn VSS rppd w=0.5u l=150u                    $ slow MN turn-on
 
@@ -18,20 +27,18 @@ xdlyn alow adet VSS VSS sg13_hv_nmos w=0.3u l=0.45u     $ minimum
 xfastq gnf QH VDD33 VDD33 sg13_hv_pmos w=2u l=0.4u      $ full gate drive
 xfasta gn alow gnf VDD33 sg13_hv_pmos w=2u l=0.4u       $ as xfastq
 
-* local QH inverse
-* QHB from the level shifter falls 160 to 190 ps after QH, later than gn, so MP is
-* enabled from this copy of QH instead. QHB stays on the pull-down, which clears mpon
-* on re-arm once qhn has turned the pull-up off.
-xqinvp qhn QH VDD33 VDD33 sg13_hv_pmos w=0.6u l=0.4u   $ re-arm edge only
-xqinvn qhn QH VSS VSS sg13_hv_nmos w=1.5u l=0.45u       $ low before gn falls, light on QH
+* MN off, read from its own gate
+xoffp mnoff gn VDD33 VDD33 sg13_hv_pmos w=6u l=0.4u     $ mnoff rise sets the non-overlap
+xoffn mnoff gn VSS VSS sg13_hv_nmos w=3u l=0.45u        $ trips with gn near 1 V
 
-* MP enable once MN is off
-xnorp1 en1 qhn VDD33 VDD33 sg13_hv_pmos w=6u l=0.4u     $ series pair, mpon rise
-xnorp2 mpon gn en1 VDD33 sg13_hv_pmos w=6u l=0.4u       $ series pair, last input next to mpon
-xnorn1 mpon QHB VSS VSS sg13_hv_nmos w=1u l=0.45u       $ minimum
-xnorn2 mpon gn VSS VSS sg13_hv_nmos w=1u l=0.45u        $ minimum
+* compensation
+* MN's channel charge is left on the anode as its gate falls, which pulled the anode about
+* 0.1 V further below ground. QH rises with the last part of that fall and gives it back.
+xccomp ANODE QH cap_cmim w=4u l=4u
 
-* MP gate driver
-xgpp gp mpon VDD33 VDD33 sg13_hv_pmos w=4u l=0.4u       $ MP off on re-arm, MN comes on over ns
-xgpn gp mpon VSS VSS sg13_hv_nmos w=8u l=0.45u          $ MP on fast
+* MP gate, low only while QH is high and MN is off
+xgpn1 gp mnoff gpm VSS sg13_hv_nmos w=16u l=0.45u       $ later input next to gp
+xgpn2 gpm QH VSS VSS sg13_hv_nmos w=12u l=0.45u         $ series pair, MP's gate at half swing about 90 ps after mnoff
+xgpp1 gp QH VDD33 VDD33 sg13_hv_pmos w=3u l=0.4u        $ MP off on re-arm, MN comes on over ns
+xgpp2 gp mnoff VDD33 VDD33 sg13_hv_pmos w=3u l=0.4u     $ MP off whenever MN is on
 .ends

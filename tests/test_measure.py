@@ -478,10 +478,16 @@ def lv_waves(peaks):
 
 
 def test_lv_voltage_of_a_known_drain():
-    figures = measure.lv_figures(lv_waves({"v(xtop.xafe.xquenchshift.mx)": 1.45, "v(xtop.xafe.q)": 0.0}))
+    figures = measure.lv_figures(lv_waves({"v(xtop.xafe.xquenchlatch.mx)": 1.45, "v(xtop.xafe.q)": 0.0}))
     assert figures["lv_max_v"] == pytest.approx(1.45, abs=1e-3)
     assert figures["lv_shifter_max_v"] == pytest.approx(1.45, abs=1e-3)
     assert figures["lv_core_max_v"] == pytest.approx(VDD, abs=1e-3)
+
+
+def test_lv_voltage_counts_the_quench_pull_downs():
+    figures = measure.lv_figures(lv_waves({"v(xtop.xafe.xquenchdummy.gm)": 1.42}))
+    assert figures["lv_shifter_max_v"] == pytest.approx(1.42, abs=1e-3)
+    assert figures["lv_flag_max_v"] == pytest.approx(VDD, abs=1e-3)
 
 
 def test_lv_voltage_counts_a_node_below_ground():
