@@ -31,10 +31,14 @@ xfasta gn alow gnf VDD33 sg13_hv_pmos w=2u l=0.4u       $ as xfastq
 xoffp mnoff gn VDD33 VDD33 sg13_hv_pmos w=6u l=0.4u     $ mnoff rise sets the non-overlap
 xoffn mnoff gn VSS VSS sg13_hv_nmos w=3u l=0.45u        $ trips with gn near 1 V
 
-* compensation
-* MN's channel charge is left on the anode as its gate falls, which pulled the anode about
-* 0.1 V further below ground. QH rises with the last part of that fall and gives it back.
-xccomp ANODE QH cap_cmim w=4u l=4u
+* anode lift
+* MN's falling gate pulls the anode below ground through its channel, and in a quench during
+* the closing edge the anode then follows GDRV down until MP is on. comp rises early in MN's
+* gate fall and lifts the anode through xccomp. It has its own inverter, so that the load
+* stays off mnoff and QH, which time MP.
+xcompp comp gn VDD33 VDD33 sg13_hv_pmos w=8u l=0.4u     $ trips high, as MN's gate starts to fall
+xcompn comp gn VSS VSS sg13_hv_nmos w=0.6u l=0.45u      $ as xcompp
+xccomp ANODE comp cap_cmim w=7.3u l=7.3u                $ about 80 fF, anode 0.31 V below ground at worst (function, tt and ff_cold)
 
 * MP gate, low only while QH is high and MN is off
 xgpn1 gp mnoff gpm VSS sg13_hv_nmos w=16u l=0.45u       $ later input next to gp
