@@ -14,8 +14,7 @@ xngn gno IN VSS VSS sg13_hv_nmos w=3u l=0.45u           $ takes xoutn off ahead 
 xngp1 gnm1 IN VDD33 VDD33 sg13_hv_pmos w=8u l=0.4u
 xngp2 gnm ind gnm1 VDD33 sg13_hv_pmos w=8u l=0.4u
 xrgn gnm gno VSS rppd w=1u l=40u                        $ sets the fall slew, about 400 ps at ss_hot
-xrdly IN ind VSS rppd w=0.5u l=30u                      $ about 130 ps with xngp2's gate and xcdly
-xcdly ind VSS cap_cmim w=3u l=3u
+xrdly IN ind VSS rppd w=0.5u l=52u                      $ about 130 ps with xngp2's gate
 
 * output stage
 * Once its gate is through, each output device holds GDRV against the anodes' quench step,
