@@ -55,7 +55,7 @@ varm arm_src 0 pwl(0 0 {ramp} {vdd} {tgate-5n} {vdd} {tgate-4.9n} 0)
 xarmdrv arm arm_src vdd 0 sg13g2_buf_1
 xflag det arm photon q vdd 0 flag
 xphotonload photon_next photon vdd 0 sg13g2_buf_1
-xquenchlatch q arm quench_high quench_bias vdd33 0 quench_latch
+xquenchlatch q arm quench_high shift_bias quench_bias vdd33 0 quench_latch
 xquenchreal q quench_high anode sense_r quench_bias vdd33 0 quench
 xquenchdummy q quench_high danode sense_d quench_bias vdd33 0 quench
 

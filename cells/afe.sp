@@ -22,7 +22,7 @@ xbias PB33 NB PB12 VDD VDD33 VSS bias
 * The flag's Q turns both MN off and sets the quench latch directly. The latch holds the
 * quench on the VDD33 side until ARM, while the flag holds PHOTON on the VDD side.
 xflag DET ARM PHOTON Q VDD VSS flag
-xquenchlatch Q ARM quench_high quench_bias VDD33 VSS quench_latch
+xquenchlatch Q ARM quench_high shift_bias quench_bias VDD33 VSS quench_latch
 xquenchreal Q quench_high ANODE SENSE_R quench_bias VDD33 VSS quench
 xquenchdummy Q quench_high DANODE SENSE_D quench_bias VDD33 VSS quench
 

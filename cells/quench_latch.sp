@@ -1,16 +1,16 @@
 * quench state on the VDD33 side, set by the flag's Q and cleared by ARM
-.subckt quench_latch SET RESET QH BIAS VDD33 VSS
+.subckt quench_latch SET RESET QH BIAS BIASQ VDD33 VSS
 
 * lv pull-downs under hv cascodes
 xsetn mx SET VSS VSS sg13_lv_nmos w=12u l=0.13u     $ wide, the lifted cascode sets the current
 xresetn my RESET VSS VSS sg13_lv_nmos w=2u l=0.13u  $ re-arm is not timed
 xcx x cg mx VSS sg13_hv_nmos w=24u l=0.45u ng=6     $ x to half swing about 90 ps after SET at ss_hot
-xcy y BIAS my VSS sg13_hv_nmos w=4u l=0.45u ng=2    $ re-arm
+xcy y BIAS my VSS sg13_hv_nmos w=4u l=0.45u ng=2    $ re-arm, on the shifters' bias, which is up by the first ARM
 
 * x cascode gate, lifted while SET is high
-* xcx's gate rests at BIAS and SET lifts it by about 0.7 V through xcboost, since at BIAS
-* alone the cascode passes too little current at ss_hot. mx is low whenever the gate is up.
-xrcg cg BIAS VSS rppd w=0.5u l=400u                 $ 200 kOhm, the lift decays over 40 ns
+* xcx's gate rests at BIASQ and SET lifts it by about 0.7 V through xcboost, since at rest
+* the cascode passes too little current at ss_hot. mx is low whenever the gate is up.
+xrcg cg BIASQ VSS rppd w=0.5u l=400u                $ 200 kOhm, the lift decays over 40 ns
 xcboost cg boost cap_cmim w=10u l=10u               $ about three times xcx's gate
 xrboost boost SET VSS rppd w=2u l=1u                $ lifts cg 30 ps after SET, once xsetn holds mx low
 
