@@ -19,7 +19,7 @@ vgate gate_src 0 pulse(0 {vdd} {tgate} 100p 100p {10n-100p} 50n)
 xgatedrv gate gate_src vdd 0 sg13g2_buf_2
 xshiftbias shift_bias quench_bias vdd33 0 shift_bias
 xgateshift gate gate_high gate_low shift_bias vdd vdd33 0 lvlshift
-xdriver gate_high gdrv vdd33 0 gate_drv
+xdriver gate_high quench_high gdrv vdd33 0 gate_drv
 
 * SPAD and HV node, no avalanche
 vrestore restore 0 pulse(1 0 {tgate-5n} 100p 100p 20n 50n)

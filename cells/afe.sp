@@ -6,7 +6,7 @@ xshiftbias shift_bias quench_bias VDD33 VSS shift_bias
 
 * gate path
 xgateshift GATE gate_high gate_low shift_bias VDD VDD33 VSS lvlshift
-xdriver gate_high GDRV VDD33 VSS gate_drv
+xdriver gate_high quench_high GDRV VDD33 VSS gate_drv
 
 * trim code to the VDD33 level, static
 xtrimshift0 TRIM0 t0 t0b shift_bias VDD VDD33 VSS lvlshift
