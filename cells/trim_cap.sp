@@ -3,9 +3,10 @@
 * GDRV (driven) and VSS, so DANODE sees the same total capacitance at every code.
 .subckt trim_cap GDRV DANODE T0 T0B T1 T1B T2 T2B T3 T3B VDD33 VSS
 
-* base, 25 units of 4.71 fF (117.8 fF), each its own instance so that every unit draws its
-* own mismatch, as the drawn units do. One unit fewer than the dummy needs at mid spread puts
-* the best codes of a SPAD at -12 % and +12 % in 2 to 13 rather than 1 to 12.
+* base, 24 units of 4.71 fF (113.0 fF), each its own instance so that every unit draws its
+* own mismatch, as the drawn units do. With 24 the best codes of a SPAD at -12 % and +12 %
+* lie in 2 to 13 at the four corners (spread bench), two codes in hand at either end; with
+* 25 the slew-limited gate edge put them in 0 to 12.
 xb0 DANODE GDRV cap_cmim w=1.72u l=1.72u
 xb1 DANODE GDRV cap_cmim w=1.72u l=1.72u
 xb2 DANODE GDRV cap_cmim w=1.72u l=1.72u
@@ -30,15 +31,15 @@ xb20 DANODE GDRV cap_cmim w=1.72u l=1.72u
 xb21 DANODE GDRV cap_cmim w=1.72u l=1.72u
 xb22 DANODE GDRV cap_cmim w=1.72u l=1.72u
 xb23 DANODE GDRV cap_cmim w=1.72u l=1.72u
-xb24 DANODE GDRV cap_cmim w=1.72u l=1.72u
 
-* fixed load, evens the two anodes' totals; 5 units (23.6 fF). The unit taken from the base
-* sits here, so DANODE's total is what it was with 26 and 4.
+* fixed load, evens the two anodes' totals; 6 units (28.3 fF). The units taken from the base
+* sit here, so DANODE's total is what it was with 26 and 4.
 xf0 DANODE VSS cap_cmim w=1.72u l=1.72u
 xf1 DANODE VSS cap_cmim w=1.72u l=1.72u
 xf2 DANODE VSS cap_cmim w=1.72u l=1.72u
 xf3 DANODE VSS cap_cmim w=1.72u l=1.72u
 xf4 DANODE VSS cap_cmim w=1.72u l=1.72u
+xf5 DANODE VSS cap_cmim w=1.72u l=1.72u
 
 * bit 0, one 4.7 fF unit (3 % of the driven capacitance)
 xu0a DANODE p0 cap_cmim w=1.72u l=1.72u

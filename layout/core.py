@@ -200,9 +200,8 @@ SHIELD = 2.13
 def unit_nets():
     """Net of every active unit's bottom plate, keyed by (column, row).
 
-    Every group has its centroid on the centre unit, so each bit and the base share one. The
-    five fixed units cannot be point-symmetric without the centre, which is bit 0's, so they are
-    mirrored about the centre column with one unit on it.
+    Every group has its centroid on the centre unit, so each bit, the base and the six fixed
+    units share one.
     """
     nets = {(column, row): "GDRV" for column in range(COLUMNS) for row in range(ROWS)}
     groups = {
@@ -210,7 +209,7 @@ def unit_nets():
         "p1": [(3, 2), (5, 2)],
         "p2": [(4, 1), (4, 3), (2, 2), (6, 2)],
         "p3": [(3, 1), (5, 3), (5, 1), (3, 3), (0, 2), (8, 2), (1, 2), (7, 2)],
-        "VSS": [(4, 0), (0, 1), (8, 1), (0, 4), (8, 4)],
+        "VSS": [(4, 0), (4, 4), (0, 1), (8, 1), (0, 3), (8, 3)],
     }
     for net, places in groups.items():
         for place in places:
