@@ -14,7 +14,8 @@ PENDING = ROOT / "signoff/pending"
 OUT = ROOT / "build/crossings"
 WORKERS = 3  # ngspice runs at once, one thread each
 
-BENCHES = {"edge": "lvlshift, gate_drv", "falseout": "sense_res, trim_cap", "function": "quench, flag, the whole afe",
+BENCHES = {"edge": "shift_bias, lvlshift, gate_drv", "falseout": "sense_res, trim_cap",
+           "function": "quench, quench_latch, flag, the whole afe",
            "offset": "comp_in, comp_out", "threshold": "comp_in's threshold array", "startup": "bias"}
 CROSSINGS = ("ff_hot_low", "ff_wcs_cold", "ss_bcs_cold", "sf_low_cold", "fs_low_cold", "ff_hot_high")
 MISMATCH = (("falseout", "ss_hot", 30), ("falseout", "ff_cold", 30))
