@@ -22,17 +22,20 @@ xrdly IN ind VSS rppd w=0.5u l=52u                      $ about 130 ps with xngp
 xoutp GDRV gpo VDD33 VDD33 sg13_hv_pmos w=112u l=0.4u ng=16 $ GDRV within 0.3 V of VDD33 at ff_cold
 xoutn GDRV gno VSS VSS sg13_hv_nmos w=48u l=0.45u ng=8      $ the closing edge's drive
 
-* low hold: on while IN is low and the quench latch is set, off at once with IN
+* low hold: on while IN is low, GDRV has begun to fall and the quench latch is set
 * A quench during the closing edge lifts both anodes by 3.6 V in about 150 ps, which couples
 * through the SPAD and the trim array into GDRV while xoutn is still slewing, and at ff_cold
 * it lifted GDRV from 1.53 back to 1.78 V, a second crossing of mid-swing. QH leads the anodes'
-* rise by about 50 ps, and the hold's gate is up about 100 ps after QH. In a gate that was
-* quenched earlier the hold shortens the closing edge (171 against 264 ps at ff_cold, 80-20 %).
+* rise by about 50 ps. The hold also waits for GDRV to fall by a PMOS threshold, so a closing
+* edge starts when it would without the hold, also in a gate that was quenched earlier, where
+* the hold then shortens the edge. IN releases the hold at once, before xoutp turns on.
 xqhp qhb QH VDD33 VDD33 sg13_hv_pmos w=1u l=0.4u        $ minimum, a small load on QH
 xqhn qhb QH VSS VSS sg13_hv_nmos w=3u l=0.45u           $ skewed for qhb's fall, which starts the hold
-xhp1 hn1 IN VDD33 VDD33 sg13_hv_pmos w=16u l=0.4u       $ series pair, the hold's gate up in about 60 ps at ff_cold
-xhp2 hg qhb hn1 VDD33 sg13_hv_pmos w=16u l=0.4u         $ as xhp1
-xhn1 hg IN VSS VSS sg13_hv_nmos w=3u l=0.45u            $ releases the hold before xoutp's gate has fallen
+xhp0 hn0 IN VDD33 VDD33 sg13_hv_pmos w=20u l=0.4u       $ series three; the late quench at ff_cold lifts GDRV by 0.12 V (1.57 to 1.69 V) against 0.25 V without the hold
+xhp1 hn1 GDRV hn0 VDD33 sg13_hv_pmos w=20u l=0.4u       $ on once GDRV is a threshold below VDD33
+xhp2 hg qhb hn1 VDD33 sg13_hv_pmos w=20u l=0.4u         $ the last to switch, next to hg
+xhn0 hg IN VSS VSS sg13_hv_nmos w=3u l=0.45u            $ releases the hold before xoutp's gate has fallen
+xhn1 hg GDRV VSS VSS sg13_hv_nmos w=0.5u l=1u           $ weak, so that the stack wins once GDRV is 1.5 V down
 xhn2 hg qhb VSS VSS sg13_hv_nmos w=1u l=0.45u           $ minimum, the hold's release on re-arm is not timed
-xhold GDRV hg VSS VSS sg13_hv_nmos w=32u l=0.45u ng=4   $ holds GDRV on its way down against the quench step (1.84 V falling to 1.03 V through it at ff_cold)
+xhold GDRV hg VSS VSS sg13_hv_nmos w=32u l=0.45u ng=4   $ holds GDRV on its way down against the quench step (function, ff_cold)
 .ends
