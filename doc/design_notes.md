@@ -494,3 +494,129 @@ The core block's grid was kept: a time point every 50 ps from 0.2 ns before each
 - The anode block's DET edge comes from afe's DET, so a change in DET's load follows on a rerun.
 
 Still tied to today's circuit: the inner net's name (xcore.xout_z in the core block, xafe.xcore.xout_z in afe), the anode deck's instance lines of the flag, shifters, quench cells and gate driver (mirrored from afe), the DET source that starts the quench path in the anode block, the anode at 2.5 V as the quench's end, and ARM held high until 5 ns before the anode block's first gate.
+
+## Quench path from DET to the anode in 0.74 ns at ss_hot
+
+Release 4 took about 1.17 ns from DET to the anode at 2.5 V at ss_hot: the flag, then the quench level shifter, then MN's gate, then MP's gate through a chain that waited for each step in turn. A probe of the 100 mV avalanche at ss_hot (copy of the aval deck with the inner nodes saved, plain ngspice, extracted core) gave DET to the flag's QB 93 ps, Q 255, the shifter's x 513, QH 662, MN's gate at 0.5 V 809, MP's enable 921, MP's gate at half swing 977 and the anode at 2.5 V 1173 ps.
+
+What changed:
+
+- The flag's Q now comes from DET through an inverter and a tapered set chain gated by ARM through a local inverter, and PHOTON is latched from Q (nor2_1 cells). Q sets the hv side directly.
+- The quench level shifter became a latch on the VDD33 side (cells/quench_latch.sp), set from Q and reset by ARM, so the quench is held on the hv side until ARM while the flag holds PHOTON on the lv side. 54 fF on its y node makes it come up reset during the supply ramp.
+- MN turns off straight from Q, through an lv pull-down under an hv cascode whose gate rests at the quench bias and is lifted by about 0.7 V through a 10x10 um capacitor as Q rises. MN's gate no longer waits for the latch.
+- MP's gate is a NAND of QH and an inverter on MN's own gate, so MP stays off until MN is off. MP went from its release 4 size to 36 um.
+- An 80 fF capacitor from an early-tripping inverter on MN's gate lifts each anode as MN's gate falls (see the dip below).
+- One shared bias string (cells/shift_bias.sp) serves the six level shifters and the quench latch's reset cascode; the quench cascodes have a string of their own.
+- The gate driver sets its slew in the output devices' gate drive (rppd in each turn-on path) and drives GDRV directly, without series resistors.
+
+Probe runs at ss_hot, 100 mV, DET to the anode at 2.5 V (copies of the aval deck with the cells of the time, plain ngspice; the figures are quench_100mv_ps minus delay_100mv_ps from benches/measure.py on each run):
+
+| run | change | DET to anode, 100/150/200 mV | what limited it |
+|---|---|---|---|
+| release 4 | | 1173, 1148, 1141 ps | the chain above |
+| p1 | flag as an inverter and NOR giving Q; hv SR latch in place of the quench shifter; MP enable a NAND of QH and MN's gate; shared cascode divider; hold devices on GDRV | 1012, 990, 983 ps | the latch's x at 313 ps (cascode at 0.45 VDD33), QH 470, MN's gate 629 |
+| p2 | MN's gate also pulled down from Q through its own lv pull-down and hv cascode | 933, 903, 893 ps | the cascode at the bias passed only about 0.7 mA; the bias sagged 115 mV |
+| p3 | cascode gates lifted by a capacitor from a local copy of SET, 200 kOhm to the bias | 857, 835, 828 ps | the lift 150 ps after Q, Q itself 106 ps after DET's inverter |
+| p4 | lift capacitors on Q, Q from a tapered driver | 797, 779, 774 ps | Q at 271 ps |
+| p5 | driver retapered, lv pull-down 12 um | 745, 725, 720 ps | at ff_cold the lv drain under the lifted cascode kicked to 1.39 V |
+| p8 | latch cascode 24 um with a 10x10 um lift capacitor, skewed DET inverter | 752, 732, 727 ps | |
+| p10 | ARM gated in the set chain's second stage through a local inverter | 729, 716, 710 ps | kept |
+
+Step times of p10 from DET at half swing: the flag's Q 219 ps, MN's gate at 0.5 V 411, QH at half swing 452, MP's gate at half swing 549, the anode at 2.5 V 729. MP's gate reaches VDD33 - 0.7 V 105 to 115 ps after MN's gate passes 0.5 V at ss_hot, 92 ps at ss_cold, 60 ps at tt and 41 to 47 ps at ff_cold, so MP stays off until MN is off at every corner.
+
+Merged with the faster comparator, aval on afe with the extracted core (`signoff sim signoff/priquench.toml aval --corner C --samples 0`):
+
+| corner | delay 100/150/200 mV | quench 100/150/200 mV | DET to anode 100/150/200 mV | spread |
+|---|---|---|---|---|
+| tt | 742, 582, 514 ps | 1217, 1050, 977 ps | 474, 468, 463 ps | 229 ps |
+| ss_cold | 883, 685, 603 ps | 1542, 1337, 1249 ps | 659, 651, 646 ps | 280 ps |
+| ss_hot | 954, 739, 649 ps | 1691, 1467, 1372 ps | 738, 728, 723 ps | 305 ps |
+| ff_cold | 661, 521, 459 ps | 992, 848, 783 ps | 331, 328, 324 ps | 202 ps |
+
+Over ten mismatch samples at ss_hot (detection bench, each at its own 40 mV code) the spread ran from 286 to 334 ps, the 100 mV delay from 929 to 1001 ps and the 100 mV quench from 1669 to 1753 ps.
+
+### Failures met on the way
+
+- The power-up at ff_cold stopped with timestep too small at 91.8 ns (function bench, the search's first transient). The new quench latch came up set during the supply ramp (its y node, lighter than x, rose first), MP held both anodes at VDD33 for 90 ns, and the shared bias, with 0.77 pF on a 64 kOhm divider and 0.6 pF of lifted cascode gates behind 200 kOhm, rose with a 45 to 70 ns time constant, so ARM could not reset the latch until 89 ns. Fix: 54 fF from y to VSS, so the latch comes up reset, and no capacitors on the shared bias. The bias then reaches 97 % by 250 ns and the latch is reset from 8 ns (power-up probe at ff_cold and ss_cold, plain ngspice on the search's first stretch).
+- lv_max_v rose to 1.497 and 1.529 V at ff_cold with a slow copy of DET into the PHOTON latch: the slow node was kicked 0.2 V below ground by DET's inverter through its own gate-drain capacitance. The latch is now set straight from Q, with 4 fF on each latch node.
+- lv_held_max_v at ff_cold first came out 1.32193 V, then 1.32158 V, from a chain of kicks as DET falls (set0 over VDD, set1 under ground, then armb over VDD, each under 200 ps but together longer). ARM gating moved from a NOR on DET's inverter to a NAND with a local inverter, set1's pull-up went from 2 to 6 um and armb's gate from 1 to 0.5 um.
+- edgearr at ss_hot stopped in its measurement: the early avalanche came 921.5 ps after the opening edge's midpoint, against 1000 +- 5 ps. With one shared bias string the opening edge's midpoint moved from 1598.9 ps in the first gate after power-up to 1518.3 ps by the ninth, because 0.6 pF of lifted cascode gates behind 200 kOhm held the string low. The quench cascodes got their own string (3.5 uA) and the shifters' string runs at 6 uA, which holds the first gate within 1.7 ps of the ninth. The quench latch's reset cascode on the quench string lost the first ARM after power-up, so it stays on the shifters' string.
+- aval at ss_cold stopped with timestep too small at 876.8 ns during the re-arm after the 150 mV quench (node vdd, as in the known power-up stops). The same deck ran through with two unrelated changes, so the stop is the known numerical sensitivity. What was wrong nearby: the lift node rose to 3.46 V, 0.49 V over VDD33, as MP lifted the anode through the lift capacitor. Its pull-up went from 8 to 16 um (peak 3.33 V), and aval then ran at every corner. A MOS capacitor as lift (hv NMOS 16/1 um) cut the idle anode load but slowed the anode by 15 to 20 ps at ss_hot and its node still reached 4.23 V at ff_cold, so it was not kept.
+
+## Anode below VSS in a quench at the closing edge
+
+In the function bench the worst anode dip comes from the late photon, which is quenched while GDRV's closing edge is still falling; the mid-gate quenches stay within 0.11 to 0.19 V (aval probes, ss_hot and ff_cold). The faster quench first made that dip deeper than in release 4, because MN now turns off while GDRV is still falling and the anode floats until MP conducts. A probe at ff_cold showed that most of the dip forms while MN is still on: its gate falls by 3.3 V in about 100 ps and its gate capacitance pulls the anode and the sense node down. An inverter on MN's gate that trips early in its fall lifts each anode through a capacitor.
+
+Function bench, `signoff sim ... function --corner C --samples 0`, the lower of ANODE and DANODE over the run:
+
+| attempt | change | tt | ff_cold |
+|---|---|---|---|
+| release 4 | none | -0.426 V | -0.531 V |
+| 1 | 24 fF from QH to each anode | -0.599 V | -0.645 V |
+| 2 | 60 fF from an inverter on MN's gate (8/3 um) | -0.326 V | |
+| 3 | as 2, 80 fF | | -0.348 V |
+| 4 | as 3, the inverter 8/0.6 um so that it trips early in MN's gate fall | -0.317 V | -0.350 V |
+| 5 | as 4, with the faster comparator | -0.260 V | -0.303 V |
+| 6 | as 5, 88 fF | | -0.3007 V |
+| 7 | as 5, with GDRV's low hold (below) | -0.258 V | -0.3001 V |
+| 8 | as 7, the lift inverter's NMOS 0.3/2 um, to trip earlier | | -0.3056 V |
+| 9 | as 7, with the trim array at base 24 (below) | | -0.2984 V |
+| 10 | as 9, the lift inverter's PMOS 32 um | -0.253 V | -0.2989 V, and DET to the anode 18 ps longer at ss_hot |
+| 11, kept | as 9, with the low hold's final form, which waits for GDRV to fall (below) | -0.253 V | -0.2951 V |
+
+The lift capacitor adds 56 fF to each anode against the 24 fF of attempt 1, which costs about 13 ps of detection delay at ss_hot.
+
+A probe of attempt 7 at ff_cold (copy of the function run's priquench transient with the dummy quench cell's nodes saved, plain ngspice) shows where the rest comes from. While GDRV falls at about 8 V/ns, the trim array's current through MN and the sense resistor holds DANODE at -0.10 V before MN's gate moves. Over the next 50 ps MN's gate falls from 3.6 to 1.9 V, MN's channel and gate charge pull DANODE to -0.30 V and SENSE_D to -0.23 V, and the lift's driver node is itself pulled 0.25 V under ground through the lift capacitor; it rises only once MN's gate is near 1.6 V, and then lifts DANODE back within 40 ps. A larger or earlier lift therefore did not help (attempts 6, 8 and 10). Attempt 9 changed the trim array's layout, not DANODE's capacitances to GDRV and VSS at the new code (34 and 11 units, as at base 25 and code 9), so its 1.6 mV were no margin to count on. The kept design is 4.9 mV under the row's 0.3 V at ff_cold, and the row stays close to its limit there.
+
+## GDRV crossing mid-swing twice in a quench at the closing edge
+
+With the faster quench, function at ff_cold gave released_ok = 0 (`signoff sim ... function --corner ff_cold`): the late photon is quenched while GDRV's closing edge is falling, both anodes rise by 3.6 V in about 150 ps, and that step couples through the SPAD and the trim array into GDRV while xoutn, whose gate is still on its slew ramp, has little to hold it with. GDRV fell to 1.47 V, rose back to 1.76 V and crossed 1.5 V a second time. In release 4 the anodes rose later, once GDRV was low. The mid-gate quenches and the other corners were not affected: there the anodes rise after the closing edge is through.
+
+Attempts, each a function run at ff_cold (`signoff sim`, or a copy of its priquench transient with the driver's inner nodes saved, plain ngspice), with GDRV's lowest point before the quench step and its peak after it:
+
+| attempt | low hold | GDRV, before and after the step | result |
+|---|---|---|---|
+| none | | 1.47 V, 1.76 V | released_ok 0 |
+| 1 | 24 um hold NMOS from a NOR of IN and GDRV, the GDRV input skewed to trip near 2.2 V | 1.50 V, 1.76 V | released_ok 1 by 1 mV; the NOR's PMOS, on GDRV itself, turns on slowly |
+| 2 | as 1, 48 um, the NOR's PMOS 6 um | 1.51 V, 1.74 V | as 1 |
+| 3 | GDRV sensed by a skewed inverter and buffered into the NOR, 48 um hold | 1.51 V, 1.78 V | the sensing inverter tripped only at 2.0 V and the hold's gate rose from 11.45 to 11.6 ns after the gate opened, after the step |
+| 4 | as 3, the sensing inverter 8/0.4 against 0.3/5 um | 1.52 V, 1.71 V | one crossing by 23 mV; with NOR 24 um and hold 32 um (probe) 1.81 V, 2.04 V, since GDRV's edge kicked the sensing node 0.33 V under ground through its gate-drain capacitance and it tripped only near 2.2 V |
+| 5 | hold about 0.6 ns after IN falls, through an rppd delay | 1.54 V, 1.65 V; with NOR 24 um and hold 32 um (probe) 1.81 V, 2.05 V | the delay came at about 0.9 ns, after the step |
+| 6 | hold from a NOR of IN and the quench latch's QH through a minimum inverter, NOR 8 um, hold 48 um | 1.53 V, 1.77 V | the hold came too late |
+| 7 | as 6, NOR 12 um, hold 24 um | 1.53 V, 1.68 V | the hold's gate at 1.8 V 130 ps after QH (probe); one crossing, 27 mV of margin |
+| 8 | as 7, QH's inverter skewed for its fall (1/3 um), NOR 16 um, hold 32 um | no rebound: 1.84, 1.57, 1.03 V at 50 ps steps | the hold's gate at 1.8 V 100 ps after QH (probe); one crossing. But the dummy_on_real_sense fault's run stopped: in a gate already quenched the hold pulled GDRV down as soon as IN fell, the closing edge came about 400 ps early, and the late photon led it by 122 ps, outside the bench's window |
+| 9 | as 8, with a third NOR input from an inverter on xoutn's gate, so that the hold waits for the edge to start | 1.84 V, 2.05 V | one crossing; the inverter's output fell slowly with xoutn's gate on its plateau near 1.2 V, so the hold came late |
+| 10, kept | as 8, with GDRV itself as the third NOR input (a 20 um PMOS, on once GDRV is a threshold below VDD33), NOR 20 um | 1.57 V, 1.69 V | one crossing, 67 mV of margin; the fault's run fails function_typical (photon_ok, arm_ok, det_quiet_ok and quench_ok 0) |
+
+QH is the earliest signal on the VDD33 side that says a quench is coming: it rises about 50 ps before MP starts to lift the anodes at ff_cold. The hold is off whenever IN is high, so it never fights xoutp, and it costs gate charge only in gates with a detection. In a gate quenched earlier it waits until GDRV has fallen by a PMOS threshold and then shortens the rest of the closing edge; the gate edge rows are measured in gates without a quench, where the hold stays off. The NOR's IN input adds 20 um of PMOS gate to the gate shifter's output, and the edges at ss_hot went from 414 and 401 ps to 424 and 410 ps (edge bench, rise 20 to 80 % and fall 80 to 20 %).
+
+## The model on the final comparator and quench path
+
+`signoff sim signoff/priquench.toml model --corner C --samples 0` on the merged design (before the gate driver's low hold, which the model's blocks do not exercise): model_agreement 3.4, 5.4, 6.5 and 0.5 ps, smallest detected amplitude 61.9, 65.4, 66.5 and 61.1 mV, model spread 219, 268, 293 and 197 ps, no sensitivity disagreement, at tt, ss_cold, ss_hot and ff_cold.
+
+The transistors' boundary at ss_hot, from single runs of the bench's model_sense deck (copies of the run folder, plain ngspice, threshold code 12, trim code 3), in gates at 450 and 500 ns:
+
+| amplitude | gate | result | sense peak |
+|---|---|---|---|
+| 71.5 mV | 450 ns | detected, DET 1.46 ns after the trigger | 52.6 mV |
+| 66.5 mV | 450 ns | detected, DET 1.99 ns after the trigger | 49.2 mV |
+| 65.9 mV | 500 ns | not detected | 48.8 mV |
+| 65.25 mV | 450 ns | not detected | 48.3 mV |
+| 64.0 mV | 500 ns | not detected | 47.4 mV |
+| 61.5 mV | 500 ns | not detected | 45.7 mV |
+
+The boundary lies between 65.9 and 66.5 mV, and the model's 66.5 mV lies within 0.6 mV above it (5 to 10 mV in release 4).
+
+The model's quench time is 1821 ps at 100 mV and ss_hot against afe's 1692 ps: its anode block measures DET to the anode with no avalanche current, which in afe helps lift the anode once MN is off (model/equations.py, quench_time_s). No row uses the model's quench time.
+
+## Trim codes at the bottom of the range again
+
+With the slew set in the gate driver's output gates, the spread bench found the best codes of a SPAD at -12 % and +12 % at 3 to 9 (tt), 0 to 6 (ss_cold), 1 to 6 (ss_hot) and 5 to 12 (ff_cold), against 4 to 10, 2 to 7, 2 to 7 and 6 to 13 in release 4: the new edge's feedthrough is matched with one or two units less, and ss_cold at -12 % sat on code 0 with no code in hand. One more base unit moved to the fixed capacitor (base 24, fixed 6), which keeps DANODE's total. The six fixed units now sit point-symmetric about the array's centre ((4, 0), (4, 4), (0, 1), (8, 1), (0, 3), (8, 3)), which five could not. The spread bench then found 4 to 10, 2 to 7, 2 to 7 and 6 to 13, with no output at either edge (`signoff sim` of spread at each corner, extracted core), and the core passed DRC and LVS (`signoff run signoff/core.toml --only drc,lvs`). aval's search at ss_hot moved from code 3 to 4, the code that the detection bench holds.
+
+## Threshold slope's post on a comparator that misses
+
+The first CI run with the threshold slope failed the comp_out fault: at ss_cold the faulted comparator did not detect the 100 mV avalanche at the next code up, and aval's post stopped with "no rising crossing" instead of printing the 100 mV delay that the fault is aimed at, so the row had no value to fail. A next code that misses is now printed as next_code_detected 0, with no slope, and a gate whose trigger is missing still stops the post (tests/test_measure.py).
+
+## Supply power at tt
+
+The power bench at tt (`signoff sim`, extracted core) gave 2.62 mW for release 4, 2.77 mW with the faster comparator alone (its Y stage and the higher currents that the lower common mode allows), 2.47 mW with the new quench path and shifter bias alone (five dividers fewer: 0.21 mW of static VDD33 power; the gate driver's gate charge took 0.06 mW back), and 2.654 mW with both, the low hold and the trim array at base 24.
