@@ -54,7 +54,9 @@ else
   alter vgateenable dc = 0
   let search_until = first_gate
   stop when time > $&search_until
-  tran 1n $&run_limit
+* Steps of at most 0.5 ns: comp_out resolving inside a 1 ns step on a threshold ramp stopped
+* one falseout mismatch sample with timestep too small (doc/design_notes.md).
+  tran 1n $&run_limit 0 0.5n
   meas tran threshold_supply find v(vdd) at=$&search_until
   let threshold_half = threshold_supply / 2
 
