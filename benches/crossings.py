@@ -145,6 +145,15 @@ def judge(case, rows):
     return lines, passed
 
 
+def case_verdict(case, rows, passed, noted):
+    """pass or fail from the case's rows; a case with no row here (offset, whose only row is
+    over mismatch at typical) is judged by whether its run printed every figure it notes."""
+    bench, _, samples = case
+    if rows_of(rows, bench, samples):
+        return "pass" if passed else "fail"
+    return "ran, no row here" if NOTED[bench] and all(name in noted for name in NOTED[bench]) else "fail"
+
+
 def report(cases, corners, rows):
     by_name = {corner["name"]: corner for corner in corners}
     text = ["Written by benches/crossings.py (`make crossings`); rerun it rather than editing this file.", "",
@@ -168,7 +177,8 @@ def report(cases, corners, rows):
         bench, corner, samples = case
         noted = read_noted(case_folder(*case), bench, corner)
         figures = ", ".join(f"{name} {float(noted[name]):.4g}" for name in NOTED[bench] if name in noted)
-        text.append(f"| {bench} | {BENCHES[bench]} | {corner} | {samples or ''} | {'pass' if passed else 'fail'} | {figures} |")
+        text.append(f"| {bench} | {BENCHES[bench]} | {corner} | {samples or ''} | {case_verdict(case, rows, passed, noted)} "
+                    f"| {figures} |")
     text += ["", "## Rows", "", "| bench | corner | samples | row | worst | limit | verdict | netlist |",
              "|---|---|---|---|---|---|---|---|"]
     return "\n".join(text + results) + "\n"

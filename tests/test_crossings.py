@@ -72,3 +72,20 @@ def test_crossing_corners_are_in_the_configuration():
     assert set(crossings.CROSSINGS) <= names
     assert {"tt", "ss_cold", "ss_hot", "ff_cold"} <= names
     assert any(row["name"] == "no_output_at_edges" for row in rows)
+
+
+def test_a_case_with_no_row_is_judged_by_its_noted_figures(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    case = ("offset", "ff_hot_low", 0)
+    rows = [{"name": "threshold_offset_sigma", "figure": "offset.trip_mv", "max": 8, "samples": 30}]
+    folder = crossings.case_folder(*case) / "spec/offset/ff_hot_low"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("trip_mv = 57.92\noutr_trip_code15 = 0.3959\n")
+    noted = crossings.read_noted(crossings.case_folder(*case), "offset", "ff_hot_low")
+    assert crossings.case_verdict(case, rows, False, noted) == "fail"
+    (folder / "run.log").write_text("trip_mv = 57.92\noutr_trip_code15 = 0.3959\noutd_trip_code15 = 0.3855\n")
+    noted = crossings.read_noted(crossings.case_folder(*case), "offset", "ff_hot_low")
+    assert crossings.case_verdict(case, rows, False, noted) == "ran, no row here"
+    # a case with rows keeps its rows' verdict, whatever it noted
+    assert crossings.case_verdict(("falseout", "ff_hot_low", 0), [{"name": "no_output_at_edges",
+                                  "figure": "falseout.outputs", "max": 0}], False, noted) == "fail"
