@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who had only the specification and the plan. They worked concrete cases by hand with the kit's parameters. A second reading of the plan and the specification added the cases S1 to S4. The plan for the releases after the specification (margin, drawn blocks, self-calibration) was reviewed in the same way against the landed project, which added R17 to R20, and the runs of release 3 gave the cases C1 to C6. Each finding below names the test or run that now covers it, or the release that brings that test.
+The plan was reviewed before any design work by reviewers who had no part in it and who had only the specification and the plan. They worked concrete cases by hand with the kit's parameters. A second reading of the plan and the specification added the cases S1 to S4. The plan for the releases after the specification (margin, drawn blocks, self-calibration) was reviewed in the same way against the landed project, which added R17 to R20, and the runs of release 3 gave the cases C1 to C6. The review of release 4 gave R21 to R24 and the findings F1 to F4 from its runs, and release 5's targets are the rows T1 to T9. Each finding below names the test or run that now covers it, or the release that brings that test.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,88 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - low
      - As R18.
      - trim_code printed by spread at every corner.
+   * - R21
+     - Release 4's CI used 143.3 of the 150 CPU-minutes, so a release that adds mismatch rows at ss_hot beside the ss_cold one, or a fault aimed at a four-corner row, has no CI time left.
+     - high
+     - The ss_hot mismatch rows replace the ss_cold one, and the three ss_hot rows share the detection bench's ten samples; the faults stay aimed at a one-corner row (function_typical) and at aval.
+     - The CPU and wall time that .ci/run prints, recorded in the README (104.3 CPU-minutes and 1288 s in the run of 3ef7281).
+   * - R22
+     - A calibration level taken from VDD33 puts V_CAL at 36.0 mV at 2.97 V and 44.0 mV at 3.63 V, and a resistor of another width than the sense bars drifts with the res corners.
+     - high
+     - Belongs to the calibration: V_REF from a reference pin, R_CAL a string of the sense bar's own unit drawn beside the sense bars, its switch under 0.2 % of R_CAL.
+     - Release 7's calibration bench at every corner and over mismatch.
+   * - R23
+     - Code 15 trips at 34.4 mV at ss_cold and 49.2 mV at ss_hot, about 0.16 mV/K at 40 mV, so a pixel calibrated cold loses a step after 17 to 20 K of warming.
+     - medium
+     - Belongs to the calibration: recalibration on request, and the drift per kelvin in the datasheet.
+     - Release 7's function bench and datasheet.
+   * - R24
+     - Once both quench cells move into a drawn leaf, tests/faults/dummy_on_real_sense.patch no longer applies to what the benches simulate.
+     - medium
+     - Belongs to the drawn quench path: the fault moves to the level above that stays a schematic, or becomes a layout edit with a build step.
+     - Release 6's faults.
+   * - F1
+     - Release 4's aval at ss_hot over ten fixed-seed mismatch samples, each at its own 40 mV code: spread 409 to 504 ps, 100 mV delay 1239 to 1440 ps, quench 2414 to 2631 ps, while detection_spread_mismatch ran at ss_cold, where the nominal spread was no longer worst.
+     - high
+     - A faster comparator (short comp_out mirrors) and quench path; detection_spread_mismatch moved to ss_hot, with rows of the project's own on the same samples for the 100 mV delay (1500 ps) and quench (3000 ps, 2000 ps as a stretch).
+     - detection_spread_mismatch, detection_delay_mismatch, quench_time_mismatch and quench_time_mismatch_stretch (detection bench, ten samples at ss_hot; in the CI run of 3ef7281: spread 272 to 333 ps, 100 mV delay 908 to 1002 ps, quench 1644 to 1764 ps).
+   * - F2
+     - The offset moves a sample's 40 mV code by several codes, and at 100 mV each mV of threshold cost about 20 ps of delay below a sample's own code and 20 to 50 ps above it.
+     - medium
+     - aval prints the 100 mV delay at the next code up and its slope per mV between the two codes' trip points, and the datasheet gives it beside the delay. Release 7's calibration level lets each pixel find its own code.
+     - threshold_slope_ps_per_mv, delay_100mv_next_code_ps and next_code_step_mv from aval at every corner (12.9, 15.4, 20.2 and 11.3 ps/mV at tt, ss_cold, ss_hot and ff_cold in the CI run of 3ef7281), and their tests in tests/test_measure.py.
+   * - F3
+     - The model's smallest detected amplitude at ss_hot was 80.3 mV while afe detected 75 mV and missed 70 mV.
+     - medium
+     - comp_out's law fitted by a grid and a polish on the network's own avalanches, the network steps after the edge has settled, the transistor cases in settled gates, and the input pair's coupling of the sense nodes in the network (doc/design_notes.md).
+     - model_sensitivity (10 mV either side) and the model rows at every corner; the bracket at ss_hot in doc/design_notes.md (model 66.5 mV, transistors between 65.9 and 66.5 mV, single runs of the bench's model_sense deck).
+   * - F4
+     - In release 4's function run GDRV peaked 0.75 V above VDD33 at tt (0.86 V at ff_cold in release 3) at each in-gate quench, and the anode and DANODE dipped to -0.43 V at tt (-0.57 V at ff_cold in release 3) when MN turned off.
+     - medium
+     - The gate driver's output devices drive GDRV directly, with the slew set in their gate drive, and a low hold keeps GDRV down when a quench meets the closing edge; an inverter on MN's gate lifts each anode through 80 fF as MN turns off.
+     - gdrv_beyond_rails and anode_below_vss (function bench, every corner; GDRV 0.237 V and the anodes 0.295 V at worst, both at ff_cold, in the CI run of 3ef7281).
+   * - T1
+     - Quench time 2534 ps at ss_hot and 100 mV in release 4, against the 2 ns stretch.
+     - high
+     - Detection in under 1 ns and DET to the anode in under 0.75 ns at ss_hot (F1, T3).
+     - quench_time_100mv_stretch, _150mv_stretch and _200mv_stretch (aval, every corner; 1693 ps at ss_hot and 100 mV in the CI run of 3ef7281).
+   * - T2
+     - 100 mV detection delay 1361 ps at ss_hot in release 4, against a 1100 ps target.
+     - high
+     - comp_out's short mirrors and 1:1 Y stage, comp_in's loads at 32 um (doc/design_notes.md, detection in 0.97 ns at ss_hot).
+     - detection_delay_100mv_margin (aval, every corner; 954 ps at ss_hot).
+   * - T3
+     - DET to the anode at 2.5 V about 1170 ps at ss_hot in release 4, against 800 ps.
+     - high
+     - The flag's Q sets a quench latch on the VDD33 side and turns MN off through a lifted hv cascode; MP's gate is a NAND of QH and MN's own gate (doc/design_notes.md, quench path).
+     - det_to_quench_100mv, _150mv and _200mv (aval, every corner; 739, 729 and 724 ps at ss_hot).
+   * - T4
+     - Nominal detection spread 471.5 ps at ss_hot in release 4, against 400 ps.
+     - medium
+     - As T2.
+     - detection_spread_margin (aval, every corner; 305 ps at ss_hot).
+   * - T5
+     - Spread over the ten samples at ss_hot 504 ps in release 4, against 500 ps.
+     - high
+     - As F1.
+     - detection_spread_mismatch (333 ps at worst).
+   * - T6
+     - 100 mV delay and quench over the same samples 1440 and 2631 ps in release 4, against 1500 and 3000 ps, with 2000 ps as a target for the quench.
+     - high
+     - As F1.
+     - detection_delay_mismatch, quench_time_mismatch and quench_time_mismatch_stretch (1002 and 1764 ps at worst).
+   * - T7
+     - Supply power 2.62 mW at tt in release 4, against 2.7 mW once the comparator's speed is paid for.
+     - medium
+     - One shared cascode bias string for the six level shifters and one for the quench cascodes, in place of six dividers; the gate driver's slew in the output gates instead of series resistors.
+     - supply_power_margin (power bench, tt; 2.648 mW).
+   * - T8
+     - GDRV beyond its rails 0.86 V (ff_cold, release 3), against 0.3 V.
+     - medium
+     - As F4.
+     - gdrv_beyond_rails (0.237 V at ff_cold).
+   * - T9
+     - ANODE or DANODE below VSS 0.57 V (ff_cold, release 3), against 0.3 V.
+     - medium
+     - As F4; the late photon's quench during the closing edge sets the worst case, about 5 mV under the limit at ff_cold (doc/design_notes.md).
+     - anode_below_vss (0.295 V at ff_cold).
