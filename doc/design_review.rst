@@ -266,4 +266,4 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - ANODE or DANODE below VSS 0.57 V (ff_cold, release 3), against 0.3 V.
      - medium
      - As F4; the late photon's quench during the closing edge sets the worst case, about 5 mV under the limit at ff_cold (doc/design_notes.md).
-     - anode_below_vss (0.295 V at ff_cold).
+     - anode_below_vss (0.295 V at ff_cold); missed at the crossing ff_wcs_cold (0.3105 V, doc/crossings.md), listed in signoff/pending.

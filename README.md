@@ -132,7 +132,9 @@ The drawn core alone (signoff/core.toml, the same run) passes DRC and LVS and co
 
 The detection rows name their avalanches by the amplitude A of the SPAD model, defined with no droop of the cathode. Because the cathode node droops during the build-up, the peaks on SENSE_R were 72 to 75 mV for the "100 mV" avalanche, 103 to 110 mV for 150 mV and 132 to 143 mV for 200 mV (aval's peak figures in the same run), so the rows are met with less signal than they name. Every bench behind a 40 mV row measures the trip points of the codes either side of 40 mV at its own corner after its power-up and runs on the conservative side: falseout and spread at the highest code tripping at 40 mV or less, aval, edgearr, detection and the model bench at the lowest code tripping at 40 mV or more, function and power at the nearest.
 
-The lv device voltage row is missed where VDD is 1.32 V. The drains under the level shifters' hv cascodes stayed at 1.26 V or less in the third release's analysis, but the flag's nets and the shifters' inputs overshoot a rail by 0.07 to 0.1 V for tens of ps at their own edges, which the row counts, and the kit's own standard cells do the same. The held row, which counts only levels that last 200 ps, is missed at ff_cold by 0.81 mV, with VDD itself at 1.32 V there. Both rows carry out_of_reach with three recorded attempts each (doc/attempts/ and doc/design_notes.md) and stand in signoff/pending with their figures. No other row or stretch row is missed.
+The lv device voltage row is missed where VDD is 1.32 V. The drains under the level shifters' hv cascodes stayed at 1.26 V or less in the third release's analysis, but the flag's nets and the shifters' inputs overshoot a rail by 0.07 to 0.1 V for tens of ps at their own edges, which the row counts, and the kit's own standard cells do the same. The held row, which counts only levels that last 200 ps, is missed at ff_cold by 0.81 mV, with VDD itself at 1.32 V there. Both rows carry out_of_reach with three recorded attempts each (doc/attempts/ and doc/design_notes.md) and stand in signoff/pending with their figures. No other row or stretch row is missed at the sign-off corners.
+
+The crossing runs (`make crossings` on 3ef7281, doc/crossings.md) passed every bench at the six crossings and falseout's 30 samples at ss_hot and ff_cold, except for the lv rows where VDD is 1.32 V and anode_below_vss at ff_wcs_cold, fast MOS with wcs passives at -20 C: 0.3105 V against 0.3 V. That miss stands in signoff/pending as crossing_anode_below_vss.
 
 ## Running it
 

@@ -20,90 +20,120 @@ at typical only are left out.
 
 | bench | blocks | corner | samples | verdict | other figures of the nominal run |
 |---|---|---|---|---|---|
-| edge | lvlshift, gate_drv | ff_hot_low |  | pass | swing_v 2.246 |
-| falseout | sense_res, trim_cap | ff_hot_low |  | pass | th_code 3, th_trip_mv 35.07, residue_mv 3.285 |
-| function | quench, flag, the whole afe | ff_hot_low |  | pass | th_code 3, th_trip_mv 35.07, outr_peak_v 0.5357, outd_peak_v 0.5077 |
-| offset | comp_in, comp_out | ff_hot_low |  | pass | trip_mv 47.54, outr_trip_code2 0.499, outd_trip_code2 0.4854, outr_trip_code4 0.4682, outd_trip_code4 0.4495, outr_trip_code10 0.395, outd_trip_code10 0.3459 |
+| edge | shift_bias, lvlshift, gate_drv | ff_hot_low |  | pass | swing_v 2.247 |
+| falseout | sense_res, trim_cap | ff_hot_low |  | pass | th_code 9, th_trip_mv 39.65, residue_mv 2.874 |
+| function | quench, quench_latch, flag, the whole afe | ff_hot_low |  | pass | th_code 9, th_trip_mv 39.65, outr_peak_v 0.4665, outd_peak_v 0.4387 |
+| offset | comp_in, comp_out | ff_hot_low |  | ran, no row here | trip_mv 57.92, outr_trip_code15 0.3959, outd_trip_code15 0.3855 |
+| threshold | comp_in's threshold array | ff_hot_low |  | pass | step_first_code 2, step_last_code 16, outr_trip_code6 0.4257, outd_trip_code6 0.4173, outr_trip_code39 0.3276, outd_trip_code39 0.3101 |
 | startup | bias | ff_hot_low |  | pass |  |
-| edge | lvlshift, gate_drv | ff_wcs_cold |  | pass | swing_v 2.749 |
-| falseout | sense_res, trim_cap | ff_wcs_cold |  | pass | th_code 4, th_trip_mv 32.53, residue_mv 8.243 |
-| function | quench, flag, the whole afe | ff_wcs_cold |  | fail | th_code 5, th_trip_mv 40.26, outr_peak_v 0.3533, outd_peak_v 0.3538 |
-| offset | comp_in, comp_out | ff_wcs_cold |  | pass | trip_mv 31.14, outr_trip_code2 0.3161, outd_trip_code2 0.305, outr_trip_code4 0.2948, outd_trip_code4 0.2834, outr_trip_code10 0.2339, outd_trip_code10 0.2215 |
+| edge | shift_bias, lvlshift, gate_drv | ff_wcs_cold |  | pass | swing_v 2.749 |
+| falseout | sense_res, trim_cap | ff_wcs_cold |  | pass | th_code 15, th_trip_mv 39.77, residue_mv 4.99 |
+| function | quench, quench_latch, flag, the whole afe | ff_wcs_cold |  | fail | th_code 15, th_trip_mv 39.77, outr_peak_v 0.3062, outd_peak_v 0.3133 |
+| offset | comp_in, comp_out | ff_wcs_cold |  | ran, no row here | trip_mv 39.62, outr_trip_code15 0.2472, outd_trip_code15 0.2425 |
+| threshold | comp_in's threshold array | ff_wcs_cold |  | pass | step_first_code 6, step_last_code 25, outr_trip_code6 0.2678, outd_trip_code6 0.2631, outr_trip_code39 0.1974, outd_trip_code39 0.1921 |
 | startup | bias | ff_wcs_cold |  | pass |  |
-| edge | lvlshift, gate_drv | ss_bcs_cold |  | pass | swing_v 2.246 |
-| falseout | sense_res, trim_cap | ss_bcs_cold |  | pass | th_code 4, th_trip_mv 37.06, residue_mv 3.149 |
-| function | quench, flag, the whole afe | ss_bcs_cold |  | pass | th_code 4, th_trip_mv 37.06, outr_peak_v 0.4026, outd_peak_v 0.3668 |
-| offset | comp_in, comp_out | ss_bcs_cold |  | pass | trip_mv 36.65, outr_trip_code2 0.3698, outd_trip_code2 0.3591, outr_trip_code4 0.3466, outd_trip_code4 0.333, outr_trip_code10 0.2866, outd_trip_code10 0.2564 |
+| edge | shift_bias, lvlshift, gate_drv | ss_bcs_cold |  | pass | swing_v 2.247 |
+| falseout | sense_res, trim_cap | ss_bcs_cold |  | pass | th_code 13, th_trip_mv 38.7, residue_mv 3.438 |
+| function | quench, quench_latch, flag, the whole afe | ss_bcs_cold |  | pass | th_code 14, th_trip_mv 41.01, outr_peak_v 0.3475, outd_peak_v 0.3182 |
+| offset | comp_in, comp_out | ss_bcs_cold |  | ran, no row here | trip_mv 42.81, outr_trip_code15 0.2951, outd_trip_code15 0.2841 |
+| threshold | comp_in's threshold array | ss_bcs_cold |  | pass | step_first_code 5, step_last_code 23, outr_trip_code6 0.317, outd_trip_code6 0.3078, outr_trip_code39 0.2434, outd_trip_code39 0.2248 |
 | startup | bias | ss_bcs_cold |  | pass |  |
-| edge | lvlshift, gate_drv | sf_low_cold |  | pass | swing_v 2.246 |
-| falseout | sense_res, trim_cap | sf_low_cold |  | pass | th_code 5, th_trip_mv 37.06, residue_mv 4.165 |
-| function | quench, flag, the whole afe | sf_low_cold |  | pass | th_code 5, th_trip_mv 37.06, outr_peak_v 0.3541, outd_peak_v 0.3238 |
-| offset | comp_in, comp_out | sf_low_cold |  | pass | trip_mv 28.37, outr_trip_code2 0.3295, outd_trip_code2 0.3119, outr_trip_code4 0.3092, outd_trip_code4 0.2888, outr_trip_code10 0.254, outd_trip_code10 0.2237 |
+| edge | shift_bias, lvlshift, gate_drv | sf_low_cold |  | pass | swing_v 2.247 |
+| falseout | sense_res, trim_cap | sf_low_cold |  | pass | th_code 16, th_trip_mv 39.99, residue_mv 3.015 |
+| function | quench, quench_latch, flag, the whole afe | sf_low_cold |  | pass | th_code 16, th_trip_mv 39.99, outr_peak_v 0.309, outd_peak_v 0.2848 |
+| offset | comp_in, comp_out | sf_low_cold |  | ran, no row here | trip_mv 37.06, outr_trip_code15 0.2599, outd_trip_code15 0.2489 |
+| threshold | comp_in's threshold array | sf_low_cold |  | pass | step_first_code 7, step_last_code 27, outr_trip_code6 0.2797, outd_trip_code6 0.2696, outr_trip_code39 0.2125, outd_trip_code39 0.1983 |
 | startup | bias | sf_low_cold |  | pass |  |
-| edge | lvlshift, gate_drv | fs_low_cold |  | pass | swing_v 2.246 |
-| falseout | sense_res, trim_cap | fs_low_cold |  | pass | th_code 4, th_trip_mv 31.34, residue_mv 3.438 |
-| function | quench, flag, the whole afe | fs_low_cold |  | pass | th_code 5, th_trip_mv 40.06, outr_peak_v 0.3648, outd_peak_v 0.3287 |
-| offset | comp_in, comp_out | fs_low_cold |  | pass | trip_mv 30.99, outr_trip_code2 0.3377, outd_trip_code2 0.3227, outr_trip_code4 0.3167, outd_trip_code4 0.2983, outr_trip_code10 0.2599, outd_trip_code10 0.2287 |
+| edge | shift_bias, lvlshift, gate_drv | fs_low_cold |  | pass | swing_v 2.247 |
+| falseout | sense_res, trim_cap | fs_low_cold |  | pass | th_code 15, th_trip_mv 39.72, residue_mv 3.087 |
+| function | quench, quench_latch, flag, the whole afe | fs_low_cold |  | pass | th_code 15, th_trip_mv 39.72, outr_peak_v 0.3176, outd_peak_v 0.2978 |
+| offset | comp_in, comp_out | fs_low_cold |  | ran, no row here | trip_mv 39.45, outr_trip_code15 0.2667, outd_trip_code15 0.2554 |
+| threshold | comp_in's threshold array | fs_low_cold |  | pass | step_first_code 6, step_last_code 25, outr_trip_code6 0.2875, outd_trip_code6 0.2775, outr_trip_code39 0.2169, outd_trip_code39 0.2022 |
 | startup | bias | fs_low_cold |  | pass |  |
-| edge | lvlshift, gate_drv | ff_hot_high |  | pass | swing_v 2.749 |
-| falseout | sense_res, trim_cap | ff_hot_high |  | pass | th_code 3, th_trip_mv 28.48, residue_mv 4.189 |
-| function | quench, flag, the whole afe | ff_hot_high |  | fail | th_code 4, th_trip_mv 40.98, outr_peak_v 0.5579, outd_peak_v 0.5171 |
-| offset | comp_in, comp_out | ff_hot_high |  | pass | trip_mv 40.8, outr_trip_code2 0.5262, outd_trip_code2 0.4935, outr_trip_code4 0.4954, outd_trip_code4 0.4538, outr_trip_code10 0.417, outd_trip_code10 0.3456 |
+| edge | shift_bias, lvlshift, gate_drv | ff_hot_high |  | pass | swing_v 2.749 |
+| falseout | sense_res, trim_cap | ff_hot_high |  | pass | th_code 8, th_trip_mv 37.22, residue_mv 3.962 |
+| function | quench, quench_latch, flag, the whole afe | ff_hot_high |  | fail | th_code 9, th_trip_mv 40.73, outr_peak_v 0.4864, outd_peak_v 0.48 |
+| offset | comp_in, comp_out | ff_hot_high |  | ran, no row here | trip_mv 60.85, outr_trip_code15 0.4093, outd_trip_code15 0.3967 |
+| threshold | comp_in's threshold array | ff_hot_high |  | pass | step_first_code 2, step_last_code 15, outr_trip_code6 0.4416, outd_trip_code6 0.4306, outr_trip_code39 0.3348, outd_trip_code39 0.3179 |
 | startup | bias | ff_hot_high |  | pass |  |
-| falseout | sense_res, trim_cap | ss_hot | 30 | pass | th_code 3, th_trip_mv 32.83, residue_mv 4.351 |
-| falseout | sense_res, trim_cap | ff_cold | 30 | pass | th_code 4, th_trip_mv 35.07, residue_mv 4.35 |
+| falseout | sense_res, trim_cap | ss_hot | 30 | pass | th_code 11, th_trip_mv 38.8, residue_mv 3.836 |
+| falseout | sense_res, trim_cap | ff_cold | 30 | pass | th_code 12, th_trip_mv 38.62, residue_mv 3.987 |
 
 ## Rows
 
 | bench | corner | samples | row | worst | limit | verdict | netlist |
 |---|---|---|---|---|---|---|---|
-| edge | ff_hot_low |  | gate_edge_rise | 311.3 | at most 500 ps | met | schematic |
-| edge | ff_hot_low |  | gate_edge_fall | 337.9 | at most 500 ps | met | schematic |
+| edge | ff_hot_low |  | gate_edge_rise | 350 | at most 500 ps | met | schematic |
+| edge | ff_hot_low |  | gate_edge_fall | 330.2 | at most 500 ps | met | schematic |
 | falseout | ff_hot_low |  | no_output_at_edges | 0 | at most 0  | met | schematic |
 | function | ff_hot_low |  | function | 1 | at least 1  | met | schematic |
-| function | ff_hot_low |  | lv_device_voltage | 1.155 | at most 1.32 V | met | schematic |
-| offset | ff_hot_low |  | threshold_span_low | 9.085 | at most 20 mV | met | schematic |
-| offset | ff_hot_low |  | threshold_span_high | 140.3 | at least 100 mV | met | schematic |
-| startup | ff_hot_low |  | bias_startup | 84.88 | at most 1000 ns | met | schematic |
-| edge | ff_wcs_cold |  | gate_edge_rise | 283.7 | at most 500 ps | met | schematic |
-| edge | ff_wcs_cold |  | gate_edge_fall | 294.7 | at most 500 ps | met | schematic |
+| function | ff_hot_low |  | gdrv_beyond_rails | 0.1857 | at most 0.3 V | met | schematic |
+| function | ff_hot_low |  | anode_below_vss | 0.2283 | at most 0.3 V | met | schematic |
+| function | ff_hot_low |  | lv_device_voltage | 1.153 | at most 1.32 V | met | schematic |
+| function | ff_hot_low |  | lv_device_voltage_held | 1.082 | at most 1.32 V | met | schematic |
+| threshold | ff_hot_low |  | threshold_span_low | 13.63 | at most 20 mV | met | schematic |
+| threshold | ff_hot_low |  | threshold_span_high | 171.7 | at least 100 mV | met | schematic |
+| threshold | ff_hot_low |  | threshold_step | 3.468 | at most 4 mV | met | schematic |
+| startup | ff_hot_low |  | bias_startup | 83.07 | at most 1000 ns | met | schematic |
+| edge | ff_wcs_cold |  | gate_edge_rise | 324.9 | at most 500 ps | met | schematic |
+| edge | ff_wcs_cold |  | gate_edge_fall | 303.5 | at most 500 ps | met | schematic |
 | falseout | ff_wcs_cold |  | no_output_at_edges | 0 | at most 0  | met | schematic |
 | function | ff_wcs_cold |  | function | 1 | at least 1  | met | schematic |
-| function | ff_wcs_cold |  | lv_device_voltage | 1.417 | at most 1.32 V | missed, pending | schematic |
-| offset | ff_wcs_cold |  | threshold_span_low | 4.432 | at most 20 mV | met | schematic |
-| offset | ff_wcs_cold |  | threshold_span_high | 119.3 | at least 100 mV | met | schematic |
-| startup | ff_wcs_cold |  | bias_startup | 27.07 | at most 1000 ns | met | schematic |
-| edge | ss_bcs_cold |  | gate_edge_rise | 343.6 | at most 500 ps | met | schematic |
-| edge | ss_bcs_cold |  | gate_edge_fall | 323.5 | at most 500 ps | met | schematic |
+| function | ff_wcs_cold |  | gdrv_beyond_rails | 0.2258 | at most 0.3 V | met | schematic |
+| function | ff_wcs_cold |  | anode_below_vss | 0.3105 | at most 0.3 V | missed | schematic |
+| function | ff_wcs_cold |  | lv_device_voltage | 1.399 | at most 1.32 V | missed, pending | schematic |
+| function | ff_wcs_cold |  | lv_device_voltage_held | 1.321 | at most 1.32 V | missed, pending | schematic |
+| threshold | ff_wcs_cold |  | threshold_span_low | 8.966 | at most 20 mV | met | schematic |
+| threshold | ff_wcs_cold |  | threshold_span_high | 127.6 | at least 100 mV | met | schematic |
+| threshold | ff_wcs_cold |  | threshold_step | 2.265 | at most 4 mV | met | schematic |
+| startup | ff_wcs_cold |  | bias_startup | 28.03 | at most 1000 ns | met | schematic |
+| edge | ss_bcs_cold |  | gate_edge_rise | 341.9 | at most 500 ps | met | schematic |
+| edge | ss_bcs_cold |  | gate_edge_fall | 322.7 | at most 500 ps | met | schematic |
 | falseout | ss_bcs_cold |  | no_output_at_edges | 0 | at most 0  | met | schematic |
 | function | ss_bcs_cold |  | function | 1 | at least 1  | met | schematic |
-| function | ss_bcs_cold |  | lv_device_voltage | 1.247 | at most 1.32 V | met | schematic |
-| offset | ss_bcs_cold |  | threshold_span_low | 6.517 | at most 20 mV | met | schematic |
-| offset | ss_bcs_cold |  | threshold_span_high | 119.4 | at least 100 mV | met | schematic |
-| startup | ss_bcs_cold |  | bias_startup | 87.46 | at most 1000 ns | met | schematic |
-| edge | sf_low_cold |  | gate_edge_rise | 301.9 | at most 500 ps | met | schematic |
-| edge | sf_low_cold |  | gate_edge_fall | 320.7 | at most 500 ps | met | schematic |
+| function | ss_bcs_cold |  | gdrv_beyond_rails | 0.2129 | at most 0.3 V | met | schematic |
+| function | ss_bcs_cold |  | anode_below_vss | 0.2131 | at most 0.3 V | met | schematic |
+| function | ss_bcs_cold |  | lv_device_voltage | 1.183 | at most 1.32 V | met | schematic |
+| function | ss_bcs_cold |  | lv_device_voltage_held | 1.087 | at most 1.32 V | met | schematic |
+| threshold | ss_bcs_cold |  | threshold_span_low | 8.756 | at most 20 mV | met | schematic |
+| threshold | ss_bcs_cold |  | threshold_span_high | 132.7 | at least 100 mV | met | schematic |
+| threshold | ss_bcs_cold |  | threshold_step | 3.107 | at most 4 mV | met | schematic |
+| startup | ss_bcs_cold |  | bias_startup | 85.41 | at most 1000 ns | met | schematic |
+| edge | sf_low_cold |  | gate_edge_rise | 344.7 | at most 500 ps | met | schematic |
+| edge | sf_low_cold |  | gate_edge_fall | 330.1 | at most 500 ps | met | schematic |
 | falseout | sf_low_cold |  | no_output_at_edges | 0 | at most 0  | met | schematic |
 | function | sf_low_cold |  | function | 1 | at least 1  | met | schematic |
-| function | sf_low_cold |  | lv_device_voltage | 1.205 | at most 1.32 V | met | schematic |
-| offset | sf_low_cold |  | threshold_span_low | 2.383 | at most 20 mV | met | schematic |
-| offset | sf_low_cold |  | threshold_span_high | 106.5 | at least 100 mV | met | schematic |
-| startup | sf_low_cold |  | bias_startup | 78.52 | at most 1000 ns | met | schematic |
-| edge | fs_low_cold |  | gate_edge_rise | 336.6 | at most 500 ps | met | schematic |
-| edge | fs_low_cold |  | gate_edge_fall | 307.6 | at most 500 ps | met | schematic |
+| function | sf_low_cold |  | gdrv_beyond_rails | 0.1857 | at most 0.3 V | met | schematic |
+| function | sf_low_cold |  | anode_below_vss | 0.219 | at most 0.3 V | met | schematic |
+| function | sf_low_cold |  | lv_device_voltage | 1.168 | at most 1.32 V | met | schematic |
+| function | sf_low_cold |  | lv_device_voltage_held | 1.084 | at most 1.32 V | met | schematic |
+| threshold | sf_low_cold |  | threshold_span_low | 6.642 | at most 20 mV | met | schematic |
+| threshold | sf_low_cold |  | threshold_span_high | 121 | at least 100 mV | met | schematic |
+| threshold | sf_low_cold |  | threshold_step | 2.601 | at most 4 mV | met | schematic |
+| startup | sf_low_cold |  | bias_startup | 73.03 | at most 1000 ns | met | schematic |
+| edge | fs_low_cold |  | gate_edge_rise | 356.4 | at most 500 ps | met | schematic |
+| edge | fs_low_cold |  | gate_edge_fall | 322.3 | at most 500 ps | met | schematic |
 | falseout | fs_low_cold |  | no_output_at_edges | 0 | at most 0  | met | schematic |
 | function | fs_low_cold |  | function | 1 | at least 1  | met | schematic |
-| function | fs_low_cold |  | lv_device_voltage | 1.216 | at most 1.32 V | met | schematic |
-| offset | fs_low_cold |  | threshold_span_low | 3.969 | at most 20 mV | met | schematic |
-| offset | fs_low_cold |  | threshold_span_high | 112.5 | at least 100 mV | met | schematic |
-| startup | fs_low_cold |  | bias_startup | 83.99 | at most 1000 ns | met | schematic |
-| edge | ff_hot_high |  | gate_edge_rise | 281 | at most 500 ps | met | schematic |
-| edge | ff_hot_high |  | gate_edge_fall | 310 | at most 500 ps | met | schematic |
+| function | fs_low_cold |  | gdrv_beyond_rails | 0.2002 | at most 0.3 V | met | schematic |
+| function | fs_low_cold |  | anode_below_vss | 0.2354 | at most 0.3 V | met | schematic |
+| function | fs_low_cold |  | lv_device_voltage | 1.173 | at most 1.32 V | met | schematic |
+| function | fs_low_cold |  | lv_device_voltage_held | 1.084 | at most 1.32 V | met | schematic |
+| threshold | fs_low_cold |  | threshold_span_low | 7.491 | at most 20 mV | met | schematic |
+| threshold | fs_low_cold |  | threshold_span_high | 128.1 | at least 100 mV | met | schematic |
+| threshold | fs_low_cold |  | threshold_step | 2.439 | at most 4 mV | met | schematic |
+| startup | fs_low_cold |  | bias_startup | 80.24 | at most 1000 ns | met | schematic |
+| edge | ff_hot_high |  | gate_edge_rise | 313.8 | at most 500 ps | met | schematic |
+| edge | ff_hot_high |  | gate_edge_fall | 297.4 | at most 500 ps | met | schematic |
 | falseout | ff_hot_high |  | no_output_at_edges | 0 | at most 0  | met | schematic |
 | function | ff_hot_high |  | function | 1 | at least 1  | met | schematic |
-| function | ff_hot_high |  | lv_device_voltage | 1.392 | at most 1.32 V | missed, pending | schematic |
-| offset | ff_hot_high |  | threshold_span_low | 2.836 | at most 20 mV | met | schematic |
-| offset | ff_hot_high |  | threshold_span_high | 143 | at least 100 mV | met | schematic |
-| startup | ff_hot_high |  | bias_startup | 78.92 | at most 1000 ns | met | schematic |
+| function | ff_hot_high |  | gdrv_beyond_rails | 0.2307 | at most 0.3 V | met | schematic |
+| function | ff_hot_high |  | anode_below_vss | 0.2758 | at most 0.3 V | met | schematic |
+| function | ff_hot_high |  | lv_device_voltage | 1.405 | at most 1.32 V | missed, pending | schematic |
+| function | ff_hot_high |  | lv_device_voltage_held | 1.332 | at most 1.32 V | missed, pending | schematic |
+| threshold | ff_hot_high |  | threshold_span_low | 13.06 | at most 20 mV | met | schematic |
+| threshold | ff_hot_high |  | threshold_span_high | 186.3 | at least 100 mV | met | schematic |
+| threshold | ff_hot_high |  | threshold_step | 3.624 | at most 4 mV | met | schematic |
+| startup | ff_hot_high |  | bias_startup | 73.2 | at most 1000 ns | met | schematic |
 | falseout | ss_hot | 30 | no_output_at_edges_mismatch | 0 | at most 0  | met | schematic |
 | falseout | ff_cold | 30 | no_output_at_edges_mismatch | 0 | at most 0  | met | schematic |

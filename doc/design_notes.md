@@ -566,7 +566,7 @@ Function bench, `signoff sim ... function --corner C --samples 0`, the lower of 
 
 The lift capacitor adds 56 fF to each anode against the 24 fF of attempt 1, which costs about 13 ps of detection delay at ss_hot.
 
-A probe of attempt 7 at ff_cold (copy of the function run's priquench transient with the dummy quench cell's nodes saved, plain ngspice) shows where the rest comes from. While GDRV falls at about 8 V/ns, the trim array's current through MN and the sense resistor holds DANODE at -0.10 V before MN's gate moves. Over the next 50 ps MN's gate falls from 3.6 to 1.9 V, MN's channel and gate charge pull DANODE to -0.30 V and SENSE_D to -0.23 V, and the lift's driver node is itself pulled 0.25 V under ground through the lift capacitor; it rises only once MN's gate is near 1.6 V, and then lifts DANODE back within 40 ps. A larger or earlier lift therefore did not help (attempts 6, 8 and 10). Attempt 9 changed the trim array's layout, not DANODE's capacitances to GDRV and VSS at the new code (34 and 11 units, as at base 25 and code 9), so its 1.6 mV were no margin to count on. The kept design is 4.9 mV under the row's 0.3 V at ff_cold, and the row stays close to its limit there.
+A probe of attempt 7 at ff_cold (copy of the function run's priquench transient with the dummy quench cell's nodes saved, plain ngspice) shows where the rest comes from. While GDRV falls at about 8 V/ns, the trim array's current through MN and the sense resistor holds DANODE at -0.10 V before MN's gate moves. Over the next 50 ps MN's gate falls from 3.6 to 1.9 V, MN's channel and gate charge pull DANODE to -0.30 V and SENSE_D to -0.23 V, and the lift's driver node is itself pulled 0.25 V under ground through the lift capacitor; it rises only once MN's gate is near 1.6 V, and then lifts DANODE back within 40 ps. A larger or earlier lift therefore did not help (attempts 6, 8 and 10). Attempt 9 changed the trim array's layout, not DANODE's capacitances to GDRV and VSS at the new code (34 and 11 units, as at base 25 and code 9), so its 1.6 mV were no margin to count on. The kept design is 4.9 mV under the row's 0.3 V at ff_cold, and the row stays close to its limit there. At the crossing ff_wcs_cold (fast MOS with the larger wcs capacitors, 1.32 and 3.63 V, -20 C) it is missed by 10.5 mV (0.3105 V, `make crossings` on 3ef7281), which signoff/pending lists.
 
 ## GDRV crossing mid-swing twice in a quench at the closing edge
 
