@@ -27,8 +27,9 @@ xoutn GDRV gno VSS VSS sg13_hv_nmos w=48u l=0.45u ng=8      $ the closing edge's
 * through the SPAD and the trim array into GDRV while xoutn is still slewing, and at ff_cold
 * it lifted GDRV from 1.53 back to 1.78 V, a second crossing of mid-swing. QH leads the anodes'
 * rise by about 50 ps. The hold also waits for GDRV to fall by a PMOS threshold, so a closing
-* edge starts when it would without the hold, also in a gate that was quenched earlier, where
-* the hold then shortens the edge. IN releases the hold at once, before xoutp turns on.
+* edge starts when it would without the hold, also in a gate that was quenched earlier (within
+* 13 ps, and 256 against 273 ps from 80 to 20 % at ff_cold). IN releases the hold at once,
+* before xoutp turns on.
 xqhp qhb QH VDD33 VDD33 sg13_hv_pmos w=1u l=0.4u        $ minimum, a small load on QH
 xqhn qhb QH VSS VSS sg13_hv_nmos w=3u l=0.45u           $ skewed for qhb's fall, which starts the hold
 xhp0 hn0 IN VDD33 VDD33 sg13_hv_pmos w=20u l=0.4u       $ series three; the late quench at ff_cold lifts GDRV by 0.12 V (1.57 to 1.69 V) against 0.25 V without the hold

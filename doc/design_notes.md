@@ -588,7 +588,7 @@ Attempts, each a function run at ff_cold (`signoff sim`, or a copy of its prique
 | 9 | as 8, with a third NOR input from an inverter on xoutn's gate, so that the hold waits for the edge to start | 1.84 V, 2.05 V | one crossing; the inverter's output fell slowly with xoutn's gate on its plateau near 1.2 V, so the hold came late |
 | 10, kept | as 8, with GDRV itself as the third NOR input (a 20 um PMOS, on once GDRV is a threshold below VDD33), NOR 20 um | 1.57 V, 1.69 V | one crossing, 67 mV of margin; the fault's run fails function_typical (photon_ok, arm_ok, det_quiet_ok and quench_ok 0) |
 
-QH is the earliest signal on the VDD33 side that says a quench is coming: it rises about 50 ps before MP starts to lift the anodes at ff_cold. The hold is off whenever IN is high, so it never fights xoutp, and it costs gate charge only in gates with a detection. In a gate quenched earlier it waits until GDRV has fallen by a PMOS threshold and then shortens the rest of the closing edge; the gate edge rows are measured in gates without a quench, where the hold stays off. The NOR's IN input adds 20 um of PMOS gate to the gate shifter's output, and the edges at ss_hot went from 414 and 401 ps to 424 and 410 ps (edge bench, rise 20 to 80 % and fall 80 to 20 %).
+QH is the earliest signal on the VDD33 side that says a quench is coming: it rises about 50 ps before MP starts to lift the anodes at ff_cold. The hold is off whenever IN is high, so it never fights xoutp, and it costs gate charge only in gates with a detection. In a gate quenched earlier it waits until GDRV has fallen by a PMOS threshold: in the function run of the CI run of 3ef7281 the closing edge of the gate quenched at mid-gate reached 90 % within 2 to 13 ps of the next, unquenched gate's, and took 256 against 273 ps from 80 to 20 % at ff_cold, 314 against 321 ps at tt and 393 against 390 ps at ss_hot. The gate edge rows are measured in gates without a quench, where the hold stays off. The NOR's IN input adds 20 um of PMOS gate to the gate shifter's output, and the edges at ss_hot went from 414 and 401 ps to 424 and 410 ps (edge bench, rise 20 to 80 % and fall 80 to 20 %).
 
 ## The model on the final comparator and quench path
 
