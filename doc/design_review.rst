@@ -186,7 +186,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Release 4's CI used 143.3 of the 150 CPU-minutes, so a release that adds mismatch rows at ss_hot beside the ss_cold one, or a fault aimed at a four-corner row, has no CI time left.
      - high
      - The ss_hot mismatch rows replace the ss_cold one, and the three ss_hot rows share the detection bench's ten samples; the faults stay aimed at a one-corner row (function_typical) and at aval.
-     - The CPU and wall time that .ci/run prints, recorded in the README (104.3 CPU-minutes and 1288 s in the run of 3ef7281).
+     - The CPU and wall time that .ci/run prints, recorded in the README (72.2 CPU-minutes and 744 s in the run of a8141e2, alone on the machine).
    * - R22
      - A calibration level taken from VDD33 puts V_CAL at 36.0 mV at 2.97 V and 44.0 mV at 3.63 V, and a resistor of another width than the sense bars drifts with the res corners.
      - high

@@ -150,7 +150,7 @@ Sign-off is `make signoff`, which draws the core, compiles the sequencer and run
 
 The crossing runs are outside CI. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (the corners are in benches/crossings.toml), plus falseout's 30 mismatch samples at ss_hot and ff_cold, and writes doc/crossings.md. They were last run for the third release (commit dffbb27) and were not run again for this one, so doc/crossings.md describes the four-bit threshold.
 
-A whole `.ci/run` of 3ef7281 (build, tests, the layout, the core configuration with its 30 mismatch samples and the layout fault, then the front end with 30 mismatch samples for two rows and ten at ss_hot for four more, the model, jitter, logic and flow benches, and three faults) took 1288 s on 8 cores, shared with the crossing runs, and 104.3 CPU-minutes (user 6204 s, system 51 s), as `.ci/run` prints them; on two cores that is at least 52 minutes. Release 4's run took 143.3 CPU-minutes with its mismatch samples at ss_cold and ss_hot; the ss_hot rows now replace the ss_cold one. The search's transient takes steps of at most 0.5 ns since this release (doc/design_notes.md, timestep too small on a threshold ramp), which cost aval 18 % of its CPU time at tt (59.2 against 50.2 s on a copy of its deck). Most of the time is in the pixel benches, which power up once each and run at reltol 1e-3 with trtol 1 (doc/design_notes.md, power-up stops at reltol 1e-3), and in the 30 and 10 mismatch samples.
+A whole `.ci/run` of a8141e2 (build, tests, the layout, the core configuration with its 30 mismatch samples and the layout fault, then the front end with 30 mismatch samples for two rows and ten at ss_hot for four more, the model, jitter, logic and flow benches, and three faults), alone on the machine, took 744 s on 8 cores and 72.2 CPU-minutes (user 4296 s, system 37 s), as `.ci/run` prints them; on two cores that is at least 36 minutes. It gave the same verdicts as the run of 3ef7281 above, which shared the machine with the crossing runs and took 1288 s and 104.3 CPU-minutes, so CPU time measured beside other runs is not comparable. Release 4's run took 143.3 CPU-minutes with its mismatch samples at ss_cold and ss_hot; the ss_hot rows now replace the ss_cold one. The search's transient takes steps of at most 0.5 ns since this release (doc/design_notes.md, timestep too small on a threshold ramp), which cost aval 18 % of its CPU time at tt (59.2 against 50.2 s on a copy of its deck). Most of the time is in the pixel benches, which power up once each and run at reltol 1e-3 with trtol 1 (doc/design_notes.md, power-up stops at reltol 1e-3), and in the 30 and 10 mismatch samples.
 
 ## Layout of the project
 

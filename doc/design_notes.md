@@ -623,4 +623,4 @@ The power bench at tt (`signoff sim`, extracted core) gave 2.62 mW for release 4
 
 ## Timestep too small on a threshold ramp
 
-The first CI run of the release 5 design stopped one of falseout's 30 mismatch samples at tt (sample 10) with "timestep too small, trouble with node vdd" at 348.4 ns, during the search's threshold ramp for code 14, with ARM held and DET at 0.16 V and rising: the run was taking 1 ns steps, the longest that its `tran 1n` allows, while comp_out resolved. The deck repeats the stop exactly. A copy of it with steps of at most 0.5 ns ran through, and so did one with gmin at 1e-13 instead of 1e-12, so the stop is the known numerical sensitivity of a fast resolution inside one long step (see the power-up entry), not a circuit fault. The search's transient now takes steps of at most 0.5 ns. On sample 9 of the same run that cost 1.4 % of CPU time (42.5 against 41.9 s) and gave the same codes, with the trip of code 13 at 37.945 instead of 37.987 mV (plain ngspice on copies of the run's deck). On aval at tt, whose run goes on for about a microsecond of measuring gates after the search, it cost 18 % (59.2 against 50.2 s, copies of the next CI run's deck), and the fresh-clone CI run of 3ef7281 took 104.3 CPU-minutes against 83.5 for the run of a7ad2b1, which stopped in that sample. A shorter step only on the threshold ramps, where comp_out resolves, would give most of that back, since one transient holds the search and the measuring gates; it was not tried.
+The first CI run of the release 5 design stopped one of falseout's 30 mismatch samples at tt (sample 10) with "timestep too small, trouble with node vdd" at 348.4 ns, during the search's threshold ramp for code 14, with ARM held and DET at 0.16 V and rising: the run was taking 1 ns steps, the longest that its `tran 1n` allows, while comp_out resolved. The deck repeats the stop exactly. A copy of it with steps of at most 0.5 ns ran through, and so did one with gmin at 1e-13 instead of 1e-12, so the stop is the known numerical sensitivity of a fast resolution inside one long step (see the power-up entry), not a circuit fault. The search's transient now takes steps of at most 0.5 ns. On sample 9 of the same run that cost 1.4 % of CPU time (42.5 against 41.9 s) and gave the same codes, with the trip of code 13 at 37.945 instead of 37.987 mV (plain ngspice on copies of the run's deck). On aval at tt, whose run goes on for about a microsecond of measuring gates after the search, it cost 18 % (59.2 against 50.2 s, copies of the next CI run's deck). The fresh-clone CI run of a8141e2, alone on the machine, took 72.2 CPU-minutes; the runs of a7ad2b1 (83.5, stopped in that sample) and 3ef7281 (104.3) shared the machine with the crossing runs, so their CPU times do not compare. A shorter step only on the threshold ramps, where comp_out resolves, would give most of that back, since one transient holds the search and the measuring gates; it was not tried.
