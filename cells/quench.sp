@@ -38,7 +38,7 @@ xoffn mnoff gn VSS VSS sg13_hv_nmos w=3u l=0.45u        $ trips with gn near 1 V
 * stays off mnoff and QH, which time MP.
 xcompp comp gn VDD33 VDD33 sg13_hv_pmos w=16u l=0.4u    $ trips high, as MN's gate starts to fall, and holds comp near VDD33 as the anode rises
 xcompn comp gn VSS VSS sg13_hv_nmos w=0.6u l=0.45u      $ as xcompp
-xccomp ANODE comp cap_cmim w=7.3u l=7.3u                $ about 80 fF, anode 0.31 V below ground at worst (function, tt and ff_cold)
+xccomp ANODE comp cap_cmim w=7.3u l=7.3u                $ about 80 fF, the anodes 0.295 V below ground at worst (function, ff_cold)
 
 * MP gate, low only while QH is high and MN is off
 xgpn1 gp mnoff gpm VSS sg13_hv_nmos w=16u l=0.45u       $ later input next to gp
