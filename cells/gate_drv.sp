@@ -19,7 +19,7 @@ xrdly IN ind VSS rppd w=0.5u l=52u                      $ about 130 ps with xngp
 * output stage
 * Once its gate is through, each output device holds GDRV against the anodes' quench step,
 * which couples through the SPAD and the trim array.
-xoutp GDRV gpo VDD33 VDD33 sg13_hv_pmos w=112u l=0.4u ng=16 $ GDRV within 0.3 V of VDD33 at ff_cold
+xoutp GDRV gpo VDD33 VDD33 sg13_hv_pmos w=112u l=0.4u ng=16 $ GDRV within 0.3 V of VDD33 at ff_cold for the function run's late photon
 xoutn GDRV gno VSS VSS sg13_hv_nmos w=48u l=0.45u ng=8      $ the closing edge's drive
 
 * low hold: on while IN is low, GDRV has begun to fall and the quench latch is set

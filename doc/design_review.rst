@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who had only the specification and the plan. They worked concrete cases by hand with the kit's parameters. A second reading of the plan and the specification added the cases S1 to S4. The plan for the releases after the specification (margin, drawn blocks, self-calibration) was reviewed in the same way against the landed project, which added R17 to R20, and the runs of release 3 gave the cases C1 to C6. The review of release 4 gave R21 to R24 and the findings F1 to F4 from its runs, and release 5's targets are the rows T1 to T9. Each finding below names the test or run that now covers it, or the release that brings that test.
+The plan was reviewed before any design work by reviewers who had no part in it and who had only the specification and the plan. They worked concrete cases by hand with the kit's parameters. A second reading of the plan and the specification added the cases S1 to S4. The plan for the releases after the specification (margin, drawn blocks, self-calibration) was reviewed in the same way against the landed project, which added R17 to R20, and the runs of release 3 gave the cases C1 to C6. The review of release 4 gave R21 to R24 and the findings F1 to F4 from its runs, and release 5's targets are the rows T1 to T9, with the finding F5 on its runs. Each finding below names the test or run that now covers it, or the release that brings that test.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R15
      - A slip in comp_out slows detection, and the model's block simulations slow with it, so model_agreement cannot catch it.
      - medium
-     - Rows of the project's own on the model's curves at every corner: model_delay (1.5 ns over 100 to 200 mV), model_spread (500 ps) and model_arrival (400 ps from the opening edge's 50 % point plus 1 ns to mid-gate).
+     - Rows of the project's own on the model's curves at every corner: model_delay (1.5 ns over 100 to 200 mV), model_spread (500 ps) and model_arrival (400 ps from the cathode's 50 % point plus 1 ns to mid-gate).
      - Those rows, and the planted fault comp_out_reference_one_unit (comp_out's tail reference at one unit instead of three). model_delay caught it at ss_hot (1728 ps) while model_agreement passed; since release 4 the fault is aimed at detection_delay_100mv, which aval runs in about half the model bench's time (1794 ps at ss_hot).
    * - R16
      - A misplaced input-pair finger leaves DRC, LVS and every figure unchanged, so it is no catchable layout fault.
@@ -222,6 +222,11 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - medium
      - The gate driver's output devices drive GDRV directly, with the slew set in their gate drive, and a low hold keeps GDRV down when a quench meets the closing edge; an inverter on MN's gate lifts each anode through 80 fF as MN turns off.
      - gdrv_beyond_rails and anode_below_vss (function bench, every corner; GDRV 0.237 V and the anodes 0.295 V at worst, both at ff_cold, in the CI run of 3ef7281).
+   * - F5
+     - A photon elsewhere in the gate's last nanosecond: GDRV over 0.3 V above VDD33 (tt, ff_cold), anodes below -0.3 V (ff_cold).
+     - low
+     - None; no requirement sets these rows, claimed for the function run's photon time only.
+     - Not covered.
    * - T1
      - Quench time 2534 ps at ss_hot and 100 mV in release 4, against the 2 ns stretch.
      - high
@@ -265,5 +270,5 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - T9
      - ANODE or DANODE below VSS 0.57 V (ff_cold, release 3), against 0.3 V.
      - medium
-     - As F4; the late photon's quench during the closing edge sets the worst case, about 5 mV under the limit at ff_cold (doc/design_notes.md).
+     - As F4; in the function run the late photon's quench during the closing edge sets the worst case, about 5 mV under the limit at ff_cold (doc/design_notes.md).
      - anode_below_vss (0.295 V at ff_cold); missed at the crossing ff_wcs_cold (0.3105 V, doc/crossings.md), listed in signoff/pending.

@@ -2,7 +2,7 @@
 
 priquench is a fast-gated active quenching front end for one SPAD pixel of a time-gated single-photon sensor (ranging, fluorescence lifetime) on IHP SG13G2. The gate edge drives the SPAD cathode and, from the same driver node, a dummy anode made of a trimmed cap_cmim. Both anodes return to ground through equal 90 Ohm sense resistors, so the edge feedthrough reaches the comparator as common mode and only the avalanche is differential. The comparator therefore runs at a 40 mV threshold with no masking at either gate edge, and a photon that arrives while the gate opens is detected as fast as one in mid-gate.
 
-This is the fifth release. It goes beyond the specification on the margin of the main figure, the quench time at the worst corner. comp_out has short mirrors and comp_in shorter loads, so a 100 mV avalanche is detected in under 1 ns at ss_hot. The flag's Q now sets a quench latch on the VDD33 side and turns MN off directly through a lifted hv cascode, without waiting for a level shifter, and MP comes on as soon as MN's gate is down. The latch holds the quench until ARM, while the flag holds PHOTON. The gate driver sets its slew in its output devices' gate drive instead of through series resistors, and a low hold keeps GDRV down when a quench meets the closing edge. The six level shifters share one cascode bias string. The trim array moved one more unit to its fixed part (base 24, fixed 6) to keep codes in hand at both ends with the new edge. The mismatch rows run at ss_hot, where the delays have their least margin, and cover the 100 mV delay and quench time as well as the spread. New rows of the project's own hold DET to the anode at 2.5 V (800 ps), GDRV within 0.3 V of its rails, the anodes within 0.3 V of VSS, supply power at 2.7 mW, and margins on the 100 mV delay (1100 ps) and the spread (400 ps). aval prints the 100 mV delay's slope against the threshold.
+This is the fifth release. It goes beyond the specification on the margin of the main figure, the quench time at the worst corner. comp_out has short mirrors and comp_in shorter loads, so a 100 mV avalanche is detected in under 1 ns at ss_hot. The flag's Q now sets a quench latch on the VDD33 side and turns MN off directly through a lifted hv cascode, without waiting for a level shifter, and MP comes on as soon as MN's gate is down. The latch holds the quench until ARM, while the flag holds PHOTON. The gate driver sets its slew in its output devices' gate drive instead of through series resistors, and a low hold keeps GDRV down when a quench meets the closing edge. The six level shifters share one cascode bias string. The trim array moved one more unit to its fixed part (base 24, fixed 6) to keep codes in hand at both ends with the new edge. The mismatch rows run at ss_hot, where the delays have their least margin, and cover the 100 mV delay and quench time as well as the spread. New rows of the project's own hold DET to the anode at 2.5 V (800 ps), supply power at 2.7 mW, margins on the 100 mV delay (1100 ps) and the spread (400 ps), and, for the function run's late photon, GDRV within 0.3 V of its rails and the anodes within 0.3 V of VSS; a photon at another time in the gate's last nanosecond fails both, GDRV at tt and ff_cold and the anodes at ff_cold. aval prints the 100 mV delay's slope against the threshold.
 
 The comparator core is drawn by one klayout.db script (layout/core.py), passes DRC and LVS in its own configuration (signoff/core.toml), and is simulated from its extracted netlist in every bench of the front end. The top, priquench, puts a hold-off sequencer in SystemVerilog in front of the front end, and runs it inside ngspice through d_cosim in the function bench at every corner. A Python model of the detection delay takes its parameters from block runs of the extracted core at each corner, and the datasheet (doc/datasheet.md) gives the results per corner with their curves.
 
@@ -64,8 +64,8 @@ doc/plots/core_layout.png is drawn from the GDS by layout/plot.py (`make plots`)
 | ARM | in | 1.2 V | clears the flag and recharges both anodes, 20 to 30 ns after GATE rises |
 | TRIM0..3 | in, static | 1.2 V | dummy code, binary, 4.7 fF a step |
 | TH0..5 | in, static | 1.2 V | threshold, binary, about 2.8 mV a step at typical; 40 mV lies near code 15 at tt, 18 at ss_cold, 12 at ss_hot |
-| GDRV | out | 0 to VDD33 | to the HV coupling capacitor |
-| ANODE | inout | 0 to VDD33 | SPAD anode |
+| GDRV | out | 0 to VDD33, up to 0.3 V beyond them for the function run's late photon; a photon at another time in the gate's last nanosecond takes it further (tt, ff_cold) | to the HV coupling capacitor |
+| ANODE | inout | 0 to VDD33, down to 0.3 V below VSS for the function run's late photon; a photon at another time in the gate's last nanosecond takes it lower (ff_cold) | SPAD anode |
 | DET | out | 1.2 V | comparator output |
 | PHOTON | out | 1.2 V | latched detection, cleared by ARM |
 
@@ -92,12 +92,12 @@ The figures below come from `signoff run` in the `.ci/run` of 2026-12-22 on comm
 | outputs at either gate edge, trimmed | 0 | 0 at every corner | | extracted |
 | the same over 30 mismatch samples (SPAD +-10 %) | 0 | 0 in every sample | tt | extracted |
 | the same with the SPAD at +12 % and -12 % (project row) | 0 | 0 at every corner | | extracted |
-| 150 mV avalanche 1 ns after the opening edge against mid-gate | 400 ps | 1.7 ps | ss_hot | extracted |
+| 150 mV avalanche 1 ns after the cathode's 50 % point against mid-gate | 400 ps | 1.7 ps | ss_hot | extracted |
 | threshold offset sigma, untrimmed, 30 samples | 8 mV | 4.38 mV | tt | extracted |
 | supply power, 20 MHz gate, one detection in ten | 3 mW (project row: 2.7 mW) | 2.648 mW | tt | extracted |
 | function of priquench with its sequencer | ok = 1 | 1 at every corner | | extracted |
-| GDRV above VDD33 or below VSS over the function run (project row) | 0.3 V | 0.237 V | ff_cold | extracted |
-| ANODE or DANODE below VSS over the function run (project row) | 0.3 V | 0.295 V | ff_cold | extracted |
+| GDRV above VDD33 or below VSS over the function run, for its late photon only (project row) | 0.3 V | 0.237 V; a photon at another time in the gate's last nanosecond fails (tt, ff_cold) | ff_cold | extracted |
+| ANODE or DANODE below VSS over the function run, for its late photon only (project row) | 0.3 V | 0.295 V; a photon at another time in the gate's last nanosecond fails (ff_cold) | ff_cold | extracted |
 | bias start-up | 1000 ns | 85 ns | ss_hot | extracted |
 | threshold at the lowest nonzero code (project row) | 20 mV or less | 10.7 mV | ss_hot | extracted |
 | threshold at the top code, 63 (project row) | 100 mV or more | 117 mV | ss_cold | extracted |
@@ -116,7 +116,7 @@ The figures below come from `signoff run` in the `.ci/run` of 2026-12-22 on comm
 | setup slack, slow corner, 5 % derate | 0 ns or more | 1.90 ns | | OpenROAD flow |
 | hold slack, fast corner, 5 % derate | 0 ns or more | 0.112 ns | | OpenROAD flow |
 
-Every figure of the release's targets is met in this run: the 2 ns quench stretch at every corner (1693 ps at ss_hot and 100 mV, from 2534 ps in release 4), the 100 mV delay under 1100 ps (954 ps), DET to the anode under 800 ps (739 ps), the nominal spread under 400 ps (305 ps), the mismatch rows at ss_hot, supply power under 2.7 mW (2.648 mW) and both waveform rows under 0.3 V. The anode row has the least margin, 5 mV at ff_cold, where a photon in the last nanosecond is quenched while GDRV is still falling. At ss_hot the 100 mV quench is 954 ps from onset to DET and 739 ps from DET to the anode, of which 223 ps to the flag's Q, 441 ps to MN's gate at 0.5 V, 564 ps to MP's gate at half swing and 175 ps more for MP to lift the anode (doc/datasheet.md, quench time at ss_hot). Over the ten mismatch samples at ss_hot the spread ran from 272 to 333 ps, the 100 mV delay from 908 to 1002 ps and the 100 mV quench from 1644 to 1764 ps.
+Every figure of the release's targets is met in this run: the 2 ns quench stretch at every corner (1693 ps at ss_hot and 100 mV, from 2534 ps in release 4), the 100 mV delay under 1100 ps (954 ps), DET to the anode under 800 ps (739 ps), the nominal spread under 400 ps (305 ps), the mismatch rows at ss_hot, supply power under 2.7 mW (2.648 mW) and both waveform rows under 0.3 V for the function run's late photon, which the bench aims 0.6 ns ahead of GDRV's closing edge. The anode row has the least margin, 5 mV at ff_cold, where that photon is quenched while GDRV is still falling. The two waveform rows hold for that photon's time only: a photon at another time in the gate's last nanosecond fails both, GDRV at tt and ff_cold and the anodes at ff_cold. No requirement sets these rows, and no bench of the project places a photon at other times in the last nanosecond. At ss_hot the 100 mV quench is 954 ps from onset to DET and 739 ps from DET to the anode, of which 223 ps to the flag's Q, 441 ps to MN's gate at 0.5 V, 564 ps to MP's gate at half swing and 175 ps more for MP to lift the anode (doc/datasheet.md, quench time at ss_hot). Over the ten mismatch samples at ss_hot the spread ran from 272 to 333 ps, the 100 mV delay from 908 to 1002 ps and the 100 mV quench from 1644 to 1764 ps.
 
 The function bench runs in two steps at each corner. The trim and threshold code search runs on afe, then one 490 ns transient of priquench at those codes, with the sequencer in Icarus. It resets the sequencer, lets the post-reset gate be withheld, and then runs a mid-gate photon and a dark gate at HOLDOFF = 0, a photon in the last nanosecond of a gate at HOLDOFF = 1, the withheld gate after it, and a dark gate. ok was 1 at every corner: PHOTON rose in exactly the lit gates, GDRV stayed low in the withheld ones and crossed mid-swing once at each released edge, both anodes were recharged before each released gate, DET stayed quiet outside ARM, and each avalanche was quenched within 3 ns and stayed below breakdown. Both circuit faults, the layout fault and the logic fault were caught: the dummy quench cell on the real sense node by function_typical (ok = 0), comp_out's PB12 reference drawn at the tail's ten units by detection_delay_100mv (the 100 mV detection at 2.3 to 2.8 ns at ss_hot and ss_cold), the dummy sense bar strapped to SENSE_R by LVS, and ARM decided one clock early by logic_bench.
 
@@ -148,7 +148,7 @@ The tests:
 
 Sign-off is `make signoff`, which draws the core, compiles the sequencer and runs `signoff run` on signoff/priquench.toml and signoff/core.toml. Only SIGNOFF PASS on a run's last line is signed off. While signoff/pending lists a row, priquench ends in SIGNOFF OPEN, and `.ci/run` prints that list. One bench at one corner runs with `make bench BENCH=model CORNER=ss_hot`. `make logic` runs the sequencer's Icarus benches and `make flow` its OpenROAD flow outside signoff. `make datasheet` redraws the datasheet's plots from a sign-off run (RUN=build/signoff/priquench by default), and `python3 doc/datasheet_plots.py --table RUN` prints its results table.
 
-The crossing runs are outside CI. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (the corners are in benches/crossings.toml), plus falseout's 30 mismatch samples at ss_hot and ff_cold, and writes doc/crossings.md. They were last run for the third release (commit dffbb27) and were not run again for this one, so doc/crossings.md describes the four-bit threshold.
+The crossing runs are outside CI. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (the corners are in benches/crossings.toml), plus falseout's 30 mismatch samples at ss_hot and ff_cold, and writes doc/crossings.md. They were last run on 3ef7281 (Results above).
 
 A whole `.ci/run` of a8141e2 (build, tests, the layout, the core configuration with its 30 mismatch samples and the layout fault, then the front end with 30 mismatch samples for two rows and ten at ss_hot for four more, the model, jitter, logic and flow benches, and three faults), alone on the machine, took 744 s on 8 cores and 72.2 CPU-minutes (user 4296 s, system 37 s), as `.ci/run` prints them; on two cores that is at least 36 minutes. It gave the same verdicts as the run of 3ef7281 above, which shared the machine with the crossing runs and took 1288 s and 104.3 CPU-minutes, so CPU time measured beside other runs is not comparable. Release 4's run took 143.3 CPU-minutes with its mismatch samples at ss_cold and ss_hot; the ss_hot rows now replace the ss_cold one. The search's transient takes steps of at most 0.5 ns since this release (doc/design_notes.md, timestep too small on a threshold ramp), which cost aval 18 % of its CPU time at tt (59.2 against 50.2 s on a copy of its deck). Most of the time is in the pixel benches, which power up once each and run at reltol 1e-3 with trtol 1 (doc/design_notes.md, power-up stops at reltol 1e-3), and in the 30 and 10 mismatch samples.
 

@@ -15,8 +15,8 @@ The gate edge drives the SPAD cathode and, from the same node, a dummy anode mad
 | HOLDOFF0..3 | in | 1.2 V | gates withheld after a detection, 0 to 15 |
 | TRIM0..3 | in, static | 1.2 V | dummy capacitance code, 4.7 fF a step |
 | TH0..5 | in, static | 1.2 V | threshold code, binary, about 2.8 mV a step at typical |
-| GDRV | out | 0 to VDD33 | to the SPAD cathode's coupling capacitor |
-| ANODE | inout | 0 to VDD33 | SPAD anode |
+| GDRV | out | 0 to VDD33, up to 0.3 V beyond them for the function run's late photon; a photon at another time in the gate's last nanosecond takes it further (tt, ff_cold) | to the SPAD cathode's coupling capacitor |
+| ANODE | inout | 0 to VDD33, down to 0.3 V below VSS for the function run's late photon; a photon at another time in the gate's last nanosecond takes it lower (ff_cold) | SPAD anode |
 | DET | out | 1.2 V | comparator output, rises on detection |
 | PHOTON | out | 1.2 V | latched detection, cleared by the sequencer's ARM |
 
@@ -43,6 +43,7 @@ A gate period starts when GATE_IN rises. The sequencer passes it to GATE unless 
 | time after GATE_IN rises | event |
 |---|---|
 | 0.24 to 0.31 ns | GATE rises at afe (through the sequencer and a kit buffer) |
+| later than GATE by the delay of the gate path | the cathode crosses half its swing, after the gate level shifter, the gate driver and the HV node; edge_arrival's early avalanche and the arrival curve's first point come 1 ns after it. No run of the project records its time after GATE_IN. |
 | 10 ns | gate closes |
 | 20 ns | decision edge: PHOTON sampled, 10 ns after the gate closed |
 | 20 to 30 ns | ARM, unless a hold-off starts: clears the flag and recharges both anodes over 2 to 5 ns |
@@ -109,6 +110,8 @@ The table below was printed by `doc/datasheet_plots.py --table` from the sign-of
 
 Every row is met except the two lv device rows at ff_cold, including the 2 ns quench stretch rows. lv_device_voltage is the highest instantaneous voltage between any two terminals of an lv device over the function run, 1.407 V at ff_cold. The devices' static levels stay below 1.32 V, but at VDD = 1.32 V the flag's nets and the level shifters' inputs overshoot a rail by 0.07 to 0.1 V for some tens of ps at their own edges, as the kit's standard cells do on their own (an sg13g2_buf_2 output reaches 1.3675 V). lv_device_voltage_held counts only levels that last 200 ps: 1.32081 V at ff_cold, where VDD itself is 1.32 V, from nodes that sit 0.4 to 3 mV outside the rails. Both rows carry out_of_reach with the records of three attempts each (doc/attempts/, doc/design_notes.md) and stand in signoff/pending with these figures.
 
+edge_arrival places a 150 mV avalanche 1 ns after the cathode's 50 % point, which comes later than GATE by the delay of the gate path (timing table above), and compares its delay with a mid-gate one. gdrv_beyond_rails and anode_below_vss hold for the function run's late photon, which the bench aims 0.6 ns ahead of GDRV's closing edge. A photon at another time in the gate's last nanosecond fails both: GDRV at tt and ff_cold, the anodes at ff_cold. No requirement sets these two rows, and no bench of the project places a photon at other times in the last nanosecond.
+
 ### Quench time at ss_hot
 
 The 100 mV quench time at ss_hot, 1693 ps, is 954 ps from the avalanche's onset to DET and 739 ps from DET to the anode at 2.5 V. The steps of the quench path, from DET at half swing, in a copy of this run's aval deck at ss_hot with the inner nodes saved (plain ngspice, same result to 0.1 ps):
@@ -160,7 +163,7 @@ Detection delay at mid-gate against avalanche amplitude. The lines are the model
 
 ![delay against arrival time](plots/delay_arrival.png)
 
-Detection delay of a 150 mV avalanche against its onset after GATE, from the opening edge's 50 % point plus 1 ns to mid-gate. The points are the edgearr bench's two transistor runs. The delay moves by 1.8 ps at most over that range at every corner, because the edge feedthrough is common mode.
+Detection delay of a 150 mV avalanche against its onset after GATE, from the cathode's 50 % point plus 1 ns to mid-gate. The points are the edgearr bench's two transistor runs. The delay moves by 1.8 ps at most over that range at every corner, because the edge feedthrough is common mode.
 
 ![opening edge](plots/opening_edge.png)
 
